@@ -1,0 +1,57 @@
+# Tutsig: the received-power monitor ADC (incremental second-order CT sigma-delta, SKY130).
+#
+#   make          the main job: five-point conversions at G=0 and G=7 at the typical corner, on
+#                 transistors, each input, code and error printed
+#   make test     the test command: Python tests, the logic's Icarus bench, `signoff run` whole, and the
+#                 pending list; fails when a test fails or signoff says FAIL
+#   make decks    rewrite the converting benches from their frame plans (tutsig/plans.py)
+#   make rtl      compile the control logic for ngspice's d_cosim
+
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIG := signoff/tutsig.toml
+VVP := build/rtl/tutsig_ctrl.vvp
+TB := build/rtl/tb_tutsig_ctrl.vvp
+
+.PHONY: all main rtl decks pytest logic-test signoff pending test results clean
+
+all: main
+
+$(VVP): rtl/tutsig_ctrl.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $<
+
+$(TB): rtl/tutsig_ctrl.sv rtl/tb_tutsig_ctrl.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
+
+rtl: $(VVP)
+
+decks:
+	$(PYTHON) benches/gen_decks.py
+
+main: $(VVP)
+	signoff sim $(CONFIG) ramp --corner tt
+	@echo "Conversions (from the ramp bench's post-processing, typical corner, transistors):"
+	@grep -E '^frame|= ' build/signoff/tutsig.sim.ramp/spec/ramp/tt/post.log
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+logic-test: $(TB)
+	vvp -n $(TB)
+
+signoff: $(VVP)
+	signoff run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: pytest logic-test signoff pending
+
+results:
+	$(PYTHON) -m tutsig.report
+
+clean:
+	rm -rf build

@@ -1,0 +1,222 @@
+dc_gain: afe_core DC gain ratio of every range to G=0 (one mismatch sample per run)
+* VIN is fed through its 20 ohm source and Stest; OTA1 is closed by a DC feedback fixture of one
+* res_high_po unit (20 k) from V1 to VG (small noise gain, so OTA1's finite gain moves the ratios by
+* < 0.01 %); DAC1 parked (D1N low, D1P high). For G = 0..7 the gain is dV1/dVIN from two operating
+* points VIN = VCM +- 37.5 mV (inside every range's full scale; both signs, so offset cancels), and
+* ratio_err_gN_pct = 100 (gain(N)/gain(0) / (8/(8-N)) - 1). Mismatch is kept across the alters.
+.param vdd=1.8 vcm=0.9 vrefp=1.4 vrefn=0.4 ibias=10u
+.include ../ip/afe_core.sp
+.option reltol=1e-7 abstol=1e-15 vntol=1e-10
+
+* supplies and references (stimulus)
+Vdd   vdda  0 {vdd}
+Vcm   vcm   0 {vcm}
+Vrp   vrefp 0 {vrefp}
+Vrn   vrefn 0 {vrefn}
+* VIN through the 20 ohm source impedance of the buffered monitor
+Vin   vins  0 {vcm}
+Rsrc  vins  vin 20
+* IB1: the bias block's output, ibias into IB1 with a 10 Mohm shunt
+Ib1   vdda  ib1 {ibias}
+Rsh   vdda  ib1 10meg
+* controls from the logic (0 / VDD), set per range by alter
+Vts  ts  0 0
+Vg0  gs0 0 {vdd}
+Vg1  gs1 0 0
+Vg2  gs2 0 0
+Vg3  gs3 0 0
+Vg4  gs4 0 0
+Vg5  gs5 0 0
+Vg6  gs6 0 0
+Vg7  gs7 0 0
+Vdn  d1n 0 0
+Vdp  d1p 0 {vdd}
+* ports: VDDA VSSA VIN VCM VREFP VREFN VG V1 TSEL GSEL0..GSEL7 D1N D1P IB1
+XDUT vdda 0 vin vcm vrefp vrefn vg v1 ts gs0 gs1 gs2 gs3 gs4 gs5 gs6 gs7 d1n d1p ib1 afe_core
+* DC feedback fixture: one 20 k res_high_po unit from V1 to VG
+XRF   v1 vg 0 sky130_fd_pr__res_high_po w=2.2 l=134.29
+
+.control
+op
+let vcmx = v(vcm)
+let vddx = v(vdda)
+let a = vcmx + 0.0375
+let b = vcmx - 0.0375
+set vddv = "$&vddx"
+set vp = "$&a"
+set vm = "$&b"
+* G = 0
+alter vg0 dc=$vddv
+alter vg1 dc=0
+alter vg2 dc=0
+alter vg3 dc=0
+alter vg4 dc=0
+alter vg5 dc=0
+alter vg6 dc=0
+alter vg7 dc=0
+alter vin dc=$vp
+op
+let x = v(v1)
+let y = v(vins)
+set v1p = "$&x"
+set vip = "$&y"
+alter vin dc=$vm
+op
+let gn = ($v1p - v(v1))/($vip - v(vins))
+set gain0 = "$&gn"
+
+* G = 1
+alter vg0 dc=0
+alter vg1 dc=$vddv
+alter vg2 dc=0
+alter vg3 dc=0
+alter vg4 dc=0
+alter vg5 dc=0
+alter vg6 dc=0
+alter vg7 dc=0
+alter vin dc=$vp
+op
+let x = v(v1)
+let y = v(vins)
+set v1p = "$&x"
+set vip = "$&y"
+alter vin dc=$vm
+op
+let gn = ($v1p - v(v1))/($vip - v(vins))
+set gain1 = "$&gn"
+
+* G = 2
+alter vg0 dc=0
+alter vg1 dc=0
+alter vg2 dc=$vddv
+alter vg3 dc=0
+alter vg4 dc=0
+alter vg5 dc=0
+alter vg6 dc=0
+alter vg7 dc=0
+alter vin dc=$vp
+op
+let x = v(v1)
+let y = v(vins)
+set v1p = "$&x"
+set vip = "$&y"
+alter vin dc=$vm
+op
+let gn = ($v1p - v(v1))/($vip - v(vins))
+set gain2 = "$&gn"
+
+* G = 3
+alter vg0 dc=0
+alter vg1 dc=0
+alter vg2 dc=0
+alter vg3 dc=$vddv
+alter vg4 dc=0
+alter vg5 dc=0
+alter vg6 dc=0
+alter vg7 dc=0
+alter vin dc=$vp
+op
+let x = v(v1)
+let y = v(vins)
+set v1p = "$&x"
+set vip = "$&y"
+alter vin dc=$vm
+op
+let gn = ($v1p - v(v1))/($vip - v(vins))
+set gain3 = "$&gn"
+
+* G = 4
+alter vg0 dc=0
+alter vg1 dc=0
+alter vg2 dc=0
+alter vg3 dc=0
+alter vg4 dc=$vddv
+alter vg5 dc=0
+alter vg6 dc=0
+alter vg7 dc=0
+alter vin dc=$vp
+op
+let x = v(v1)
+let y = v(vins)
+set v1p = "$&x"
+set vip = "$&y"
+alter vin dc=$vm
+op
+let gn = ($v1p - v(v1))/($vip - v(vins))
+set gain4 = "$&gn"
+
+* G = 5
+alter vg0 dc=0
+alter vg1 dc=0
+alter vg2 dc=0
+alter vg3 dc=0
+alter vg4 dc=0
+alter vg5 dc=$vddv
+alter vg6 dc=0
+alter vg7 dc=0
+alter vin dc=$vp
+op
+let x = v(v1)
+let y = v(vins)
+set v1p = "$&x"
+set vip = "$&y"
+alter vin dc=$vm
+op
+let gn = ($v1p - v(v1))/($vip - v(vins))
+set gain5 = "$&gn"
+
+* G = 6
+alter vg0 dc=0
+alter vg1 dc=0
+alter vg2 dc=0
+alter vg3 dc=0
+alter vg4 dc=0
+alter vg5 dc=0
+alter vg6 dc=$vddv
+alter vg7 dc=0
+alter vin dc=$vp
+op
+let x = v(v1)
+let y = v(vins)
+set v1p = "$&x"
+set vip = "$&y"
+alter vin dc=$vm
+op
+let gn = ($v1p - v(v1))/($vip - v(vins))
+set gain6 = "$&gn"
+
+* G = 7
+alter vg0 dc=0
+alter vg1 dc=0
+alter vg2 dc=0
+alter vg3 dc=0
+alter vg4 dc=0
+alter vg5 dc=0
+alter vg6 dc=0
+alter vg7 dc=$vddv
+alter vin dc=$vp
+op
+let x = v(v1)
+let y = v(vins)
+set v1p = "$&x"
+set vip = "$&y"
+alter vin dc=$vm
+op
+let gn = ($v1p - v(v1))/($vip - v(vins))
+set gain7 = "$&gn"
+let r = 100*(($gain1)/($gain0)/(8/(8-1)) - 1)
+echo "ratio_err_g1_pct = $&r"
+let r = 100*(($gain2)/($gain0)/(8/(8-2)) - 1)
+echo "ratio_err_g2_pct = $&r"
+let r = 100*(($gain3)/($gain0)/(8/(8-3)) - 1)
+echo "ratio_err_g3_pct = $&r"
+let r = 100*(($gain4)/($gain0)/(8/(8-4)) - 1)
+echo "ratio_err_g4_pct = $&r"
+let r = 100*(($gain5)/($gain0)/(8/(8-5)) - 1)
+echo "ratio_err_g5_pct = $&r"
+let r = 100*(($gain6)/($gain0)/(8/(8-6)) - 1)
+echo "ratio_err_g6_pct = $&r"
+let r = 100*(($gain7)/($gain0)/(8/(8-7)) - 1)
+echo "ratio_err_g7_pct = $&r"
+.endc
+.end

@@ -1,0 +1,100 @@
+ota1_loop: OTA1 in integrator 1, in place (afe_core at G=0, DAC1 parked): loop gain, A0, power, offset
+* Prints pm_deg, ugf_mhz (loop gain T broken at V1), a0_db (worst open-loop DC gain over
+* V1 = VCM-0.25 .. VCM+0.25 V, loaded in place), power_uw (VDDA of afe_core incl. OTA1's bias branch,
+* plus the bias current it takes), vos_mv (systematic input offset VG - VCM at the nominal point).
+.param vdd=1.8 vcm=0.9 vrefp=1.4 vrefn=0.4 ibias=10u
+.param vsh=0
+.include ../ip/afe_core.sp
+
+* supplies and references (the chip's references, ideal here: stimulus)
+Vdd   vdda  0 {vdd}
+* VCM pin: carries the AC stimulus of the A0 run (it is OTA1's INP inside afe_core)
+Vcm   vcm   0 dc {vcm} ac 0
+* a second VCM-level node, AC ground, for the far ends of R3 and the VIN source (stimulus)
+Vcmr  vcmr  0 {vcm}
+Vrp   vrefp 0 {vrefp}
+Vrn   vrefn 0 {vrefn}
+* VIN at VCM through its 20 ohm source impedance (a buffered monitor): R1 to an AC ground
+Vin   vins  vcmr 0
+Rsrc  vins  vin 20
+* IB1: the bias block's output, a current source of ibias into IB1 with a 10 Mohm shunt
+Ib1   vdda  ib1 {ibias}
+Rib1  vdda  ib1 10meg
+
+* controls from the logic (0 / VDD): G = 0 (GSEL0 high), normal mode, DAC1 parked (D1N low, D1P high)
+Vg0 gs0 0 {vdd}
+Vgz gsz 0 0
+Vd1p d1p 0 {vdd}
+* ports: VDDA VSSA VIN VCM VREFP VREFN VG V1 TSEL GSEL0..GSEL7 D1N D1P IB1
+XDUT vdda 0 vin vcm vrefp vrefn vg v1 gsz gs0 gsz gsz gsz gsz gsz gsz gsz gsz d1p ib1 afe_core
+
+* loop-gain probe at V1: v1 = OTA1 output (driving side), y = its load (return side)
+Vt    y  v1 dc 0 ac 0
+It    0  v1 dc 0 ac 0
+
+* OTA1's load in place, all kit devices:
+* C1 = 4.0 pF cap_mim_m3_1 from V1 to VG (the integrating capacitor of the level above)
+XC1   y   vg  sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+* R3 = 3 units of 20 k from V1 to a node near VCM (the input of integrator 2)
+XR3a  y   r3a 0 sky130_fd_pr__res_high_po w=2.2 l=134.29
+XR3b  r3a r3b 0 sky130_fd_pr__res_high_po w=2.2 l=134.29
+XR3c  r3b vcmr 0 sky130_fd_pr__res_high_po w=2.2 l=134.29
+* C1 reset switch, open during conversion: LVT transmission gate, about 10 fF each side
+XRSN  y  0    vg 0    sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRSP  y  vdda vg vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wire load of V1: about 50 fF (a 5 x 5 um mim stands for it)
+XCW   y   0   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* DC-feedback fixture standing for the modulator loop that holds V1 at its working level: an
+* inductor of 1 GH from V1 to VG (open above a few Hz, so it does not touch the loop gain above
+* 1 kHz) in series with a DC shift vsh that sets V1 = VG + vsh for the A0 sweep.
+Lfb   y   fb  1e9
+Vsh   fb  vg  {vsh}
+
+.control
+* nominal point
+op
+let vos = (v(vg) - v(vcm))*1e3
+let pw = -i(vdd)*v(vdda)*1e6
+echo "vos_mv = $&vos"
+echo "power_uw = $&pw"
+
+* loop gain by double injection at V1 (run 1: voltage, run 2: current). With vb1 = v(y) in run 1
+* and i2 = current from v1 into y in run 2, T = (1 - vb1 - i2)/(vb1 + i2): exact for a
+* unilateral amplifier (checked against the return ratio of an ideal transconductor).
+alter vt acmag=1
+ac dec 40 1e4 1e9
+let vb1 = v(y)
+alter vt acmag=0
+alter it acmag=1
+ac dec 40 1e4 1e9
+let i2 = -i(vt)
+let vb1r = ac1.vb1
+let t = (1 - vb1r - i2)/(vb1r + i2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac ugf when tdb=0 fall=1
+meas ac phu find tph when tdb=0 fall=1
+let pm = 180 + phu
+let ugfm = ugf/1e6
+echo "pm_deg = $&pm"
+echo "ugf_mhz = $&ugfm"
+alter it acmag=0
+
+* open-loop DC gain at V1 = VCM + Vos + vsh, vsh = -0.25 .. +0.25 V: AC on INP (the VCM pin) at 1 Hz
+set a0min = 1000
+foreach s -0.25 -0.125 0 0.125 0.25
+  alterparam vsh = $s
+  reset
+  alter vcm acmag=1
+  op
+  ac lin 1 1 1
+  let a0 = db(v(v1)/(v(vcm) - v(vg)))
+  let a0old = $a0min
+  if a0 < a0old
+    set a0min = "$&a0"
+  end
+end
+echo "a0_db = $a0min"
+.endc
+.end

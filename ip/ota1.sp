@@ -1,0 +1,61 @@
+* ota1: two-stage Miller OTA of the first integrator (integrator 1 of the modulator).
+* Stage 1: nfet_01v8_lvt input pair with nfet_01v8_lvt cascodes and a self-biased low-voltage
+* cascode pfet_01v8_lvt mirror (telescopic, single-ended). Stage 2: pfet_01v8_lvt common source
+* with an nfet_01v8 current-sink load. Miller capacitor with a series nulling resistor (LHP zero).
+* Why telescopic: in place OTA1 drives R3 = 60 k, which caps stage 2 at about 21-25 dB, so stage 1
+* must give >= 55 dB at ff/85 C, where the LVT pfets need about 0.5 V across them for output
+* resistance; a simple mirror load gave 44-62 dB only (see the design notes).
+* Bias: IB takes about ibias (10 uA tt, 8 uA ss, 12 uA ff) sourced into IB by the bias block.
+* Currents at tt: reference 10 uA, tail 20 uA, stage 2 40 uA, cascode bias 2 x 2.5 uA:
+* 75 uA, 135 uW at 1.8 V (ff: 90 uA, 178 uW at 1.98 V).
+* Junction areas: single finger, ad = as = 0.29*W, pd = ps = 2*(W+0.29) (um).
+* Ports: INP = VCM (non-inverting), INN = VG (inverting), OUT = V1.
+.subckt ota1 VDDA VSSA INP INN OUT IB
+
+* --- bias ----------------------------------------------------------------------------------------
+* reference diode: W/L = 2 keeps Vgs near 0.72-0.79 V at 8-12 uA, long L for mirror matching
+XMB   IB   IB   VSSA VSSA sky130_fd_pr__nfet_01v8     w=4  l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail: 2x the reference (20 uA tt); L = 2 for output resistance (CMRR), Vdsat < 0.25 V at ss
+XM5   tail IB   VSSA VSSA sky130_fd_pr__nfet_01v8     w=8  l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* stage-2 sink: 4x the reference (40 uA tt); sinks R3 (+-4 uA) and C1 current (<= 6 uA) with margin
+XM7   OUT  IB   VSSA VSSA sky130_fd_pr__nfet_01v8     w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* cascode-gate branch: 1/4 of the reference (2.5 uA) into a pfet_01v8_lvt diode ...
+XMBP  vcp  IB   VSSA VSSA sky130_fd_pr__nfet_01v8     w=1  l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCP  vcp  vcp  VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4  l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ... mirrored 1:1 into the stack that makes vcn (fed from IB, so it needs no start-up)
+XMCPM vcn  vcp  VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4  l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* vcn = Vgs(lvt, like the cascode) + Vgs(wide nfet_01v8) = 1.10-1.27 V over corners: puts the input
+* pair drains at 0.53-0.59 V (>= 0.2 V above the tail) and leaves n1 >= 0.1 V above them at ss
+XMCN1 vcn  vcn  cn   VSSA sky130_fd_pr__nfet_01v8_lvt w=2  l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCN2 cn   cn   VSSA VSSA sky130_fd_pr__nfet_01v8     w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* --- stage 1 -------------------------------------------------------------------------------------
+* input pair: LVT for headroom at 0.9 V input, ss/-20 C/1.62 V (tail stays >= 0.29 V);
+* W/L = 32 puts 10 uA in weak inversion (gm/Id about 20, gm1 about 200 uS); WL = 72 um^2 because
+* the pair sets sigma(Vos): 20 um^2 gave about 2.0 mV, 60 um^2 1.3 mV, against the 1.2 mV budget
+XM1   c1   INN  tail VSSA sky130_fd_pr__nfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XM2   c2   INP  tail VSSA sky130_fd_pr__nfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* nmos cascodes: short L (0.5) for speed, gm*ro about 80 already with the pair's own ro
+XM1C  n1a  vcn  c1   VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2C  n1   vcn  c2   VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* self-biased low-voltage cascode mirror: the diode current through Rcas sets Vsd(M3,M4) = I*Rcas
+* (about 0.14 V ss .. 0.19 V ff), tracking ibias with no extra branch; 14 kohm (w 1, l 45)
+XRCAS g    n1a  VSSA sky130_fd_pr__res_high_po w=1 l=45
+* mirror: W/L = 8 (moderate inversion), L = 3 for output resistance and 72 um^2 for matching
+* (its offset enters times gm3/gm1, about 0.5)
+XM3   p3   g    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM4   p4   g    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* pmos cascodes: wide and long (64/2): low Vdsat and high ro at the 0.3-0.4 V they get at ff/85 C,
+* where the LVT pfet's output resistance is poor below 0.45 V; this sets A0 at ff
+XM3C  g    n1a  p3   VDDA sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM4C  n1   n1a  p4   VDDA sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+
+* --- stage 2 -------------------------------------------------------------------------------------
+* common source: W/L = 16 (not wider) so that n1 = VDD - Vsg6 stays low enough at ff to leave the
+* pmos cascode its headroom, and high enough at ss (0.73 V) for the nmos cascode; gm6 about 300 uS
+XM6   OUT  n1   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Miller capacitor 0.66 pF (18 x 18 um mim): loop unity gain 21-24 MHz in place (0.8 pF gave 19.2 at ss)
+XCC   n1   nz   sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+* nulling resistor about 9.5 k (> 1/gm6): moves the zero into the LHP near 40-60 MHz for phase margin
+XRZ   nz   OUT  VSSA sky130_fd_pr__res_high_po w=1 l=30
+.ends ota1

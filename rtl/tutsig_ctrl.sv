@@ -1,0 +1,117 @@
+// Tutsig conversion control: the 132-clock frame of the incremental modulator.
+//
+// A frame is 128 conversion clocks (count 0..127) and 4 reset clocks (count 128..131). Every output
+// is a register, so nothing glitches into the analog switches:
+//   rsti  count 128..131  C1 shorted (OTA1 a follower)
+//   preset count 128..131 and 0: the quantizer's decision flip-flop, clocked a few ns after each edge,
+//         captures y = -1 while preset is high; preset falls after edge 1, so the flip-flop's edge
+//         after edge 0 still takes the preset: the frame's first decision is always y = -1
+//   az    count 128..130  amp2 and the quantizer's gain stage autozero (released one clock before
+//                         rsti, so their release steps settle before the frame starts)
+//   park  count 127..130  the DACs park; the quantizer retimes park by one clock on its own delayed
+//                         clock, so the DACs stop tau after edge 128 and start tau after edge 0
+//   gsel  one-hot gain range, tsel test mode: both change only at edge 128 (the start of the reset
+//         clocks), from values sampled at that frame boundary, so the next frame converts with them.
+//   valid one clock at count 128 after each whole frame; gout and tout are the range and mode that
+//         the frame just ended was converted with, so each result carries its own G and TEST.
+//   bs    the raw bitstream (q sampled each clock) in test mode, 0 otherwise.
+// G and TEST are asynchronous: each bit passes two flip-flops, and a new value is accepted only when
+// two successive synchronised samples agree, so a word that changes near a boundary is never taken
+// half-changed (one bit resolved, another not yet).
+// rst_n asserts asynchronously and releases through a two-flip-flop synchroniser. From reset the
+// modulator is held in its reset state (rsti, az, park high) until the first frame boundary, which
+// comes five clocks after the release, once the synchronisers hold the pins' G and TEST: so the first
+// frame already converts with them.
+
+`timescale 1ns / 1ps
+
+module tutsig_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [2:0] g,
+    input  logic       test,
+    input  logic       q,
+    output logic       rsti,
+    output logic       preset,
+    output logic       az,
+    output logic       park,
+    output logic [7:0] gsel,
+    output logic       tsel,
+    output logic       valid,
+    output logic [2:0] gout,
+    output logic       tout,
+    output logic       bs
+);
+
+  localparam int unsigned NCONV = 128;  // conversion clocks, each ends in one decision
+  localparam int unsigned NRST = 4;  // reset clocks
+  localparam int unsigned NFRAME = NCONV + NRST;
+
+  // Reset synchroniser: asynchronous assert, synchronous release.
+  logic [1:0] rst_sync;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) rst_sync <= 2'b00;
+    else rst_sync <= {rst_sync[0], 1'b1};
+  end
+  wire rst_i = ~rst_sync[1];
+
+  // Two-flip-flop synchronisers for G and TEST, and a third stage to compare successive samples.
+  logic [3:0] cfg_s1, cfg_s2, cfg_s3, cfg_ok;
+  always_ff @(posedge clk or posedge rst_i) begin
+    if (rst_i) begin
+      cfg_s1 <= 4'b0;
+      cfg_s2 <= 4'b0;
+      cfg_s3 <= 4'b0;
+      cfg_ok <= 4'b0;
+    end else begin
+      cfg_s1 <= {test, g};
+      cfg_s2 <= cfg_s1;
+      cfg_s3 <= cfg_s2;
+      if (cfg_s2 == cfg_s3) cfg_ok <= cfg_s2;  // two successive samples agree
+    end
+  end
+
+  logic [7:0] count;
+  wire  [7:0] count_next = (count == NFRAME - 1) ? 8'd0 : count + 8'd1;
+  wire        boundary = (count_next == NCONV);  // the next edge starts the reset clocks
+  logic       started;  // the first frame boundary since reset has passed
+  logic       converted;  // a whole frame has been converted since reset
+  logic [3:0] cfg_frame;  // {test, g} of the frame being converted
+
+  always_ff @(posedge clk or posedge rst_i) begin
+    if (rst_i) begin
+      count     <= 8'(NCONV - 5);
+      started   <= 1'b0;
+      rsti      <= 1'b1;
+      preset    <= 1'b1;
+      az        <= 1'b1;
+      park      <= 1'b1;
+      gsel      <= 8'b0000_0001;
+      tsel      <= 1'b0;
+      cfg_frame <= 4'b0;
+      converted <= 1'b0;
+      valid     <= 1'b0;
+      gout      <= 3'b0;
+      tout      <= 1'b0;
+      bs        <= 1'b0;
+    end else begin
+      count <= count_next;
+      rsti  <= !started || (count_next >= NCONV);
+      preset <= !started || (count_next >= NCONV) || (count_next == 0);
+      az    <= !started || (count_next >= NCONV) && (count_next <= NFRAME - 2);
+      park  <= !started || (count_next >= NCONV - 1) && (count_next <= NFRAME - 2);
+      if (boundary) started <= 1'b1;
+      valid <= boundary && converted;
+      if (boundary) begin
+        gout      <= cfg_frame[2:0];
+        tout      <= cfg_frame[3];
+        cfg_frame <= cfg_ok;
+        gsel      <= 8'b1 << cfg_ok[2:0];
+        tsel      <= cfg_ok[3];
+      end
+      if (count_next == 0) converted <= 1'b1;
+      bs <= tsel & q;
+    end
+  end
+
+endmodule

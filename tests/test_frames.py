@@ -1,0 +1,154 @@
+"""Frames and bench figures from sampled records: known answers, worst picks in both orders, and
+missing or garbled records."""
+
+import pytest
+
+from tutsig import frames as framing
+from tutsig import post
+from tutsig.decim import DecodeError, N, fs_v
+from test_decim import ideal_cases
+
+VDD = 1.8
+VCM = 0.9
+
+
+def ideal_bits(u):
+    """The ideal loop's bits nearest to input u (units of the DAC level)."""
+    return min(ideal_cases(), key=lambda row: abs(row[0] - u))[2]
+
+
+def record(path, plan, reset=4, vdd=VDD):
+    """Write a wrdata-style record: for each (g, test, applied fraction of FS, bits) one frame of N
+    samples with RSTI low after `reset` samples with RSTI high."""
+    names = ["time", "v(q)", "v(rsti)", "v(tsel)"] + [f"v(gsel{k})" for k in range(8)] + ["v(vin_src)", "v(vcm_src)", "v(vcm)"]
+    rows, t = [], 0.0
+
+    def sample(q, rsti, g, test, vin):
+        nonlocal t
+        rows.append([t, q * vdd, rsti * vdd, test * vdd] + [vdd * (k == g) for k in range(8)] + [vin, VCM, VCM + 1e-6])
+        t += 100e-9
+
+    for g, test, applied, bits in plan:
+        vin = VCM + applied * fs_v(g)
+        for _ in range(reset):
+            sample(0, 1, g, test, vin)
+        for bit in bits:
+            sample(bit, 0, g, test, vin)
+    for _ in range(reset):
+        sample(0, 1, plan[-1][0], plan[-1][1], VCM)
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.9g}" for v in row) for row in rows) + "\n")
+    return path
+
+
+def frame_plan(g, applied_list, test=False):
+    return [(g, test, a, ideal_bits(0.8 * a)) for a in applied_list]
+
+
+def test_split_reads_each_frame(tmp_path):
+    plan = frame_plan(0, [0.0, 0.5]) + frame_plan(7, [-0.5])
+    found = framing.split(framing.read(record(tmp_path / "r.txt", plan)), VDD)
+    assert [(f.g, f.test) for f in found] == [(0, False), (0, False), (7, False)]
+    assert found[1].applied == pytest.approx(0.5)
+    assert found[2].conversion().fraction_fs == pytest.approx(-0.5, abs=0.001)
+    assert found[0].vcm - found[0].vcm_src == pytest.approx(1e-6)
+
+
+def test_ramp_figures_known_answer(tmp_path):
+    points = [-1.0, -0.5, 0.0, 0.5, 1.0]
+    plan = frame_plan(0, [0.0]) + frame_plan(0, points) + frame_plan(7, points)
+    figures = post.ramp(framing.split(framing.read(record(tmp_path / "r.txt", plan)), VDD))
+    # The ideal loop's worst residue over these points is at +-FS: 0.0626% FS.
+    assert figures["error_g0_pct"] == pytest.approx(0.0626, abs=0.001)
+    assert figures["inl_g7_pct"] < figures["error_g7_pct"] + 1e-9
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ramp_picks_the_worst_in_either_order(tmp_path, order):
+    # One frame reads 6.25% FS high (its bits are those of a larger input); the worst error finds it
+    # wherever it stands.
+    points = [-1.0, -0.5, 0.0, 0.5, 0.75][::order]
+    plan = frame_plan(0, [0.0]) + frame_plan(0, points) + frame_plan(7, [-1.0, -0.5, 0.0, 0.5, 0.75])
+    bad = 1 + points.index(0.75)
+    g, test, applied, _ = plan[bad]
+    plan[bad] = (g, test, applied, ideal_bits(0.8 * 0.8125))
+    figures = post.ramp(framing.split(framing.read(record(tmp_path / "r.txt", plan)), VDD))
+    assert figures["error_g0_pct"] == pytest.approx(6.25, abs=0.1)
+    assert figures["error_g7_pct"] < 0.1
+
+
+def test_overrange_known_answer(tmp_path):
+    plan = frame_plan(0, [0.0]) + [(0, False, 1.5, [0] + [1] * (N - 1))] + frame_plan(0, [0.375]) + \
+        [(0, False, -1.5, [0] * N)] + frame_plan(0, [0.375])
+    figures = post.overrange(framing.split(framing.read(record(tmp_path / "r.txt", plan)), VDD))
+    assert figures["ovr_ok"] == 1 and figures["lastbit_cases"] == 2
+    assert figures["lastbit_pct"] == 0
+    assert figures["next_err_pct"] < 0.07
+
+
+@pytest.mark.parametrize("first", [2, 4])
+def test_test_switch_picks_the_worst_change(tmp_path, first):
+    plan = frame_plan(0, [0.0]) + frame_plan(0, [0.375, 0.375]) + frame_plan(0, [0.0, 0.0], test=True) + frame_plan(0, [0.375, 0.375])
+    g, test, applied, bits = plan[1 + first]
+    plan[1 + first] = (g, test, applied, ideal_bits(0.8 * applied + 0.05))  # the first frame after a change is off
+    figures = post.test_switch(framing.split(framing.read(record(tmp_path / "r.txt", plan)), VDD))
+    assert figures["first_lsb"] == pytest.approx(0.0625 * 2047, abs=2)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(DecodeError):
+        framing.read(tmp_path / "none.txt")
+
+
+@pytest.mark.parametrize("damage", ["header", "short_row", "word", "vector", "empty"])
+def test_garbled_record_fails(tmp_path, damage):
+    path = record(tmp_path / "r.txt", frame_plan(0, [0.0]))
+    lines = path.read_text().splitlines()
+    if damage == "header":
+        lines[0] = lines[0].replace("time", "tim")
+    elif damage == "short_row":
+        lines[5] = " ".join(lines[5].split()[:-1])
+    elif damage == "word":
+        lines[7] = lines[7].replace(lines[7].split()[1], "x", 1)
+    elif damage == "vector":
+        lines = [" ".join(line.split()[:-1]) for line in lines]
+    else:
+        lines = lines[:1]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(DecodeError):
+        framing.split(framing.read(path), VDD)
+
+
+def test_cut_or_misaligned_frames_fail(tmp_path):
+    plan = frame_plan(0, [0.0])
+    path = record(tmp_path / "r.txt", plan)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-10]) + "\n")  # ends inside... the last reset samples and 6 decisions
+    with pytest.raises(DecodeError):
+        framing.split(framing.read(path), VDD)
+    short = [(0, False, 0.0, ideal_bits(0.0)[:-1])]
+    with pytest.raises(DecodeError):
+        framing.split(framing.read(record(tmp_path / "s.txt", short)), VDD)
+    shifted = [(0, False, 0.0, ideal_bits(0.4)[1:] + [0])]  # misaligned by one decision: no preset first
+    found = framing.split(framing.read(record(tmp_path / "m.txt", shifted)), VDD)
+    if found[0].bits[0] != 0:
+        with pytest.raises(DecodeError):
+            found[0].conversion()
+
+
+def test_plan_count_mismatch_fails(tmp_path):
+    plan = frame_plan(0, [0.0]) + frame_plan(0, [-1.0, -0.5, 0.0, 0.5])
+    with pytest.raises(DecodeError):
+        post.ramp(framing.split(framing.read(record(tmp_path / "r.txt", plan)), VDD))
+
+
+def test_post_main_exit_codes(tmp_path, monkeypatch, capsys):
+    points = [-1.0, -0.5, 0.0, 0.5, 1.0]
+    path = record(tmp_path / "frames.txt", frame_plan(0, [0.0]) + frame_plan(0, points) + frame_plan(7, points))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["ramp"]) == 0
+    assert "inl_g0_pct = " in capsys.readouterr().out
+    assert post.main(["offset"]) == 1
+    assert post.main(["nobench"]) == 2
+    monkeypatch.delenv("SIGNOFF_VDD")
+    assert post.main(["ramp"]) == 1

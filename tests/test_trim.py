@@ -1,0 +1,84 @@
+"""The tester's procedure with a known bow and known quantization (design review DR-8)."""
+
+import pytest
+
+from tutsig import trim
+from tutsig.decim import DOUT_MAX, U_FS
+
+
+def converter(offset, gain, bow, step=0.0):
+    """Reading (RES, units of the DAC level) of an input x (fraction of FS): offset + gain x + bow x^2,
+    quantized to `step` LSB where step > 0."""
+
+    def read(x):
+        lsb = (offset + gain * x + bow * x * x) * DOUT_MAX
+        if step:
+            lsb = round(lsb / step) * step
+        return lsb / DOUT_MAX * U_FS
+
+    return read
+
+
+def points(read, steps=(0.0,)):
+    lsb = 1 / DOUT_MAX
+    zero = trim.Point((0.0,), (read(0.0),))
+    plus = trim.Point(tuple(0.75 + s * lsb for s in steps), tuple(read(0.75 + s * lsb) for s in steps))
+    minus = trim.Point(tuple(-0.75 + s * lsb for s in steps), tuple(read(-0.75 + s * lsb) for s in steps))
+    return zero, plus, minus
+
+
+def test_offset_and_gain_alone_trim_to_zero():
+    _, error = trim.procedure(*points(converter(0.01, 1.05, 0.0)))
+    # % FS: word resolution only (half of 1/16 LSB of offset, counted twice, and the gain word's 2^-14)
+    assert abs(error) < 0.004
+
+
+def test_known_bow_counts_twice():
+    # Third-point error of an even-order bow c x^2: trimmed at 0 and +0.75, read at -0.75, the error is
+    # about 2 c (0.75)^2 = 1.125 c of full scale.
+    c = 0.002
+    words, error = trim.procedure(*points(converter(0.0, 1.0, c)))
+    exact = (0.75 * (-0.75 + 0.5625 * c) / (0.75 + 0.5625 * c) + 0.75) * 100
+    assert error == pytest.approx(exact, abs=0.005)
+    assert error == pytest.approx(1.125 * c * 100, rel=0.01)
+    assert trim.bow_pct(*points(converter(0.0, 1.0, c))) == pytest.approx(c * 0.5625 * 100, rel=1e-6)
+
+
+def test_bow_sign_follows_the_curve():
+    up, down = (trim.procedure(*points(converter(0.0, 1.0, s * 0.002)))[1] for s in (1, -1))
+    assert up > 0 > down
+
+
+def test_sub_lsb_steps_average_quantization():
+    # Quantized to 1 LSB: one tester voltage can be half an LSB off; averaging over steps a quarter
+    # LSB apart brings the point within a few hundredths of an LSB. The zero, converted in test mode,
+    # can't be stepped: here it lies on a code, so only the stepped points' quantization is seen.
+    read = converter(1 / DOUT_MAX, 1.0007, 0.0, step=1.0)
+    _, single = trim.procedure(*points(read, steps=(0.4,)))
+    _, averaged = trim.procedure(*points(read, steps=(-0.375, -0.125, 0.125, 0.375)))
+    assert abs(averaged) < 0.003
+    assert abs(averaged) < abs(single)
+
+
+@pytest.mark.parametrize("offset, gain", [(0.25, 1.0), (-0.25, 1.0), (0.0, 1.3), (0.0, 0.75)])
+def test_out_of_range_trim_fails(offset, gain):
+    with pytest.raises(trim.TrimError):
+        trim.procedure(*points(converter(offset, gain, 0.0)))
+
+
+def test_words_within_range_both_signs():
+    for sign in (1, -1):
+        words, _ = trim.procedure(*points(converter(sign * 0.15, 1 + sign * 0.15, 0.0)))
+        assert sign * words.offset_word > 0
+        assert -sign * words.gain_word > 0
+
+
+def test_missing_point_fails():
+    zero, plus, minus = points(converter(0.0, 1.0, 0.0))
+    for args in ((None, plus, minus), (zero, None, minus), (zero, plus, None)):
+        with pytest.raises(trim.TrimError):
+            trim.procedure(*args)
+    with pytest.raises(trim.TrimError):
+        trim.procedure(trim.Point((), ()), plus, minus)
+    with pytest.raises(trim.TrimError):
+        trim.procedure(zero, trim.Point((0.75, 0.76), (0.6,)), minus)

@@ -1,0 +1,102 @@
+"""The incremental decimator of Tutsig, as the plan's decode section states it (design review DR-6).
+
+Summing the continuous-time loop with an NRZ DAC over N decisions y_k in {-1, +1} gives
+
+    u N^2/2 = S2 + w S1 + x2[N]/(b1 c2),  S1 = sum_k y_k,  S2 = sum_k y_k (N-1-k),
+    w = a2/(b1 c2) + 1/2 - tau/T,
+
+where u is the input current in units of the DAC current, b1 the first integrator's step per clock for a
+unit input, c2 the second integrator's gain from V1, a2 its DAC2 step, and tau the delay from the clock
+edge to the DAC edge. The decimator drops the bounded residue x2[N]/(b1 c2):
+
+    RES = (S2 + w S1) / K,  K = N^2/2 = 8192.
+
+Loop constants: a2/(b1 c2) = 8 R C1 R3 / (R4 T) = 6.4 * 3/10 = 1.92 (R = 20 k, C1 = 4 pF, R3 = 3 R,
+R4 = 10 R, T = 100 ns), and tau/T about 0.045 (4.5 ns), so w = 1.92 + 0.5 - 0.045 = 2.375 = 19/8, a
+binary fraction: 8 (S2 + w S1) = 8 S2 + 19 S1 is an integer.
+
+The first decision of each frame is the quantizer's preset (y = -1, Q = 0), applied from the DAC release
+tau after the frame's first edge, so it enters the sums like any other decision.
+
+Full scale (DR-10): FS(G) = 400 (8-G)/8 mV, so FS is 400 mV at G = 0 and 50 mV at G = 7. The input path
+R1 = (8-G) R makes full scale 2.5 uA at every G, 80% of the DAC current: u = +-0.8 at +-FS. DOUT is two's
+complement with +-FS = +-2047, clamped there, with OVR set when the result lies beyond full scale.
+RES_CODE is the 16-bit full-precision result, 2 (S2 + w S1) rounded: one code is 1/16384 of the DAC
+level.
+"""
+
+import dataclasses
+from fractions import Fraction
+
+N = 128
+K = N * N // 2
+W = Fraction(19, 8)
+U_FS = 0.8
+PRESET = 0  # the quantizer's preset decision, Q = 0 (y = -1)
+DOUT_MAX = 2047
+
+
+class DecodeError(ValueError):
+    """A bitstream or record that can't be decoded: missing, garbled or of the wrong length."""
+
+
+def fs_mv(g):
+    """Full scale of range G in mV: 400 (8-G)/8."""
+    g = _range(g)
+    return 400.0 * (8 - g) / 8
+
+
+def fs_v(g):
+    return fs_mv(g) / 1000.0
+
+
+def _range(g):
+    if isinstance(g, bool) or not isinstance(g, int) or not 0 <= g <= 7:
+        raise DecodeError(f"gain range G must be an integer 0..7, not {g!r}")
+    return int(g)
+
+
+@dataclasses.dataclass(frozen=True)
+class Conversion:
+    s1: int
+    s2: int
+    res: float  # (S2 + w S1)/K, in units of the DAC level (u)
+    res_code: int  # 16-bit two's complement, 2 (S2 + w S1) rounded
+    dout: int  # 12-bit two's complement, +-FS = +-2047, clamped
+    ovr: bool  # beyond full scale
+
+    @property
+    def fraction_fs(self):
+        """The result as a fraction of full scale (1.0 at +FS)."""
+        return self.res / U_FS
+
+    def volts(self, g):
+        """The input the result stands for, in volts from VCM, in range G."""
+        return self.fraction_fs * fs_v(g)
+
+
+def decode(bits, preset=PRESET):
+    """Decode one frame: a sequence of N decisions Q in {0, 1}, the first being the preset."""
+    if bits is None:
+        raise DecodeError("no bitstream")
+    try:
+        bits = [int(bit) if float(bit) == int(bit) else None for bit in bits]
+    except (TypeError, ValueError) as error:
+        raise DecodeError(f"bitstream is garbled: {error}") from None
+    if len(bits) != N:
+        raise DecodeError(f"a frame has {N} decisions, this one {len(bits)}")
+    if any(bit not in (0, 1) for bit in bits):
+        raise DecodeError("bitstream is garbled: a decision is not 0 or 1")
+    if bits[0] != preset:
+        raise DecodeError(f"the first decision is {bits[0]}, not the preset {preset}: the frame is misaligned")
+    y = [2 * bit - 1 for bit in bits]
+    s1 = sum(y)
+    s2 = sum(value * (N - 1 - k) for k, value in enumerate(y))
+    exact = s2 + W * s1
+    res = float(exact / K)
+    code = round(2 * exact)
+    if not -(1 << 15) <= code < (1 << 15):
+        raise DecodeError(f"RES code {code} does not fit 16 bits")
+    wide = round(res / U_FS * DOUT_MAX)
+    dout = max(-DOUT_MAX, min(DOUT_MAX, wide))
+    return Conversion(s1, s2, res, code, dout, abs(wide) > DOUT_MAX)

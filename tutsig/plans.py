@@ -1,0 +1,51 @@
+"""Frame plans of the converting transistor benches: for each frame its gain range G, its mode (TEST)
+and its input as a fraction of the range's full scale about VCM. benches/gen_decks.py writes the decks
+from these plans, and tutsig.post reads the frames back in the same order. Every plan starts with one
+settling frame from power-up, which no figure uses.
+"""
+
+from .decim import DOUT_MAX
+
+# Frame timing of the logic (tutsig_ctrl) under the decks' stimulus: CLK rises at 50.5 ns + k 100 ns,
+# RST_N is released at 120 ns, and the first frame's count 0 falls on the clock edge at 1150.5 ns.
+T_CLK = 100e-9
+FRAME_CLOCKS = 132
+T_FIRST = 1150.5e-9
+T_FRAME = FRAME_CLOCKS * T_CLK
+
+LSB = 1 / DOUT_MAX  # DOUT's step as a fraction of full scale
+STEPS = (-3 / 8, -1 / 8, 1 / 8, 3 / 8)  # the tester's sub-LSB steps about a point, in LSB
+
+NORMAL, TEST = False, True
+
+
+def _settle(g, mode=NORMAL):
+    return [(g, mode, 0.0)]
+
+
+INL_POINTS = (-1.0, -0.5, 0.0, 0.5, 1.0)
+
+PLANS = {
+    # Five points across each range's full scale, at G=0 and G=7 (untrimmed error and INL).
+    "ramp": _settle(0) + [(0, NORMAL, x) for x in INL_POINTS] + [(7, NORMAL, x) for x in INL_POINTS],
+    # One conversion of VCM itself at G=0 (input-referred offset, over mismatch).
+    "offset": _settle(0) + [(0, NORMAL, 0.0)],
+    # The tester's procedure at G=0 and G=7: two test-mode zeros, one normal zero, and +-75% FS each
+    # stepped over four tester voltages a quarter LSB apart.
+    "trim": _settle(0, TEST) + [
+        frame for g in (0, 7) for frame in
+        [(g, TEST, 0.0), (g, TEST, 0.0), (g, NORMAL, 0.0)]
+        + [(g, NORMAL, 0.75 + s * LSB) for s in STEPS] + [(g, NORMAL, -0.75 + s * LSB) for s in STEPS]],
+    # Inputs beyond full scale, each followed by a frame in range (clamp, OVR, recovery; and the same
+    # input after frames that end in either decision).
+    "overrange": _settle(0) + [(0, NORMAL, 1.5), (0, NORMAL, 0.375), (0, NORMAL, -1.5), (0, NORMAL, 0.375)],
+    # Into and out of test mode: the first frame after each change against the next one.
+    "test_switch": _settle(0) + [(0, NORMAL, 0.375)] * 2 + [(0, TEST, 0.375)] * 2 + [(0, NORMAL, 0.375)] * 2,
+    # One frame at a mid-scale input for the analog power.
+    "power": _settle(0) + [(0, NORMAL, 0.375)],
+}
+
+
+def frame_start(index):
+    """Time of count 0 (the first conversion clock's edge) of frame `index`, in seconds."""
+    return T_FIRST + index * T_FRAME

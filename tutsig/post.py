@@ -1,0 +1,159 @@
+"""Figures of the converting transistor benches, from the sampled waveforms that their decks write.
+
+    python3 -m tutsig.post BENCH [RECORD]
+
+reads RECORD (default $SIGNOFF_DIR/frames.txt), splits it into frames, decodes each, prints one line for
+each frame (range, mode, input, code, error) and then the bench's figures as 'name = value' lines.
+Every deck starts with one settling frame from power-up, which is printed and not used. Any missing,
+garbled or short record, or a frame count that differs from the deck's plan, exits non-zero.
+"""
+
+import os
+import statistics
+import sys
+from pathlib import Path
+
+from . import frames as framing
+from . import trim
+from .decim import DOUT_MAX, DecodeError
+
+SETTLING = 1  # frames from power-up that no figure uses
+
+
+def _used(frames, count, bench):
+    used = frames[SETTLING:]
+    if len(used) != count:
+        raise DecodeError(f"bench {bench} plans {count} frames after the settling one; the record has {len(used)}")
+    return used
+
+
+def _line(frame):
+    conversion = frame.conversion()
+    mode = "test" if frame.test else "norm"
+    return (f"frame {frame.index:2d} G={frame.g} {mode} in {frame.applied * 100:+8.3f} %FS "
+            f"({(frame.vin - frame.vcm_src) * 1e3:+9.4f} mV) code {conversion.dout:+5d} res {conversion.res_code:+6d}"
+            f"{' OVR' if conversion.ovr else ''} error {frame.error_pct():+.4f} %FS")
+
+
+def _inl_pct(points):
+    """Largest distance from the least-squares line of reading against applied input, in % FS."""
+    xs = [frame.applied for frame in points]
+    ys = [frame.conversion().fraction_fs for frame in points]
+    if len(points) < 3 or len(set(xs)) < 3:
+        raise DecodeError("INL needs at least three different inputs")
+    mx, my = statistics.fmean(xs), statistics.fmean(ys)
+    slope = sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sum((x - mx) ** 2 for x in xs)
+    return max(abs(y - (my + slope * (x - mx))) for x, y in zip(xs, ys)) * 100
+
+
+def ramp(frames):
+    used = _used(frames, 10, "ramp")
+    figures = {}
+    for g in (0, 7):
+        points = [frame for frame in used if frame.g == g and not frame.test]
+        if len(points) != 5:
+            raise DecodeError(f"ramp: {len(points)} frames at G={g}, not 5")
+        figures[f"error_g{g}_pct"] = max(abs(frame.error_pct()) for frame in points)
+        figures[f"inl_g{g}_pct"] = _inl_pct(points)
+    return figures
+
+
+def offset(frames):
+    (frame,) = _used(frames, 1, "offset")
+    if frame.g != 0 or frame.test:
+        raise DecodeError("offset: the frame is not a normal conversion at G=0")
+    conversion = frame.conversion()
+    return {"offset_mv": (conversion.volts(0) - (frame.vin - frame.vcm_src)) * 1e3,
+            "vcm_dev_uv": abs(frame.vcm - frame.vcm_src) * 1e6}
+
+
+# The trim deck, per range: two test-mode zeros, one normal zero, four +75% FS and four -75% FS frames,
+# the four a quarter LSB apart about the point.
+TRIM_FRAMES = 11
+
+
+def trim_figures(frames):
+    used = _used(frames, 2 * TRIM_FRAMES, "trim")
+    figures, deviations = {}, {"test": [], "norm": []}
+    for g in (0, 7):
+        mine = [frame for frame in used if frame.g == g]
+        if len(mine) != TRIM_FRAMES:
+            raise DecodeError(f"trim: {len(mine)} frames at G={g}, not {TRIM_FRAMES}")
+
+        def point(chosen):
+            return trim.Point(tuple(frame.applied for frame in chosen), tuple(frame.conversion().res for frame in chosen))
+
+        zero = point([frame for frame in mine if frame.test])
+        middle = point([frame for frame in mine if not frame.test and abs(frame.applied) < 0.25])
+        plus = point([frame for frame in mine if not frame.test and frame.applied > 0.5])
+        minus = point([frame for frame in mine if not frame.test and frame.applied < -0.5])
+        if (len(zero.res), len(middle.res), len(plus.res), len(minus.res)) != (2, 1, 4, 4):
+            raise DecodeError(f"trim: G={g} does not hold 2 test zeros, 1 normal zero, 4 at +75% and 4 at -75%")
+        words, error = trim.procedure(zero, plus, minus)
+        print(f"trim G={g}: offset word {words.offset_word} ({words.offset_lsb:+.3f} LSB), gain word {words.gain_word} "
+              f"(x{words.gain:.5f}), third point {error:+.4f} %FS")
+        figures[f"err_g{g}_pct"] = error
+        figures[f"bow_g{g}_pct"] = abs(trim.bow_pct(middle, plus, minus))
+        for frame in mine:
+            deviations["test" if frame.test else "norm"].append(frame.vcm - frame.vcm_src)
+    figures["vcm_dev_uv"] = abs(statistics.fmean(deviations["norm"])) * 1e6
+    figures["vcm_dev_test_uv"] = abs(statistics.fmean(deviations["test"])) * 1e6
+    return figures
+
+
+def overrange(frames):
+    over, after_over, under, after_under = _used(frames, 4, "overrange")
+    if not (over.applied > 1.2 and under.applied < -1.2 and 0.3 < after_over.applied < 0.45 and 0.3 < after_under.applied < 0.45):
+        raise DecodeError("overrange: the frames are not +150%, +37.5%, -150%, +37.5% FS")
+    high, low = over.conversion(), under.conversion()
+    clamped = high.ovr and high.dout == DOUT_MAX and low.ovr and low.dout == -DOUT_MAX
+    normal = not after_over.conversion().ovr and not after_under.conversion().ovr
+    return {
+        "ovr_ok": int(clamped and normal),
+        "next_err_pct": max(abs(after_over.error_pct()), abs(after_under.error_pct())),
+        # The same input after frames that end in different last decisions (a review case).
+        "lastbit_pct": abs(after_over.conversion().fraction_fs - after_under.conversion().fraction_fs) * 100,
+        "lastbit_cases": len({over.bits[-1], under.bits[-1]}),
+    }
+
+
+def test_switch(frames):
+    used = _used(frames, 6, "test_switch")
+    modes = [frame.test for frame in used]
+    if modes != [False, False, True, True, False, False]:
+        raise DecodeError(f"test_switch: the modes are {modes}, not two normal, two test, two normal frames")
+
+    def lsb_apart(first, steady):
+        return abs(trim.lsb(first.conversion().res) - trim.lsb(steady.conversion().res))
+
+    return {"first_lsb": max(lsb_apart(used[2], used[3]), lsb_apart(used[4], used[5])),
+            "vcm_dev_test_uv": abs(statistics.fmean(frame.vcm - frame.vcm_src for frame in used[2:4])) * 1e6}
+
+
+BENCHES = {"ramp": ramp, "offset": offset, "trim": trim_figures, "overrange": overrange, "test_switch": test_switch}
+
+
+def main(argv):
+    if not argv or argv[0] not in BENCHES or len(argv) > 2:
+        print(f"usage: python3 -m tutsig.post {{{','.join(BENCHES)}}} [RECORD]", file=sys.stderr)
+        return 2
+    try:
+        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+        if not vdd > 0:
+            raise DecodeError("SIGNOFF_VDD is not set: the logic threshold is unknown")
+        folder = os.environ.get("SIGNOFF_DIR", "")
+        record = Path(argv[1]) if len(argv) > 1 else Path(folder or ".", "frames.txt")
+        found = framing.split(framing.read(record), vdd)
+        for frame in found:
+            print(_line(frame))
+        figures = BENCHES[argv[0]](found)
+    except (DecodeError, trim.TrimError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,107 @@
+"""Writes the README's table of results from signoff's own report of a whole run.
+
+    python3 -m tutsig.report [build/signoff/tutsig]      (`make results`)
+
+It reads report.json and spec/values.csv from the run's folder, and the rows (limits, units, corners)
+from signoff/tutsig.toml and the limits it includes, and replaces the part of README.md between the
+markers '<!-- results -->' and '<!-- /results -->'. Every row of the configuration gets a line: its
+worst value and where, its limit, and whether the value comes from the schematic, an extracted layout
+or the model; a row with no value says why. The table names the run: signoff's verdict line, the date
+of report.json, and the commit that the run's tree was at.
+"""
+
+import csv
+import json
+import subprocess
+import sys
+import tomllib
+from datetime import datetime, timezone
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+START, END = "<!-- results -->", "<!-- /results -->"
+
+
+def rows(config=ROOT / "signoff/tutsig.toml"):
+    found, seen = [], set()
+
+    def read(path):
+        table = tomllib.loads(path.read_text())
+        if "include" in table:
+            read(ROOT / table["include"])
+        for row in table.get("spec", []):
+            if row["name"] not in seen:
+                seen.add(row["name"])
+                found.append(row)
+
+    read(config)
+    return found
+
+
+def _limit(row):
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    text = " and ".join(parts)
+    if row.get("samples"):
+        text += f" ({row.get('statistic', 'every sample')}, {row['samples']} samples)"
+    return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def _source(row, netlist):
+    if row["figure"].startswith(("model.", "agree.")):
+        return "model"
+    return {"schematic": "schematic", "configured": "schematic", "layout": "extracted layout"}.get(netlist, netlist)
+
+
+def table(folder):
+    folder = Path(folder)
+    report = json.loads((folder / "report.json").read_text())
+    values = {}
+    with open(folder / "spec" / "values.csv", newline="") as stream:
+        for entry in csv.DictReader(stream):
+            values.setdefault(entry["row"], []).append(entry)
+    items = {item["name"]: item for item in report["checks"].get("spec", {}).get("items", [])}
+    lines = ["| Row | What | Worst value | Limit | Where (corner) | From | Status |", "|---|---|---|---|---|---|---|"]
+    for row in rows():
+        name, item = row["name"], items.get(row["name"], {})
+        status = item.get("status", "")
+        status = ("open: " + item["pending"]) if "pending" in item else status
+        found = values.get(name, [])
+        if found:
+            worst = item.get("text", "").split(" (")[0] or found[0]["value"]
+            where = sorted({entry["where"].split(",")[0].split(" sample")[0] for entry in found})
+            lines.append(f"| {name} | {row.get('about', '')} | {worst} | {_limit(row)} {row.get('unit', '')} | "
+                         f"{', '.join(where)} | {_source(row, found[0]['netlist'])} | {status or 'stretch'} |")
+        else:
+            reason = item.get("text", "not measured")
+            lines.append(f"| {name} | {row.get('about', '')} | - | {_limit(row)} {row.get('unit', '')} | - | - | "
+                         f"{status or 'stretch'}: {reason[:160]} |")
+    stamp = datetime.fromtimestamp((folder / "report.json").stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    head = (f"From `signoff run signoff/tutsig.toml` of {stamp}, on the tree of commit {commit or 'unknown'} "
+            f"(verdict: SIGNOFF {report['verdict']}). Written by `python3 -m tutsig.report` from signoff's "
+            "report.json and spec/values.csv; not edited by hand.")
+    return "\n".join([head, "", *lines])
+
+
+def main(argv):
+    folder = Path(argv[0]) if argv else ROOT / "build/signoff/tutsig"
+    if not (folder / "report.json").is_file():
+        print(f"Error: no report.json in {folder}: run `signoff run signoff/tutsig.toml` first", file=sys.stderr)
+        return 1
+    readme = ROOT / "README.md"
+    text = readme.read_text()
+    if START not in text or END not in text:
+        print("Error: README.md has no results markers", file=sys.stderr)
+        return 1
+    before, rest = text.split(START, 1)
+    after = rest.split(END, 1)[1]
+    readme.write_text(f"{before}{START}\n{table(folder)}\n{END}{after}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,114 @@
+"""The tester's trim procedure, one range at a time (the plan's test mode and after-trim budget, DR-5
+and DR-8).
+
+For range G the tester converts the internal zero in test mode (TEST high: Stest open, the ladder top
+tied to VCM), then a voltage at +75% FS above VCM, and computes an offset word and a gain word; it then
+converts a voltage at -75% FS and checks the trimmed result. Every point is taken from the
+full-precision result RES (not the 12-bit word) and averaged over several tester voltages a fraction of
+an LSB apart, so the quantization of one frame does not enter whole. The tester refers its voltages to
+VCM (the converter's zero is VCM itself).
+
+Words (in LSB = FS/2047, the DOUT step):
+- offset word: the zero's reading in 1/16 LSB, within +-20% FS;
+- gain word: (gain correction - 1) in units of 2^-14, within +-20%.
+The trimmed result of a reading r (in LSB) is (r - offset) * gain.
+"""
+
+import dataclasses
+import statistics
+
+from .decim import DOUT_MAX, U_FS, DecodeError
+
+OFFSET_STEPS = 16  # offset word resolution: 1/16 LSB
+GAIN_BITS = 14  # gain word resolution: 2^-14
+TRIM_RANGE = 0.20  # each word covers +-20% of full scale
+
+
+class TrimError(ValueError):
+    """The range can't be trimmed: a point is missing, or a word falls outside its +-20% range."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    """One tester point: readings (RES in u) at tester voltages (fractions of FS from VCM)."""
+
+    applied: tuple  # fractions of full scale, one per conversion
+    res: tuple  # RES of each conversion, in units of the DAC level
+
+    def _check(self):
+        if not self.res or len(self.res) != len(self.applied):
+            raise TrimError("a tester point needs one reading for each applied voltage, and at least one")
+
+    def error_lsb(self):
+        """Mean of reading minus applied voltage, in LSB."""
+        self._check()
+        return statistics.fmean(lsb(r) - a * DOUT_MAX for r, a in zip(self.res, self.applied))
+
+    def nominal(self):
+        self._check()
+        return statistics.fmean(self.applied)
+
+    def reading_lsb(self):
+        """The point's reading at its mean applied voltage, in LSB."""
+        return self.nominal() * DOUT_MAX + self.error_lsb()
+
+
+def lsb(res):
+    """RES (units of the DAC level) in LSB of DOUT."""
+    return res / U_FS * DOUT_MAX
+
+
+@dataclasses.dataclass(frozen=True)
+class Trim:
+    offset_word: int
+    gain_word: int
+
+    @property
+    def offset_lsb(self):
+        return self.offset_word / OFFSET_STEPS
+
+    @property
+    def gain(self):
+        return 1 + self.gain_word / 2 ** GAIN_BITS
+
+    def apply(self, reading_lsb):
+        return (reading_lsb - self.offset_lsb) * self.gain
+
+
+def compute(zero, plus):
+    """Offset and gain words from the zero point (test mode) and the +75% FS point."""
+    z = zero.reading_lsb()
+    offset_word = round(z * OFFSET_STEPS)
+    if abs(offset_word) > TRIM_RANGE * DOUT_MAX * OFFSET_STEPS:
+        raise TrimError(f"offset of {z:.1f} LSB is beyond the trim's +-20% of full scale")
+    span = plus.reading_lsb() - offset_word / OFFSET_STEPS
+    if span <= 0:
+        raise TrimError("the +75% point does not read above the zero: no gain can be trimmed")
+    correction = plus.nominal() * DOUT_MAX / span
+    gain_word = round((correction - 1) * 2 ** GAIN_BITS)
+    if abs(gain_word) > TRIM_RANGE * 2 ** GAIN_BITS:
+        raise TrimError(f"gain correction {correction:.4f} is beyond the trim's +-20%")
+    return Trim(offset_word, gain_word)
+
+
+def third_point_error_pct(trim, minus):
+    """The trimmed -75% point's error, in % of full scale."""
+    return (trim.apply(minus.reading_lsb()) - minus.nominal() * DOUT_MAX) / DOUT_MAX * 100
+
+
+def bow_pct(zero_or_mid, plus, minus):
+    """Even-order bow, (e(+) + e(-) - 2 e(0))/2, in % FS, from untrimmed errors at three points."""
+    errors = [point.error_lsb() for point in (plus, minus, zero_or_mid)]
+    return (errors[0] + errors[1] - 2 * errors[2]) / 2 / DOUT_MAX * 100
+
+
+def procedure(zero, plus, minus):
+    """The whole per-range procedure: (trim, third-point error in % FS)."""
+    for name, point in (("zero", zero), ("+75%", plus), ("-75%", minus)):
+        if point is None:
+            raise TrimError(f"the {name} point is missing")
+    trim = compute(zero, plus)
+    return trim, third_point_error_pct(trim, minus)
+
+
+__all__ = ["DecodeError", "Point", "Trim", "TrimError", "bow_pct", "compute", "lsb", "procedure", "third_point_error_pct"]

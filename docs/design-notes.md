@@ -1,0 +1,76 @@
+# Design notes: failures met, with cause and fix
+
+Each entry names the bench or run that showed it.
+
+## The frame's first decision missed the preset (logic and quantizer timing)
+- Seen: a behavioural stand-in of the modulator run through the ramp deck and the real control logic
+  (a check of the bench chain, not committed): the first decision of every frame read 1, and the
+  decoder refused the frames as misaligned.
+- Cause: the quantizer's decision flip-flop runs on a clock delayed a few ns after CLK, so that the
+  DAC edge does not depend on the latch's regeneration time. RSTI falls about 0.5 ns after the frame's
+  first edge, before the delayed clock samples it: the preset was never captured at that edge.
+- Fix: the logic drives a separate PRESET, RSTI held one clock longer (counts 128..131 and 0), into the
+  quantizer's preset input. The frame's first decision is then always y = -1, whatever the previous
+  frame ended in (the review case on the previous frame's last bit).
+
+## amp2: gate hold for the loop-gain run (amp2_loop bench)
+- Seen: with the stored gate voltages held through 1e12 ohm, the AC run put OUT at the 1.8 V rail.
+- Cause: the off autozero switches leak nA, which moved the weakly held gates by volts.
+- Fix: each gate held by a source through a 1e9 H choke (exact at DC, open in AC), switched to 1 ohm
+  only in the AC run.
+
+## amp2: gain 41.9 dB at ff with 0.5 pF coupling capacitors (amp2_loop, ff)
+- Cause: MN's gate-drain overlap (about 2.6 fF) feeds OUT back to GN; through CN it acts as a
+  conductance of about 0.8 uS at OUT, against an output conductance of 1.3 uS, so only 37% of the
+  swing at X reached GN.
+- Fix: CN = 2 pF (45.2 dB at ff); CP = 1 pF, as the PMOS overlap is a fifth of the NMOS's.
+
+## amp2: autozero error 3.4 mV at ss from OUT = 0.4 V (amp2_loop, ss)
+- Cause: the X-to-VREF switch, nfet_01v8_lvt 1/0.15, is 45 kohm at ss/-20 C (the short lvt device's
+  threshold is much higher), so X stayed 3.7 mV from VREF; and the class-A pull-up in autozero
+  (8 uA) recharges C2 by 0.3 V in about 170 ns.
+- Fix: a 4/0.3 NMOS with a 4/0.35 PMOS (about 1.6 kohm), and 1.25 x IB2 in the gain branch: 0.16 mV.
+
+## amp2: the large-L/large-C loop break misreads the phase margin (amp2_loop)
+- Seen: 364 MHz and 77 deg at tt, against 162 MHz and 94.6 deg from Middlebrook's double injection,
+  which the 1 ns step response of X supports.
+- Cause: the break drops C2's loading on OUT.
+- Fix: Middlebrook's voltage and current injections at OUT->C2, T = (Tv Ti - 1)/(Tv + Ti + 2).
+
+## OTA1: A0 62-68 dB with a plain two-stage OTA (ota1_loop)
+- Cause: R3 (60 k) loads the second stage, capping its gain at about 21-25 dB; a simple first stage
+  (LVT pair, pfet mirror) did not make up the rest.
+- Fix: a telescopic first stage (LVT nfet pair with LVT nfet cascodes, low-voltage-cascode LVT pfet
+  load) before the Miller stage.
+
+## OTA1: no headroom for standard pfet loads at ss (ota1_loop, ss)
+- Cause: pfet_01v8 needs 1.26-1.33 V of gate drive at 10 uA, which put the first-stage node near 0.3 V.
+- Fix: pfet_01v8_lvt loads.
+
+## OTA1: cascode bias from a small pfet diode did not track (ota1_loop, ff)
+- Cause: the pfet cascode went into triode at ff, 0.09 V across it.
+- Fix: a self-biased cascode, its gate set by the diode current through a 14 k resistor.
+
+## OTA1: A0 64-68 dB at ff after the telescopic stage (ota1_loop, ff)
+- Cause: the LVT pfet's output resistance collapses below about 0.45 V across it, and the first-stage
+  node sat too high at ff.
+- Fix: a narrower second-stage device, 64/2 pfet cascodes and a lower cascode gate voltage: 82.6 dB.
+
+## OTA1: phase margin 51-59 deg after that change (ota1_loop)
+- Cause: the lower second-stage gm moved the second pole down.
+- Fix: the nulling resistor from 3.3 k to 9.5 k (a left-half-plane zero): 66.5-80.9 deg.
+
+## OTA1: sigma(Vos) 2.0 mV with a 20 um^2 input pair (scratch runs of 20 seeds at tt)
+- Fix: pair 48/1.5 um and mirror 24/3 um: 1.07 mV. That lowered the unity-gain frequency to
+  19.2 MHz at ss, so Cc went from 0.8 to 0.66 pF.
+
+## Stest: 39/47/34 ohm (tt/ss/ff) with 100/200 um devices (switches)
+- Fix: 250/500 um with 4/8 um gate drivers: 15.8/18.6/13.7 ohm.
+
+## Gain switches: r 1.02% of R1 at ss with a 24/48 um Sg7 (switches, ss)
+- Fix: widths doubled (Sg7 48/96 um, each Sg(G) 1/(8-G) of it): 0.45% worst.
+
+## Body ties: leakage into VG at ff (switches, ff)
+- Cause: the pfet well tie, one LVT 0.42/4 um, leaked 0.2 nA into VG per off switch at 85 C:
+  leak_pct 0.049% FS.
+- Fix: two 0.42/10 um devices in series: 0.0058% FS.
