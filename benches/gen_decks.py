@@ -67,7 +67,7 @@ def deck(name):
         "",
         ".save " + " ".join(f"v({node})" for node in SAVED) + " v(xtop.v1) v(xtop.v2)"
         + (" i(VVDDA) i(VVCM) i(VVREFP) i(VVREFN)" if name == "power" else ""),
-        f".tran 100n {stop * 1e6:.4f}u 0 5n",
+        f".tran 100n {stop * 1e6:.4f}u 0 20n",
         "* The integrators' swings over the converting frames, half their peak-to-peak range",
         f".meas tran v1_max max v(xtop.v1) from={frame_start(1) * 1e6:.4f}u",
         f".meas tran v1_min min v(xtop.v1) from={frame_start(1) * 1e6:.4f}u",
@@ -97,6 +97,8 @@ def deck(name):
         "run",
         "linearize " + " ".join(f"v({node})" for node in SAVED),
         "wrdata frames.txt " + " ".join(f"v({node})" for node in SAVED),
+        "* quit: in batch mode ngspice would otherwise run the deck's analyses a second time",
+        "quit",
         ".endc",
         ".end",
     ]

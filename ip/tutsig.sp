@@ -1,9 +1,7 @@
 * Tutsig top level: the incremental second-order continuous-time sigma-delta modulator.
 * Included by the benches; not a listed cell (its leaf blocks are). The logic (tutsig_ctrl, in d_cosim)
-* and the decimator sit outside this netlist: RSTI, PRESET, AZ, PARK, TSEL and GSEL0..7 come from the
-* logic, Q goes to it. PRESET (RSTI held one clock longer) drives the quantizer's preset input, whose
-* decision flip-flop runs on a clock delayed a few ns: it must still see the preset at the frame's
-* first edge.
+* and the decimator sit outside this netlist: RSTI, AZ, PARK, TSEL and GSEL0..7 come from the logic,
+* Q goes to it.
 *
 *  VIN --afe_core (Stest, ladder R1 = (8-G) R, gain switches, R2 + DAC1, OTA1)-- V1
 *            VG --C1-- V1 ; C1 reset switch (RSTI)
@@ -19,14 +17,14 @@
 .include bias.sp
 .include wires/tutsig_wires.sp
 
-.subckt tutsig VDDA VSSA VIN VCM VREFP VREFN IBIAS CLK RSTI PRESET AZ PARK TSEL
+.subckt tutsig VDDA VSSA VIN VCM VREFP VREFN IBIAS CLK RSTI AZ PARK TSEL
 + GSEL0 GSEL1 GSEL2 GSEL3 GSEL4 GSEL5 GSEL6 GSEL7 Q
 
 * Leaf blocks
 xafe VDDA VSSA VIN VCM VREFP VREFN VG V1 TSEL GSEL0 GSEL1 GSEL2 GSEL3 GSEL4 GSEL5 GSEL6 GSEL7
 + D1N D1P IB1 afe_core
 xamp2 VDDA VSSA X V2 V1 AZ IB2 amp2
-xq VDDA VSSA V2 CLK AZ PRESET PARK IB3 Q D1N D1P D2N D2P quantizer
+xq VDDA VSSA V2 CLK AZ RSTI PARK IB3 Q D1N D1P D2N D2P quantizer
 xbias VDDA VSSA IBIAS IB1 IB2 IB3 bias
 
 * Integrator 1 capacitor: 4 pF sets b1 = 3.125 uA x 100 ns / 4 pF = 78 mV a clock, so V1 swings

@@ -8,7 +8,7 @@
 module tb_tutsig_ctrl;
   logic clk = 1'b0, rst_n = 1'b0, test = 1'b0, q = 1'b0;
   logic [2:0] g = 3'd0;
-  logic rsti, preset, az, park, tsel, valid, tout, bs;
+  logic rsti, az, park, tsel, valid, tout, bs;
   logic [7:0] gsel;
   logic [2:0] gout;
 
@@ -28,17 +28,16 @@ module tb_tutsig_ctrl;
   // Every output is known from the first clock edge after reset assertion onwards.
   bit  watch_x = 1'b0;
   always @(negedge clk)
-    if (watch_x && ^{rsti, preset, az, park, gsel, tsel, valid, gout, tout, bs} === 1'bx) begin
+    if (watch_x && ^{rsti, az, park, gsel, tsel, valid, gout, tout, bs} === 1'bx) begin
       failed++;
       $display("FAIL at %0t: unknown output after reset", $time);
     end
 
   // The phase bits of one frame, recorded on each falling edge.
-  task automatic record_frame(output bit [131:0] r, s, a, p, v);
+  task automatic record_frame(output bit [131:0] r, a, p, v);
     for (int k = 0; k < 132; k++) begin
       @(negedge clk);
       r[k] = rsti;
-      s[k] = preset;
       a[k] = az;
       p[k] = park;
       v[k] = valid;
@@ -52,7 +51,7 @@ module tb_tutsig_ctrl;
     while (rsti) @(negedge clk);
   endtask
 
-  bit [131:0] r, s, a, p, v;
+  bit [131:0] r, a, p, v;
   int n_valid, c;
   bit seen_wrong;
 
@@ -62,7 +61,7 @@ module tb_tutsig_ctrl;
     #1 watch_x = 1'b1;
     repeat (3) @(posedge clk);
     #1;
-    check(rsti && preset && az && park, "reset holds rsti, preset, az and park high");
+    check(rsti && az && park, "reset holds rsti, az and park high");
     check(gsel == 8'b1 && !tsel && !valid, "reset state of gsel, tsel and valid");
 
     // The pins say G = 6 before release: the first frame already converts at G = 6.
@@ -72,12 +71,11 @@ module tb_tutsig_ctrl;
     check(gsel == 8'b0100_0000, $sformatf("first frame after reset uses the pins' G (gsel %b)", gsel));
 
     // Phases of a whole frame, from count 0 (the clock after rsti falls).
-    record_frame(r, s, a, p, v);
+    record_frame(r, a, p, v);
     for (int k = 0; k < 132; k++) begin
       // k counts clocks from count 1 (the first falling edge after the start): count = (k + 1) % 132.
       c = (k + 1) % 132;
       check(r[k] == (c >= 128), $sformatf("rsti at count %0d", c));
-      check(s[k] == (c >= 128 || c == 0), $sformatf("preset at count %0d", c));
       check(a[k] == (c >= 128 && c <= 130), $sformatf("az at count %0d", c));
       check(p[k] == (c >= 127 && c <= 130), $sformatf("park at count %0d", c));
       check(v[k] == (c == 128), $sformatf("valid at count %0d", c));

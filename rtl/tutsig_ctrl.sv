@@ -2,14 +2,14 @@
 //
 // A frame is 128 conversion clocks (count 0..127) and 4 reset clocks (count 128..131). Every output
 // is a register, so nothing glitches into the analog switches:
-//   rsti  count 128..131  C1 shorted (OTA1 a follower)
-//   preset count 128..131 and 0: the quantizer's decision flip-flop, clocked a few ns after each edge,
-//         captures y = -1 while preset is high; preset falls after edge 1, so the flip-flop's edge
-//         after edge 0 still takes the preset: the frame's first decision is always y = -1
+//   rsti  count 128..131  C1 shorted (OTA1 a follower); the quantizer presets its decision to y = -1
 //   az    count 128..130  amp2 and the quantizer's gain stage autozero (released one clock before
 //                         rsti, so their release steps settle before the frame starts)
-//   park  count 127..130  the DACs park; the quantizer retimes park by one clock on its own delayed
-//                         clock, so the DACs stop tau after edge 128 and start tau after edge 0
+//   park  count 127..130  the DACs park
+// The quantizer takes rsti, park and az on the falling clock edge, so its flip-flops on the delayed
+// clock see count n's value at edge n+1 whatever this logic's own delay: the DACs park from edge
+// 128 + tau to edge 0 + tau, the decision is the preset y = -1 from edge 129 + tau to edge 1 + tau (so
+// the frame's first decision is always the same), and the autozero switches close for 128.5..131.5.
 //   gsel  one-hot gain range, tsel test mode: both change only at edge 128 (the start of the reset
 //         clocks), from values sampled at that frame boundary, so the next frame converts with them.
 //   valid one clock at count 128 after each whole frame; gout and tout are the range and mode that
@@ -32,7 +32,6 @@ module tutsig_ctrl (
     input  logic       test,
     input  logic       q,
     output logic       rsti,
-    output logic       preset,
     output logic       az,
     output logic       park,
     output logic [7:0] gsel,
@@ -83,7 +82,6 @@ module tutsig_ctrl (
       count     <= 8'(NCONV - 5);
       started   <= 1'b0;
       rsti      <= 1'b1;
-      preset    <= 1'b1;
       az        <= 1'b1;
       park      <= 1'b1;
       gsel      <= 8'b0000_0001;
@@ -97,7 +95,6 @@ module tutsig_ctrl (
     end else begin
       count <= count_next;
       rsti  <= !started || (count_next >= NCONV);
-      preset <= !started || (count_next >= NCONV) || (count_next == 0);
       az    <= !started || (count_next >= NCONV) && (count_next <= NFRAME - 2);
       park  <= !started || (count_next >= NCONV - 1) && (count_next <= NFRAME - 2);
       if (boundary) started <= 1'b1;

@@ -1,7 +1,8 @@
 """Frame plans of the converting transistor benches: for each frame its gain range G, its mode (TEST)
 and its input as a fraction of the range's full scale about VCM. benches/gen_decks.py writes the decks
-from these plans, and tutsig.post reads the frames back in the same order. Every plan starts with one
-settling frame from power-up, which no figure uses.
+from these plans, and tutsig.post reads the frames back in the same order. A plan may start with
+settling frames from power-up (SETTLING), which no figure uses; the offset bench, run once for each
+mismatch sample at every corner, converts its one frame straight after the power-up reset clocks.
 """
 
 from .decim import DOUT_MAX
@@ -14,7 +15,7 @@ T_FIRST = 1150.5e-9
 T_FRAME = FRAME_CLOCKS * T_CLK
 
 LSB = 1 / DOUT_MAX  # DOUT's step as a fraction of full scale
-STEPS = (-3 / 8, -1 / 8, 1 / 8, 3 / 8)  # the tester's sub-LSB steps about a point, in LSB
+STEPS = (-1 / 4, 1 / 4)  # the tester's sub-LSB steps about a point, in LSB
 
 NORMAL, TEST = False, True
 
@@ -29,12 +30,12 @@ PLANS = {
     # Five points across each range's full scale, at G=0 and G=7 (untrimmed error and INL).
     "ramp": _settle(0) + [(0, NORMAL, x) for x in INL_POINTS] + [(7, NORMAL, x) for x in INL_POINTS],
     # One conversion of VCM itself at G=0 (input-referred offset, over mismatch).
-    "offset": _settle(0) + [(0, NORMAL, 0.0)],
-    # The tester's procedure at G=0 and G=7: two test-mode zeros, one normal zero, and +-75% FS each
-    # stepped over four tester voltages a quarter LSB apart.
+    "offset": [(0, NORMAL, 0.0)],
+    # The tester's procedure at G=0 and G=7: a test-mode zero, a normal zero (for the bow), and +-75% FS
+    # each stepped over two tester voltages half an LSB apart.
     "trim": _settle(0, TEST) + [
         frame for g in (0, 7) for frame in
-        [(g, TEST, 0.0), (g, TEST, 0.0), (g, NORMAL, 0.0)]
+        [(g, TEST, 0.0), (g, NORMAL, 0.0)]
         + [(g, NORMAL, 0.75 + s * LSB) for s in STEPS] + [(g, NORMAL, -0.75 + s * LSB) for s in STEPS]],
     # Inputs beyond full scale, each followed by a frame in range (clamp, OVR, recovery; and the same
     # input after frames that end in either decision).
@@ -44,6 +45,9 @@ PLANS = {
     # One frame at a mid-scale input for the analog power.
     "power": _settle(0) + [(0, NORMAL, 0.375)],
 }
+
+
+SETTLING = {name: 0 if name == "offset" else 1 for name in PLANS}
 
 
 def frame_start(index):

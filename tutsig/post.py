@@ -4,8 +4,9 @@
 
 reads RECORD (default $SIGNOFF_DIR/frames.txt), splits it into frames, decodes each, prints one line for
 each frame (range, mode, input, code, error) and then the bench's figures as 'name = value' lines.
-Every deck starts with one settling frame from power-up, which is printed and not used. Any missing,
-garbled or short record, or a frame count that differs from the deck's plan, exits non-zero.
+A deck may start with settling frames from power-up (tutsig.plans.SETTLING), which are printed and
+not used. Any missing, garbled or short record, or a frame count that differs from the deck's plan,
+exits non-zero.
 """
 
 import os
@@ -16,14 +17,13 @@ from pathlib import Path
 from . import frames as framing
 from . import trim
 from .decim import DOUT_MAX, DecodeError
-
-SETTLING = 1  # frames from power-up that no figure uses
+from .plans import PLANS, SETTLING
 
 
 def _used(frames, count, bench):
-    used = frames[SETTLING:]
-    if len(used) != count:
-        raise DecodeError(f"bench {bench} plans {count} frames after the settling one; the record has {len(used)}")
+    used = frames[SETTLING[bench]:]
+    if len(used) != count or len(frames) != len(PLANS[bench]):
+        raise DecodeError(f"bench {bench} plans {len(PLANS[bench])} frames, {SETTLING[bench]} of them settling; the record has {len(frames)}")
     return used
 
 
@@ -67,9 +67,9 @@ def offset(frames):
             "vcm_dev_uv": abs(frame.vcm - frame.vcm_src) * 1e6}
 
 
-# The trim deck, per range: two test-mode zeros, one normal zero, four +75% FS and four -75% FS frames,
-# the four a quarter LSB apart about the point.
-TRIM_FRAMES = 11
+# The trim deck, per range: a test-mode zero, a normal zero, two +75% FS and two -75% FS frames, the
+# two half an LSB apart about the point.
+TRIM_FRAMES = 6
 
 
 def trim_figures(frames):
@@ -87,8 +87,8 @@ def trim_figures(frames):
         middle = point([frame for frame in mine if not frame.test and abs(frame.applied) < 0.25])
         plus = point([frame for frame in mine if not frame.test and frame.applied > 0.5])
         minus = point([frame for frame in mine if not frame.test and frame.applied < -0.5])
-        if (len(zero.res), len(middle.res), len(plus.res), len(minus.res)) != (2, 1, 4, 4):
-            raise DecodeError(f"trim: G={g} does not hold 2 test zeros, 1 normal zero, 4 at +75% and 4 at -75%")
+        if (len(zero.res), len(middle.res), len(plus.res), len(minus.res)) != (1, 1, 2, 2):
+            raise DecodeError(f"trim: G={g} does not hold a test zero, a normal zero, 2 at +75% and 2 at -75%")
         words, error = trim.procedure(zero, plus, minus)
         print(f"trim G={g}: offset word {words.offset_word} ({words.offset_lsb:+.3f} LSB), gain word {words.gain_word} "
               f"(x{words.gain:.5f}), third point {error:+.4f} %FS")

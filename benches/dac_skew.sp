@@ -1,0 +1,168 @@
+dac_skew: net DAC charge per transition pair of the quantizer's DAC drivers and DAC switches (DR-7)
+* The quantizer drives a replica of DAC1 (NMOS w=2 to VREFN, PMOS w=4 to VREFP, eight 20 k units to a
+* virtual ground) and of DAC2 (same switches, ten units). Each virtual ground is a fixture source at
+* VCM whose current is measured. IN makes Q follow, for 64 clocks each after the AZ/park release,
+*   A = +1,-1,+1,-1,...        (1/2 transition pair a clock, 32 pairs in its window)
+*   B = +1,+1,+1,+1,-1,-1,-1,-1 (1/8 pair a clock, 8 pairs in its window)
+* Both have density 1/2, so their mean DAC currents differ only by the charge the transitions add:
+*   mean = I0 + (pairs per clock) q / T   =>   q = (I_A - I_B) T / (1/2 - 1/8)
+* asym_ps = q / (2 x 3.125 uA) (DAC1), dac2_asym_ps = q2 / (2 x 2.5 uA) (DAC2: 0.5 V / 200 k): the
+* time by which the y = +1 state outlasts its ideal length per pair, signed (positive: +1 longer).
+* Each window spans 64 whole clocks between mid-clock points in like states of its pattern.
+* Tolerances: reltol 1e-5 and a 0.25 ns step limit (reltol 1e-4 moved asym_ps by ~5 ps).
+* Edge k: CLK rises (50 %) at 10.5 ns + k * 100 ns. Reset as at a frame's end: AZ high for edges 1..3,
+* PARK until edge 4, RSTI until edge 5 (frame clock 0, the preset -1); A is decided at edges 6..73,
+* B at 74..145. Windows: A from edge 8 + 50 ns to edge 72 + 50 ns, B from edge 76 + 50 ns to edge
+* 140 + 50 ns.
+.param vdd=1.8 vcm=0.9 vrefp=1.4 vrefn=0.4 ibias=10u
+.csparam vdd={vdd}
+.include ../ip/quantizer.sp
+
+* supplies and references (the chip's reference, decoupled on chip: plain sources here)
+Vq vddq 0 {vdd}
+Vcm vcm 0 {vcm}
+Vrp vrefp 0 {vrefp}
+Vrn vrefn 0 {vrefn}
+* IB3: the bias block's output sinks {ibias} (10 Mohm shunt: its output resistance)
+Iib3 ib3 0 {ibias}
+Rib3 ib3 0 10meg
+
+* clock: 10 MHz, 1 ns edges, through 50 ohm
+Vclk clks 0 PULSE(0 {vdd} 10n 1n 1n 49n 100n)
+Rclk clks clk 50
+* logic outputs, 1 ns after the clock edge, 0.3 ns edges
+Vrst rsti 0 PWL(0 {vdd} 511n {vdd} 511.3n 0)
+Vpark park 0 PWL(0 {vdd} 411n {vdd} 411.3n 0)
+Vaz az 0 PWL(0 0 111n 0 111.3n {vdd} 411n {vdd} 411.3n 0)
+
+* IN: V2 through 60 kohm (amp2's output), +-50 mV about VCM, set 60 ns after the edge before its
+* decision: VCM + Voff (-50 mV during the patterns) + Vpa (A: +100 mV every other clock) + Vpb (B)
+Vinc ins0 0 {vcm}
+Voff ins1 ins0 PWL(0 0 570.5n 0 571n -0.05 14570n -0.05 14570.5n 0)
+Vpa ins2 ins1 PULSE(0 0.1 570.5n 0.5n 0.5n 99.5n 200n 34)
+Vpb ins ins2 PULSE(0 0.1 7370.5n 0.5n 0.5n 399.5n 800n 9)
+Rin ins in 60k
+
+xq vddq 0 in clk az rsti park ib3 q d1n d1p d2n d2p quantizer
+* Q port load: a logic input (inverter standing for the bridge)
+Xlq q qlb vddq 0 qz_inv wn=0.42 wp=0.84
+
+* wire on each DAC gate line: ~30 fF (MIM standing for the wire)
+XCw1 d1n 0 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+XCw2 d1p 0 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+XCw3 d2n 0 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+XCw4 d2p 0 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+
+* DAC1 replica: switches, R2 = eight 20 k units, virtual ground fixture vg1 at VCM
+XM1n r1a d1n vrefn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ DAC1 switch to VREFN
+XM1p r1a d1p vrefp vddq sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ DAC1 switch to VREFP
+XR11 r1a r1b 0 sky130_fd_pr__res_high_po w=1.41 l=86
+XR12 r1b r1c 0 sky130_fd_pr__res_high_po w=1.41 l=86
+XR13 r1c r1d 0 sky130_fd_pr__res_high_po w=1.41 l=86
+XR14 r1d r1e 0 sky130_fd_pr__res_high_po w=1.41 l=86
+XR15 r1e r1f 0 sky130_fd_pr__res_high_po w=1.41 l=86
+XR16 r1f r1g 0 sky130_fd_pr__res_high_po w=1.41 l=86
+XR17 r1g r1h 0 sky130_fd_pr__res_high_po w=1.41 l=86
+XR18 r1h vg1 0 sky130_fd_pr__res_high_po w=1.41 l=86
+Vvg1 vg1 0 {vcm}
+* DAC2 replica: same switches, R4 = ten 20 k units, fixture vg2 at VCM
+XM2n r2a d2n vrefn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ DAC2 switch to VREFN
+XM2p r2a d2p vrefp vddq sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ DAC2 switch to VREFP
+XR21 r2a r2b 0 sky130_fd_pr__res_high_po w=1.41 l=86
+XR22 r2b r2c 0 sky130_fd_pr__res_high_po w=1.41 l=86
+XR23 r2c r2d 0 sky130_fd_pr__res_high_po w=1.41 l=86
+XR24 r2d r2e 0 sky130_fd_pr__res_high_po w=1.41 l=86
+XR25 r2e r2f 0 sky130_fd_pr__res_high_po w=1.41 l=86
+XR26 r2f r2g 0 sky130_fd_pr__res_high_po w=1.41 l=86
+XR27 r2g r2h 0 sky130_fd_pr__res_high_po w=1.41 l=86
+XR28 r2h r2i 0 sky130_fd_pr__res_high_po w=1.41 l=86
+XR29 r2i r2j 0 sky130_fd_pr__res_high_po w=1.41 l=86
+XR210 r2j vg2 0 sky130_fd_pr__res_high_po w=1.41 l=86
+Vvg2 vg2 0 {vcm}
+
+.save v(clk) v(q) v(d1n) v(d1p) v(d2n) v(d2p) i(Vvg1) i(Vvg2)
+.options method=gear reltol=1e-5 abstol=1e-14
+.tran 0.05n 14620n 0 0.25n
+
+.control
+set num_threads=1
+run
+let hv = vdd/2
+* y = +1 current: DAC1 draws from its virtual ground (to VREFN), DAC2 feeds it (from VREFP)
+let ip1 = -i(Vvg1)
+let ip2 = i(Vvg2)
+meas tran ia1 avg ip1 from=860.5n to=7260.5n
+meas tran ib1 avg ip1 from=7660.5n to=14060.5n
+meas tran ia2 avg ip2 from=860.5n to=7260.5n
+meas tran ib2 avg ip2 from=7660.5n to=14060.5n
+* DAC levels from B's runs (3 clocks of +1 from edge 74 + 50 ns, 3 of -1 from edge 78 + 50 ns)
+meas tran h1 avg ip1 from=7460.5n to=7760.5n
+meas tran l1 avg ip1 from=7860.5n to=8160.5n
+meas tran h2 avg ip2 from=7460.5n to=7760.5n
+meas tran l2 avg ip2 from=7860.5n to=8160.5n
+let q1 = (ia1 - ib1) * 100e-9 / (0.5 - 0.125)
+let q2 = (ia2 - ib2) * 100e-9 / (0.5 - 0.125)
+let a1 = q1 / (2 * 3.125e-6) * 1e12
+let a2 = q2 / (2 * 2.5e-6) * 1e12
+let lev1 = (h1 - l1) / 2 * 1e6
+let lev2 = (h2 - l2) / 2 * 1e6
+echo "asym_ps = $&a1"
+echo "dac2_asym_ps = $&a2"
+echo "dac1_level_ua = $&lev1"
+echo "dac2_level_ua = $&lev2"
+* pattern check: Q 60 ns after each edge 6..145 is A's, then B's y (1 = +1); pattern_ok = 1 if all are
+let pok = 1
+let k = 6
+while k < 146
+  let tchk = k * 100e-9 + 10.5e-9 + 60e-9
+  meas tran qv find v(q) at=$&tchk
+  let want = 0
+  if k < 74
+    if k - 2 * floor(k / 2) = 0
+      let want = 1
+    end
+  else
+    let m = k - 74
+    if m - 8 * floor(m / 8) < 4
+      let want = 1
+    end
+  end
+  let got = 0
+  if qv > hv
+    let got = 1
+  end
+  if got <> want
+    let pok = 0
+  end
+  let k = k + 1
+end
+echo "pattern_ok = $&pok"
+* tau: CLK 50 % to each DAC gate's 50 % crossing at edges 10 (Q rises) and 11 (Q falls)
+let taumax = 0
+let taumin = 1
+let k = 10
+while k < 12
+  let tclk = k * 100e-9 + 10e-9
+  let tend = tclk + 30e-9
+  meas tran tc when v(clk)=$&hv rise=1 from=$&tclk to=$&tend
+  meas tran t1 when v(d1n)=$&hv cross=1 from=$&tclk to=$&tend
+  meas tran t2 when v(d1p)=$&hv cross=1 from=$&tclk to=$&tend
+  meas tran t3 when v(d2n)=$&hv cross=1 from=$&tclk to=$&tend
+  meas tran t4 when v(d2p)=$&hv cross=1 from=$&tclk to=$&tend
+  let d = vector(4)
+  let d[0] = t1 - tc
+  let d[1] = t2 - tc
+  let d[2] = t3 - tc
+  let d[3] = t4 - tc
+  let taumax = max(taumax, vecmax(d))
+  let taumin = min(taumin, vecmin(d))
+  let k = k + 1
+end
+let tau = taumax * 1e9
+let spread = (taumax - taumin) * 1e9
+echo "tau_ns = $&tau"
+echo "tau_spread_ns = $&spread"
+* quit: in batch mode ngspice would otherwise run the deck's analysis a second time
+quit
+.endc
+.end

@@ -1,0 +1,37 @@
+"""The converting decks are what their generator writes from the plans, and every plan's frames go
+through its bench's post-processing."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from tutsig import frames as framing
+from tutsig import post
+from tutsig.plans import PLANS, SETTLING
+from test_frames import VDD, ideal_bits, record
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def _generator():
+    spec = importlib.util.spec_from_file_location("gen_decks", ROOT / "benches" / "gen_decks.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("name", sorted(PLANS))
+def test_committed_deck_is_generated(name):
+    assert (ROOT / "benches" / f"{name}.sp").read_text() == _generator().deck(name)
+
+
+@pytest.mark.parametrize("name", sorted(set(PLANS) - {"power"}))
+def test_plan_goes_through_post(tmp_path, name):
+    # Each frame's bits are the ideal loop's for its input (clamped inside the loop's range).
+    plan = [(g, test, 0.0 if test else x, ideal_bits(max(-0.9, min(0.9, 0.8 * (0.0 if test else x)))))
+            for g, test, x in PLANS[name]]
+    found = framing.split(framing.read(record(tmp_path / "r.txt", plan)), VDD)
+    assert len(found) == len(PLANS[name]) and SETTLING[name] in (0, 1)
+    figures = post.BENCHES[name](found)
+    assert figures and all(value == value for value in figures.values())

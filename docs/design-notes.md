@@ -2,16 +2,21 @@
 
 Each entry names the bench or run that showed it.
 
-## The frame's first decision missed the preset (logic and quantizer timing)
-- Seen: a behavioural stand-in of the modulator run through the ramp deck and the real control logic
-  (a check of the bench chain, not committed): the first decision of every frame read 1, and the
-  decoder refused the frames as misaligned.
-- Cause: the quantizer's decision flip-flop runs on a clock delayed a few ns after CLK, so that the
-  DAC edge does not depend on the latch's regeneration time. RSTI falls about 0.5 ns after the frame's
-  first edge, before the delayed clock samples it: the preset was never captured at that edge.
-- Fix: the logic drives a separate PRESET, RSTI held one clock longer (counts 128..131 and 0), into the
-  quantizer's preset input. The frame's first decision is then always y = -1, whatever the previous
-  frame ended in (the review case on the previous frame's last bit).
+## The frame's first decision and the DAC park missed their clock (logic and quantizer timing)
+- Seen: first on a behavioural stand-in of the modulator run through the ramp deck and the real
+  control logic (a check of the bench chain, not committed): the first decision of every frame read
+  1, and the decoder refused the frames as misaligned. Then on the transistors, with an early cut of
+  the quantizer, in an offset deck at tt run by hand: V1 stood 16 mV off VCM just before the frame
+  while C1 was still shorted, and the first frame after power-up read 1% FS away from the next.
+- Cause: the quantizer's decision and park flip-flops run on a clock delayed a few ns after CLK (so
+  that the DAC edge does not depend on the latch's regeneration time). Sampled there, RSTI and PARK
+  had already changed at that same edge: the preset was missed at the frame's first edge, and the DACs
+  parked one clock early (dropping the last decision) and were released one clock early, driving the
+  preset into the shorted C1.
+- Fix: the quantizer takes RSTI, PARK and AZ on the falling clock edge first, so its delayed-clock
+  flip-flops see count n's value at edge n+1 whatever the logic's delay: the DACs park from 128 + tau
+  to 0 + tau, and the preset holds from 129 + tau to 1 + tau, so the frame's first decision is always
+  y = -1 whatever the previous frame ended in (the review case on the previous frame's last bit).
 
 ## amp2: gate hold for the loop-gain run (amp2_loop bench)
 - Seen: with the stored gate voltages held through 1e12 ohm, the AC run put OUT at the 1.8 V rail.
@@ -74,3 +79,56 @@ Each entry names the bench or run that showed it.
 - Cause: the pfet well tie, one LVT 0.42/4 um, leaked 0.2 nA into VG per off switch at 85 C:
   leak_pct 0.049% FS.
 - Fix: two 0.42/10 um devices in series: 0.0058% FS.
+
+
+## Quantizer: flip-flop node named like a port (quant, tt)
+- Seen: the clock stuck at 0.69 V.
+- Cause: an internal node `c` merged with the port `C` (SPICE names ignore case), so a feedback
+  inverter fought the clock; the internal `q` had also merged with the Q port.
+- Fix: the internal nodes renamed.
+
+## Quantizer: autozero opened during a StrongARM kick (quant, tt)
+- Seen: the dummy gain stage's threshold shifted by 123 mV.
+- Cause: AZ opened just after CLK rose, while the StrongARM regenerated; its one-sided kick was
+  frozen into the stored threshold.
+- Fix: AZ is taken on CLK falling (mid-clock).
+
+## Quantizer: StrongARM reset kick reached V2 (quant, tt)
+- Seen: 330 mV spikes at IN through the bench's 60 k source.
+- Cause: with the autozero switch closed, the reset kick passed into the floating input node and out.
+- Fix: the StrongARM is held in reset while the autozero switches are closed.
+
+## Quantizer: main and dummy stages answered the kick differently (quant, tt)
+- Seen: 17 mV inputs decided the wrong way.
+- Cause: through the gain stage's Cgd, the main stage (its input soft through 60 k) and the dummy
+  (input capacitor to VSSA) took the evaluation kick differently.
+- Fix: the StrongARM's input pair shrunk to w = 0.5, and 50 fF from each stage input to VSSA.
+
+## Quantizer: StrongARM repeated its last decision (quant, tt)
+- Cause: a NOR SR latch directly on the StrongARM's outputs loaded them by its state (a series PMOS on
+  or off), worth up to about 15 mV of input.
+- Fix: equal inverters on both outputs, then a NAND SR latch.
+
+## Bias: mirror ratio 1.77 and no headroom for the IBIAS sink (quant, ss)
+- Cause: a w = 1 PMOS against w = 8 gave 1.77, not 1 (narrow-width effect); long pfet_01v8
+  (|Vt| 1.0-1.2 V at long L) left the chip's IBIAS sink 0.19 V at ss.
+- Fix: pfet_01v8_lvt unit devices, every ratio by count of equal units.
+
+## DAC drivers: DR-7 asymmetry moved with corner, -84 to +83 ps (dac_skew)
+- Cause: after a tune at tt alone, odd numbers of stages and slow driver edges left the VREFN
+  switch (which needs its gate near 75% of VDD) turning on late at ss.
+- Fix: strong final drivers (about 50 ps edges), and a flip-flop whose slave is written on both sides
+  at once, so each DAC state starts and ends through paths with equal numbers of NMOS- and
+  PMOS-driven edges: +14.8/-17.5/+14.5 ps (tt/ss/ff) for DAC1.
+
+## Quantizer bench: +-1 mV missed at ss (quant, ss)
+- Cause: the bench's first autozero started far from its final point and had not settled (the slow
+  direction runs on about 1 uA).
+- Fix: the bench autozeroes once before the test, as a previous frame would, and its second
+  autozero starts 300 mV away in the slow direction.
+
+## Converting decks ran their transient twice (every converting bench)
+- Seen: "This VVP simulation has already run" in the logs, and runs twice as long as their step count.
+- Cause: in batch mode ngspice runs a deck's dot analyses again after its .control block, whose own
+  `run` had already done them.
+- Fix: `quit` at the end of each .control block.
