@@ -9,10 +9,9 @@
 
 .include ../ip/tutsig.sp
 
-* Simulator options for the long converting transients: device bypass (a device whose terminal
-* voltages have not moved is not evaluated again) halves the run time here, and the step is bounded
-* at 20 ns between the clock's edges.
-.option bypass=1
+* Simulator options: ngspice's default tolerances. Device bypass cut the run time by a quarter but
+* moved a frame's result by 6 codes (0.05% FS) against runs with bypass off or reltol = 2e-4, which
+* agree with each other; looser tolerances moved it by 50 codes. So neither is used.
 
 VVDDA vdda 0 {vdd}
 VVCM vcm_src 0 {vcm}

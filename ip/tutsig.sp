@@ -17,6 +17,26 @@
 .include bias.sp
 .include wires/tutsig_wires.sp
 
+* C1's reset switch: a low-threshold transmission gate at the virtual ground, its bodies switched
+* (the plan's switch rule, and the body-diode case of the second review): while on, the nfet body and
+* the pfet well sit on VG, so no body effect raises the threshold at ss/1.62 V/-20 C; while off they
+* go to VSSA and VDDA, so V1's swing of +-0.3 V about VG forward-biases no junction into VG.
+* nfet_01v8_lvt w=20 l=0.3 and pfet_01v8_lvt w=20 l=0.35: l above the minimum, where the short lvt
+* nfet's threshold rises at ss/-20 C; 20 um each for a few hundred ohm at ss. Off, the gates sit 0.9 V
+* beyond threshold, so channel leakage is nil; the junctions leak to the rails, not into VG.
+.subckt c1_reset VG V1 EN ENB VDDA VSSA
+XMN V1 EN  VG nb sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMP V1 ENB VG nw sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* body ties: they carry only junction current; minimum width, long L
+XTNON nb EN  VG   nb   sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTNOF nb ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the well tie to VG: two pfet_01v8_lvt 0.42/10 in series (a standard pfet will not turn on with
+* 0.9 V of drive at ss; the stack keeps its off-state leakage into VG at ff/85 C small)
+XTPON1 nw ENB tpm nw sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTPON2 tpm ENB VG nw sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTPOF nw EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends c1_reset
+
 .subckt tutsig VDDA VSSA VIN VCM VREFP VREFN IBIAS CLK RSTI AZ PARK TSEL
 + GSEL0 GSEL1 GSEL2 GSEL3 GSEL4 GSEL5 GSEL6 GSEL7 Q
 
@@ -30,17 +50,18 @@ xbias VDDA VSSA IBIAS IB1 IB2 IB3 bias
 * Integrator 1 capacitor: 4 pF sets b1 = 3.125 uA x 100 ns / 4 pF = 78 mV a clock, so V1 swings
 * about +-0.25 V (3.3 b1) for inputs to +-FS.
 xc1 VG V1 sky130_fd_pr__cap_mim_m3_1 w=44.4 l=44.4
-* C1 reset switch: shorts C1 in the 4 reset clocks so OTA1 is a follower (V1 = VCM + Vos1).
-* LVT devices for gate drive at ss/1.62 V/-20 C; l = 0.5 so the off-state leakage from VG at ff/85 C
-* stays at tens of pA (an integrator leak of a few 1e-3 % FS). On-resistance (a few kohm) x 4 pF is
-* far inside the 400 ns reset.
-xmrn VG RST V1 VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrp VG RSTB V1 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Its driver: two minimum inverters from RSTI (the logic's output) give RSTB and RST.
+* C1 reset switch (c1_reset below): shorts C1 in the 4 reset clocks so OTA1 is a follower. The input
+* current (up to 2.5 uA at +-FS) keeps flowing through it in reset, so its resistance sets V1's
+* starting point: V1(0) - VG = -I_in R_sw, a start of x1 that grows with the input. 21 kohm (a weak
+* switch at ss) gave 52 mV at +FS and a nonlinear start, 0.45% FS of INL at ss; a few hundred ohm,
+* strongly on and so linear, gives under 1 mV and a gain error of a few 0.01%.
+xrst VG V1 RST RSTB VDDA VSSA c1_reset
+* Its driver: two inverters from RSTI (the logic's output) give RSTB and RST; 1/2 um at the second
+* stage for the 20 um switch gates (about 60 fF).
 xmd1n RSTB RSTI VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmd1p RSTB RSTI VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmd2n RST RSTB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmd2p RST RSTB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmd2n RST RSTB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd2p RST RSTB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Integrator 2: R3 = 3 units from V1, R4 = 10 units from DAC2, C2 = 4 pF. Units are 20 k res_high_po
 * of w = 1 um, l = 60.3 um (325 ohm/sq body plus one head); only the ratio R3/R4 and R3 C2 matter here,

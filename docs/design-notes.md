@@ -132,3 +132,13 @@ Each entry names the bench or run that showed it.
 - Cause: in batch mode ngspice runs a deck's dot analyses again after its .control block, whose own
   `run` had already done them.
 - Fix: `quit` at the end of each .control block.
+
+## C1's reset switch was too weak at ss: 0.45% FS of INL (ramp, ss)
+- Seen: INL 0.45% FS at G=0 and 0.70% at G=7 at ss (0.02-0.04% at tt and ff), with an even-order
+  bow; in reset V1 stood 52 mV below VG at +FS.
+- Cause: the input current (2.5 uA at full scale) keeps flowing into VG through C1's reset switch in
+  the reset clocks, so the switch's resistance sets the frame's starting point: x1(0) grows with the
+  input. The first cut was a small LVT pair with its bodies on the rails; with body effect it was
+  about 21 kohm and weakly on at ss/1.62 V/-20 C, so the start was large and nonlinear in the input.
+- Fix: a 20 um / 20 um LVT transmission gate with switched bodies (on: at VG; off: at the rails), the
+  same rule as the other precision switches: 0.6 mV in reset at +FS at ss.
