@@ -142,3 +142,21 @@ Each entry names the bench or run that showed it.
   about 21 kohm and weakly on at ss/1.62 V/-20 C, so the start was large and nonlinear in the input.
 - Fix: a 20 um / 20 um LVT transmission gate with switched bodies (on: at VG; off: at the rails), the
   same rule as the other precision switches: 0.6 mV in reset at +FS at ss.
+
+## The frame after a -150% FS frame read 4.1% FS off (overrange, tt) - open
+- Seen: +37.5% FS read +41.6% after a -150% FS frame; after +150% FS it read within 0.08%.
+- Cause: at -150% FS amp2 saturates (V2 at 0 V) and R3 pulls its summing node X to 1.44 V. Its
+  3-clock autozero, whose pull-up is the class-A PMOS alone, brought V2 only to 0.39 V of its 0.68 V
+  (helper bench: 0.95 mV of error from a 0.3 V start at ss, so 0 V is beyond it); in the next frame X
+  stood 80-160 mV from V1, a large error current into the second integrator.
+- Fix (not made yet; the row stands in the pending list): discharge C2 (tie V2 to X) in the first reset
+  clock so that the autozero starts from V2 near V1, or clamp V2 above about 0.35 V.
+
+## INL 0.225% FS at G=7 at ss (ramp, ss) - open
+- Seen: the G=7 zero point reads 0.22% FS above the line through the other four; G=0 at ss and both
+  ranges at tt and ff are within 0.07%. The trim third point (0.215%) and the bow (0.063%) at G=7 at ss
+  show the same.
+- Cause: not found yet. A candidate: OTA1's virtual ground moves by a few mV at each DAC edge; any
+  asymmetry between rising and falling edges leaves a charge per transition that grows with
+  1/R1 + 1/R2 (4.5 times larger at G=7 than at G=0) and with OTA1's slower settling at ss, and a
+  charge per transition bows the curve, most at zero input where transitions are densest.

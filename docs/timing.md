@@ -1,0 +1,15 @@
+# Run times
+
+Measured on this machine (8 cores, ngspice 45, one thread an ngspice run, eight runs side by side)
+in the `signoff run signoff/tutsig.toml` of `.ci/run` on a clean clone of commit 3ad8f4a, started
+2026-12-21 22:04 UTC; times from the run folders' deck and log files.
+
+| Bench | Frames a run | Runs | Time a run | Time a transistor frame |
+|---|---|---|---|---|
+| offset (one frame after the power-up reset) | 1 | 60 (20 samples x 3 corners) | 112-121 s | 103-111 s |
+| ramp | 11 | 3 | 1023-1117 s | 93-102 s |
+| overrange | 5 | 1 | 512 s | 102 s |
+| test_switch | 7 | 1 | 780 s | 111 s |
+
+One transistor frame (13.2 us: 128 conversion and 4 reset clocks of the whole modulator, about 430
+MOS devices, with the logic in d_cosim) takes about 100-110 s of ngspice time.
