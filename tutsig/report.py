@@ -12,6 +12,7 @@ of report.json, and the commit that the run's tree was at.
 
 import csv
 import json
+import re
 import subprocess
 import sys
 import tomllib
@@ -64,23 +65,26 @@ def table(folder):
         for entry in csv.DictReader(stream):
             values.setdefault(entry["row"], []).append(entry)
     items = {item["name"]: item for item in report["checks"].get("spec", {}).get("items", [])}
-    lines = ["| Row | What | Worst value | Limit | Where (corner) | From | Status |", "|---|---|---|---|---|---|---|"]
+    lines = ["| Row | What | Worst value | Limit | Worst at | Corners run | From | Status |", "|---|---|---|---|---|---|---|---|"]
     for row in rows():
         name, item = row["name"], items.get(row["name"], {})
         status = item.get("status", "")
         status = ("open: " + item["pending"]) if "pending" in item else status
         found = values.get(name, [])
         if found:
-            worst = item.get("text", "").split(" (")[0] or found[0]["value"]
+            text = item.get("text", "")
+            worst = text.split(" (")[0] or found[0]["value"]
+            at = re.search(r"\) at ([^;]+)", text)
             where = sorted({entry["where"].split(",")[0].split(" sample")[0] for entry in found})
             lines.append(f"| {name} | {row.get('about', '')} | {worst} | {_limit(row)} {row.get('unit', '')} | "
-                         f"{', '.join(where)} | {_source(row, found[0]['netlist'])} | {status or 'stretch'} |")
+                         f"{at[1] if at else '-'} | {', '.join(where)} | {_source(row, found[0]['netlist'])} | {status or 'stretch'} |")
         else:
             reason = item.get("text", "not measured")
-            lines.append(f"| {name} | {row.get('about', '')} | - | {_limit(row)} {row.get('unit', '')} | - | - | "
+            lines.append(f"| {name} | {row.get('about', '')} | - | {_limit(row)} {row.get('unit', '')} | - | - | - | "
                          f"{status or 'stretch'}: {reason[:160]} |")
     stamp = datetime.fromtimestamp((folder / "report.json").stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    # The commit of the tree that ran: the run folder lies inside that tree's build/ folder.
+    commit = subprocess.run(["git", "-C", str(folder), "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     head = (f"From `signoff run signoff/tutsig.toml` of {stamp}, on the tree of commit {commit or 'unknown'} "
             f"(verdict: SIGNOFF {report['verdict']}). Written by `python3 -m tutsig.report` from signoff's "
             "report.json and spec/values.csv; not edited by hand.")
