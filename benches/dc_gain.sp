@@ -5,7 +5,7 @@ dc_gain: afe_core DC gain ratio of every range to G=0 (one mismatch sample per r
 * points VIN = VCM +- 37.5 mV (inside every range's full scale; both signs, so offset cancels), and
 * ratio_err_gN_pct = 100 (gain(N)/gain(0) / (8/(8-N)) - 1). Mismatch is kept across the alters.
 .param vdd=1.8 vcm=0.9 vrefp=1.4 vrefn=0.4 ibias=10u
-.include ../ip/afe_core.sp
+.include ../ip/afe.sp
 .option reltol=1e-7 abstol=1e-15 vntol=1e-10
 
 * supplies and references (stimulus)
@@ -32,7 +32,7 @@ Vg7  gs7 0 0
 Vdn  d1n 0 0
 Vdp  d1p 0 {vdd}
 * ports: VDDA VSSA VIN VCM VREFP VREFN VG V1 TSEL GSEL0..GSEL7 D1N D1P IB1
-XDUT vdda 0 vin vcm vrefp vrefn vg v1 ts gs0 gs1 gs2 gs3 gs4 gs5 gs6 gs7 d1n d1p ib1 afe_core
+XDUT vdda 0 vin vcm vrefp vrefn vg v1 ts gs0 gs1 gs2 gs3 gs4 gs5 gs6 gs7 d1n d1p ib1 afe
 * DC feedback fixture: one 20 k res_high_po unit from V1 to VG
 XRF   v1 vg 0 sky130_fd_pr__res_high_po w=2.2 l=134.29
 

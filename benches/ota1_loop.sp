@@ -4,7 +4,7 @@ ota1_loop: OTA1 in integrator 1, in place (afe_core at G=0, DAC1 parked): loop g
 * plus the bias current it takes), vos_mv (systematic input offset VG - VCM at the nominal point).
 .param vdd=1.8 vcm=0.9 vrefp=1.4 vrefn=0.4 ibias=10u
 .param vsh=0
-.include ../ip/afe_core.sp
+.include ../ip/afe.sp
 
 * supplies and references (the chip's references, ideal here: stimulus)
 Vdd   vdda  0 {vdd}
@@ -26,7 +26,7 @@ Vg0 gs0 0 {vdd}
 Vgz gsz 0 0
 Vd1p d1p 0 {vdd}
 * ports: VDDA VSSA VIN VCM VREFP VREFN VG V1 TSEL GSEL0..GSEL7 D1N D1P IB1
-XDUT vdda 0 vin vcm vrefp vrefn vg v1 gsz gs0 gsz gsz gsz gsz gsz gsz gsz gsz d1p ib1 afe_core
+XDUT vdda 0 vin vcm vrefp vrefn vg v1 gsz gs0 gsz gsz gsz gsz gsz gsz gsz gsz d1p ib1 afe
 
 * loop-gain probe at V1: v1 = OTA1 output (driving side), y = its load (return side)
 Vt    y  v1 dc 0 ac 0

@@ -6,7 +6,7 @@ switches: afe_core switch resistances (Stest, gain switches, Szero, DAC1) and OF
 * so VG is OTA1's own virtual ground. Instance B (test mode): VG held by a fixture source 100 mV below
 * VCM, so that a known current flows through Szero and one ladder unit (G=7).
 .param vdd=1.8 vcm=0.9 vrefp=1.4 vrefn=0.4 ibias=10u
-.include ../ip/afe_core.sp
+.include ../ip/afe.sp
 .option reltol=1e-7 abstol=1e-15 vntol=1e-10
 
 * supplies and references (stimulus)
@@ -39,13 +39,13 @@ Vhi  hi  0 {vdd}
 Vlo  lo  0 0
 
 * instance A. ports: VDDA VSSA VIN VCM VREFP VREFN VG V1 TSEL GSEL0..GSEL7 D1N D1P IB1
-XA vdda 0 vin vcm vrefp vrefn vga v1a ts gs0 gs1 gs2 gs3 gs4 gs5 gs6 gs7 d1n d1p iba afe_core
+XA vdda 0 vin vcm vrefp vrefn vga v1a ts gs0 gs1 gs2 gs3 gs4 gs5 gs6 gs7 d1n d1p iba afe
 * DC feedback fixture: one res_high_po unit from V1 to VG, with a 0 V ammeter for the VG-node current
 XRF   v1a  fba 0 sky130_fd_pr__res_high_po w=2.2 l=134.29
 Vama  fba  vga 0
 
 * instance B: test mode, G = 7, DAC parked; VG held 100 mV below VCM by a fixture source (ammeter)
-XB vdda 0 vin vcm vrefp vrefn vgb v1b hi lo lo lo lo lo lo lo hi lo hi ibb afe_core
+XB vdda 0 vin vcm vrefp vrefn vgb v1b hi lo lo lo lo lo lo lo hi lo hi ibb afe
 Vgb   vgb  0 {vcm - 0.1}
 
 .control
@@ -110,7 +110,7 @@ alter vg6 dc=0
 alter vg7 dc=0
 op
 ac lin 1 10 10
-let gp = 100*abs((v(xa.t8) - v(vga))/(v(xa.lt) - v(xa.t8)))
+let gp = 100*abs((v(xa.xcore.t8) - v(vga))/(v(xa.lt) - v(xa.xcore.t8)))
 echo "gsw_g0_pct = $&gp"
 let gold = $gmax
 if gp > gold
@@ -127,7 +127,7 @@ alter vg6 dc=0
 alter vg7 dc=0
 op
 ac lin 1 10 10
-let gp = 100*abs((v(xa.t7) - v(vga))/(v(xa.lt) - v(xa.t7)))
+let gp = 100*abs((v(xa.xcore.t7) - v(vga))/(v(xa.lt) - v(xa.xcore.t7)))
 echo "gsw_g1_pct = $&gp"
 let gold = $gmax
 if gp > gold
@@ -144,7 +144,7 @@ alter vg6 dc=0
 alter vg7 dc=0
 op
 ac lin 1 10 10
-let gp = 100*abs((v(xa.t6) - v(vga))/(v(xa.lt) - v(xa.t6)))
+let gp = 100*abs((v(xa.xcore.t6) - v(vga))/(v(xa.lt) - v(xa.xcore.t6)))
 echo "gsw_g2_pct = $&gp"
 let gold = $gmax
 if gp > gold
@@ -161,7 +161,7 @@ alter vg6 dc=0
 alter vg7 dc=0
 op
 ac lin 1 10 10
-let gp = 100*abs((v(xa.t5) - v(vga))/(v(xa.lt) - v(xa.t5)))
+let gp = 100*abs((v(xa.xcore.t5) - v(vga))/(v(xa.lt) - v(xa.xcore.t5)))
 echo "gsw_g3_pct = $&gp"
 let gold = $gmax
 if gp > gold
@@ -178,7 +178,7 @@ alter vg6 dc=0
 alter vg7 dc=0
 op
 ac lin 1 10 10
-let gp = 100*abs((v(xa.t4) - v(vga))/(v(xa.lt) - v(xa.t4)))
+let gp = 100*abs((v(xa.xcore.t4) - v(vga))/(v(xa.lt) - v(xa.xcore.t4)))
 echo "gsw_g4_pct = $&gp"
 let gold = $gmax
 if gp > gold
@@ -195,7 +195,7 @@ alter vg6 dc=0
 alter vg7 dc=0
 op
 ac lin 1 10 10
-let gp = 100*abs((v(xa.t3) - v(vga))/(v(xa.lt) - v(xa.t3)))
+let gp = 100*abs((v(xa.xcore.t3) - v(vga))/(v(xa.lt) - v(xa.xcore.t3)))
 echo "gsw_g5_pct = $&gp"
 let gold = $gmax
 if gp > gold
@@ -212,7 +212,7 @@ alter vg6 dc=$vddv
 alter vg7 dc=0
 op
 ac lin 1 10 10
-let gp = 100*abs((v(xa.t2) - v(vga))/(v(xa.lt) - v(xa.t2)))
+let gp = 100*abs((v(xa.xcore.t2) - v(vga))/(v(xa.lt) - v(xa.xcore.t2)))
 echo "gsw_g6_pct = $&gp"
 let gold = $gmax
 if gp > gold
@@ -229,7 +229,7 @@ alter vg6 dc=0
 alter vg7 dc=$vddv
 op
 ac lin 1 10 10
-let gp = 100*abs((v(xa.t1) - v(vga))/(v(xa.lt) - v(xa.t1)))
+let gp = 100*abs((v(xa.xcore.t1) - v(vga))/(v(xa.lt) - v(xa.xcore.t1)))
 echo "gsw_g7_pct = $&gp"
 let gold = $gmax
 if gp > gold

@@ -11,38 +11,19 @@
 * Loop constants (the decimator's w rests on them): C1 = C2 = 4 pF, R = 20 k, R2 = 8 R (in afe_core),
 * R3 = 3 R, R4 = 10 R, so a2/(b1 c2) = 8 R C1 R3/(R4 T) = 1.92 at T = 100 ns.
 
-.include afe_core.sp
+.include afe.sp
 .include amp2.sp
 .include quantizer.sp
 .include bias.sp
 .include wires/tutsig_wires.sp
 
-* C1's reset switch: a low-threshold transmission gate at the virtual ground, its bodies switched
-* (the plan's switch rule, and the body-diode case of the second review): while on, the nfet body and
-* the pfet well sit on VG, so no body effect raises the threshold at ss/1.62 V/-20 C; while off they
-* go to VSSA and VDDA, so V1's swing of +-0.3 V about VG forward-biases no junction into VG.
-* nfet_01v8_lvt w=20 l=0.3 and pfet_01v8_lvt w=20 l=0.35: l above the minimum, where the short lvt
-* nfet's threshold rises at ss/-20 C; 20 um each for a few hundred ohm at ss. Off, the gates sit 0.9 V
-* beyond threshold, so channel leakage is nil; the junctions leak to the rails, not into VG.
-.subckt c1_reset VG V1 EN ENB VDDA VSSA
-XMN V1 EN  VG nb sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMP V1 ENB VG nw sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* body ties: they carry only junction current; minimum width, long L
-XTNON nb EN  VG   nb   sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTNOF nb ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* the well tie to VG: two pfet_01v8_lvt 0.42/10 in series (a standard pfet will not turn on with
-* 0.9 V of drive at ss; the stack keeps its off-state leakage into VG at ff/85 C small)
-XTPON1 nw ENB tpm nw sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTPON2 tpm ENB VG nw sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTPOF nw EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends c1_reset
 
 .subckt tutsig VDDA VSSA VIN VCM VREFP VREFN IBIAS CLK RSTI AZ PARK TSEL
 + GSEL0 GSEL1 GSEL2 GSEL3 GSEL4 GSEL5 GSEL6 GSEL7 Q
 
 * Leaf blocks
 xafe VDDA VSSA VIN VCM VREFP VREFN VG V1 TSEL GSEL0 GSEL1 GSEL2 GSEL3 GSEL4 GSEL5 GSEL6 GSEL7
-+ D1N D1P IB1 afe_core
++ D1N D1P IB1 afe
 xamp2 VDDA VSSA X V2 V1 AZ IB2 amp2
 xq VDDA VSSA V2 CLK AZ RSTI PARK IB3 Q D1N D1P D2N D2P quantizer
 xbias VDDA VSSA IBIAS IB1 IB2 IB3 bias
@@ -55,7 +36,7 @@ xc1 VG V1 sky130_fd_pr__cap_mim_m3_1 w=44.4 l=44.4
 * starting point: V1(0) - VG = -I_in R_sw, a start of x1 that grows with the input. 21 kohm (a weak
 * switch at ss) gave 52 mV at +FS and a nonlinear start, 0.45% FS of INL at ss; a few hundred ohm,
 * strongly on and so linear, gives under 1 mV and a gain error of a few 0.01%.
-xrst VG V1 RST RSTB VDDA VSSA c1_reset
+xrst VG V1 RST RSTB VDDA VSSA sw_tgb wn=20 wp=20 nlen=0.3
 * Its driver: two inverters from RSTI (the logic's output) give RSTB and RST; 1/2 um at the second
 * stage for the 20 um switch gates (about 60 fF).
 xmd1n RSTB RSTI VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
