@@ -6,6 +6,8 @@
 #                 pending list; fails when a test fails or signoff says FAIL
 #   make decks    rewrite the converting benches from their frame plans (tutsig/plans.py)
 #   make rtl      compile the control logic for ngspice's d_cosim
+#   make crossings  each block's shortest bench at the crossings of the specification's ranges
+#                 (corners/crossings.toml, outside CI)
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -13,7 +15,7 @@ CONFIG := signoff/tutsig.toml
 VVP := build/rtl/tutsig_ctrl.vvp
 TB := build/rtl/tb_tutsig_ctrl.vvp
 
-.PHONY: all main rtl decks pytest logic-test signoff pending test results clean
+.PHONY: all main rtl decks pytest logic-test signoff pending test results crossings clean
 
 all: main
 
@@ -49,6 +51,9 @@ pending:
 	@cat signoff/pending
 
 test: pytest logic-test signoff pending
+
+crossings:
+	signoff run corners/crossings.toml
 
 results:
 	$(PYTHON) -m tutsig.report

@@ -57,26 +57,26 @@ Rib2 ib2m 0 10meg
 Xdut vdda 0 x out v1 az ib2 amp2
 
 * --- integrator 2 around it (the level above) ----------------------------------------------------
-* C2 = 4 pF: 44.6 x 44.6 um cap_mim_m3_1 (2 fF/um^2 + perimeter), from X to OUT through the probe.
-XC2 x outc sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+* C2 = 4 pF: 44.4 x 44.4 um cap_mim_m3_1 (2 fF/um^2 + perimeter), from X to OUT through the probe.
+XC2 x outc sky130_fd_pr__cap_mim_m3_1 w=44.4 l=44.4
 * Loop probe at OUT -> C2 (measurement fixture): 0 V in transient; AC 1 V series, then AC 1 A shunt.
 Vinj outc out dc 0 ac 1
 Iinj 0 out dc 0 ac 0
-* R3 = 3 units of 20 kohm (res_high_po w=2.2 l=134, the converter's unit), each its own instance.
-XR3a x r3a 0 sky130_fd_pr__res_high_po w=2.2 l=134
-XR3b r3a r3b 0 sky130_fd_pr__res_high_po w=2.2 l=134
-XR3c r3b v1 0 sky130_fd_pr__res_high_po w=2.2 l=134
+* R3 = 3 units of 20 kohm, the top level's own 1/60.3 um res_high_po, each its own instance.
+XR3a x r3a 0 sky130_fd_pr__res_high_po w=1 l=60.3
+XR3b r3a r3b 0 sky130_fd_pr__res_high_po w=1 l=60.3
+XR3c r3b v1 0 sky130_fd_pr__res_high_po w=1 l=60.3
 * R4 = 10 units from X to the DAC2 switch output.
-XR4a x r4a 0 sky130_fd_pr__res_high_po w=2.2 l=134
-XR4b r4a r4b 0 sky130_fd_pr__res_high_po w=2.2 l=134
-XR4c r4b r4c 0 sky130_fd_pr__res_high_po w=2.2 l=134
-XR4d r4c r4d 0 sky130_fd_pr__res_high_po w=2.2 l=134
-XR4e r4d r4e 0 sky130_fd_pr__res_high_po w=2.2 l=134
-XR4f r4e r4f 0 sky130_fd_pr__res_high_po w=2.2 l=134
-XR4g r4f r4g 0 sky130_fd_pr__res_high_po w=2.2 l=134
-XR4h r4g r4h 0 sky130_fd_pr__res_high_po w=2.2 l=134
-XR4i r4h r4i 0 sky130_fd_pr__res_high_po w=2.2 l=134
-XR4j r4i dac2 0 sky130_fd_pr__res_high_po w=2.2 l=134
+XR4a x r4a 0 sky130_fd_pr__res_high_po w=1 l=60.3
+XR4b r4a r4b 0 sky130_fd_pr__res_high_po w=1 l=60.3
+XR4c r4b r4c 0 sky130_fd_pr__res_high_po w=1 l=60.3
+XR4d r4c r4d 0 sky130_fd_pr__res_high_po w=1 l=60.3
+XR4e r4d r4e 0 sky130_fd_pr__res_high_po w=1 l=60.3
+XR4f r4e r4f 0 sky130_fd_pr__res_high_po w=1 l=60.3
+XR4g r4f r4g 0 sky130_fd_pr__res_high_po w=1 l=60.3
+XR4h r4g r4h 0 sky130_fd_pr__res_high_po w=1 l=60.3
+XR4i r4h r4i 0 sky130_fd_pr__res_high_po w=1 l=60.3
+XR4j r4i dac2 0 sky130_fd_pr__res_high_po w=1 l=60.3
 * Quantizer input stand-in: 100 fF cap_mim_m3_1 (6.9 x 6.9 um) plus 20 fF estimated wire.
 XCQ out 0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 Cwire out 0 20f

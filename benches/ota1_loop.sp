@@ -32,18 +32,16 @@ XDUT vdda 0 vin vcm vrefp vrefn vg v1 gsz gs0 gsz gsz gsz gsz gsz gsz gsz gsz d1
 Vt    y  v1 dc 0 ac 0
 It    0  v1 dc 0 ac 0
 
-* OTA1's load in place, all kit devices:
-* C1 = 4.0 pF cap_mim_m3_1 from V1 to VG (the integrating capacitor of the level above)
-XC1   y   vg  sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
-* R3 = 3 units of 20 k from V1 to a node near VCM (the input of integrator 2)
-XR3a  y   r3a 0 sky130_fd_pr__res_high_po w=2.2 l=134.29
-XR3b  r3a r3b 0 sky130_fd_pr__res_high_po w=2.2 l=134.29
-XR3c  r3b vcmr 0 sky130_fd_pr__res_high_po w=2.2 l=134.29
-* C1 reset switch, open during conversion: LVT transmission gate, about 10 fF each side
-XRSN  y  0    vg 0    sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRSP  y  vdda vg vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* wire load of V1: about 50 fF (a 5 x 5 um mim stands for it)
-XCW   y   0   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* OTA1's load in place: the top level's own devices and sizes (ip/tutsig.sp)
+XC1   y   vg  sky130_fd_pr__cap_mim_m3_1 w=44.4 l=44.4
+* R3, three 1/60.3 um units from V1 to amp2's virtual ground (near VCM)
+XR3a  y   r3a 0 sky130_fd_pr__res_high_po w=1 l=60.3
+XR3b  r3a r3b 0 sky130_fd_pr__res_high_po w=1 l=60.3
+XR3c  r3b vcmr 0 sky130_fd_pr__res_high_po w=1 l=60.3
+* C1 reset switch, off during conversion (EN low, ENB high)
+XRST  vg  y  0 vdda vdda 0 sw_tgb wn=20 wp=20 nlen=0.3
+* V1's estimated wire load (ip/wires)
+CW    y   0  50f
 
 * DC-feedback fixture standing for the modulator loop that holds V1 at its working level: an
 * inductor of 1 GH from V1 to VG (open above a few Hz, so it does not touch the loop gain above
