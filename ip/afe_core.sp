@@ -3,20 +3,23 @@
 .include ota1.sp
 
 * Low-threshold transmission gate with switched body ties
-* T is the tie terminal (the one that stays at VCM), O the other. While on, the nfet body and the pfet
-* well sit on T, so no body effect raises the threshold at ss/1.62 V/-20 C; while off they go to the
-* rails, so an off switch with O up to 350 mV from T forward-biases no junction. In layout each nfet
-* sits in its own p-well in deep n-well and each pfet in its own n-well.
-.subckt afe_tgb T O EN ENB VDDA VSSA wn=1 wp=2
+* T is the terminal that stays at the virtual ground, O the other. While on, the nfet body and the
+* pfet well are tied to B (VCM, within millivolts of T), so no body effect raises the threshold at
+* ss/1.62 V/-20 C; while off they go to the rails, so an off switch with O up to 350 mV from T
+* forward-biases no junction. The ties go to VCM rather than T so that the well's charge at a change of
+* range, and the ties' leakage while off, go to the reference instead of into the virtual ground (with
+* T as the tie, V1 moved 1.9 mV a microsecond after a change to G=7 at ff). In layout each nfet sits
+* in its own p-well in deep n-well and each pfet in its own n-well.
+.subckt afe_tgb T O B EN ENB VDDA VSSA wn=1 wp=2
 XMN  O EN  T nb sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XMP  O ENB T nw sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 * body ties
-XTNON nb EN  T    nb   sky130_fd_pr__nfet_01v8     w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pA of junction current: long, so its own leakage into T stays small
+XTNON nb EN  B    nb   sky130_fd_pr__nfet_01v8     w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pA of junction current: long, for little leakage while off
 XTNOF nb ENB VSSA VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * A single 0.42/4 lvt well tie leaked 0.2 nA into VG at ff/85 C while off; two 0.42/10 in series
 * leak about 20 times less. A standard pfet would not turn on with 0.9 V of drive at ss.
 XTPON1 nw ENB tpm  nw  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTPON2 tpm ENB T   nw  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTPON2 tpm ENB B   nw  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTPOF nw EN  VDDA VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends afe_tgb
 
@@ -36,14 +39,14 @@ XRL8 t7 t8 VSSA sky130_fd_pr__res_high_po w=2.2 l=134.29
 * Gain switches
 * Sg(G) joins tap t(8-G) to VG and has 1/(8-G) of Sg7's width, so R1 = (8-G)(R + r7). Sg7 48/96 um
 * keeps r7 near 0.45% of R at ss/-20 C (24/48 um gave 0.9-1.0%).
-XSG0 VG t8 G0 GB0 VDDA VSSA afe_tgb wn=6 wp=12
-XSG1 VG t7 G1 GB1 VDDA VSSA afe_tgb wn=6.86 wp=13.71
-XSG2 VG t6 G2 GB2 VDDA VSSA afe_tgb wn=8 wp=16
-XSG3 VG t5 G3 GB3 VDDA VSSA afe_tgb wn=9.6 wp=19.2
-XSG4 VG t4 G4 GB4 VDDA VSSA afe_tgb wn=12 wp=24
-XSG5 VG t3 G5 GB5 VDDA VSSA afe_tgb wn=16 wp=32
-XSG6 VG t2 G6 GB6 VDDA VSSA afe_tgb wn=24 wp=48
-XSG7 VG t1 G7 GB7 VDDA VSSA afe_tgb wn=48 wp=96
+XSG0 VG t8 VCM G0 GB0 VDDA VSSA afe_tgb wn=6 wp=12
+XSG1 VG t7 VCM G1 GB1 VDDA VSSA afe_tgb wn=6.86 wp=13.71
+XSG2 VG t6 VCM G2 GB2 VDDA VSSA afe_tgb wn=8 wp=16
+XSG3 VG t5 VCM G3 GB3 VDDA VSSA afe_tgb wn=9.6 wp=19.2
+XSG4 VG t4 VCM G4 GB4 VDDA VSSA afe_tgb wn=12 wp=24
+XSG5 VG t3 VCM G5 GB5 VDDA VSSA afe_tgb wn=16 wp=32
+XSG6 VG t2 VCM G6 GB6 VDDA VSSA afe_tgb wn=24 wp=48
+XSG7 VG t1 VCM G7 GB7 VDDA VSSA afe_tgb wn=48 wp=96
 
 * R2, DAC1's resistor
 * Eight units, 160 k: +-3.125 uA from the references
