@@ -6,7 +6,10 @@ dc_gain: afe_core DC gain ratio of every range to G=0 (one mismatch sample per r
 * ratio_err_gN_pct = 100 (gain(N)/gain(0) / (8/(8-N)) - 1). Mismatch is kept across the alters.
 .param vdd=1.8 vcm=0.9 vrefp=1.4 vrefn=0.4 ibias=10u
 .include ../ip/afe.sp
-.option reltol=1e-7 abstol=1e-15 vntol=1e-10
+* Tolerances: at reltol = 1e-7 the operating points failed Newton and gmin stepping and fell back to a
+* transient op in about half of the mismatch samples, which read the ratios up to 0.26% off; at 1e-6,
+* 3e-7 and 1e-5 every point converges as an operating point and the ratios agree to all printed digits.
+.option reltol=1e-6 abstol=1e-14 vntol=1e-9
 
 * supplies and references (stimulus)
 Vdd   vdda  0 {vdd}
