@@ -47,6 +47,8 @@ Vdac dac2 0 PWL(0 {vcm} 400n {vcm} 401n {rsel*vrefp+(1-rsel)*vrefn} {tp} {rsel*v
 * one clock after the DAC parks (PARK leads AZ by one clock), for the 300 ns AZ window.
 Vaz az 0 PWL(0 {azhi*vdd} 300n {azhi*vdd} 300.3n 0 {tp+100n} 0 {tp+100.3n} {vdd} {tp+400n} {vdd}
 + {tp+400.3n} 0)
+* CLR from the logic: high for the first clock of the second autozero window
+Vclr clr 0 PWL(0 0 {tp+100n} 0 {tp+100.3n} {vdd} {tp+200n} {vdd} {tp+200.3n} 0)
 * IB2: the bias block's output sinks ibias out of IB2 (current source with a 10 Mohm shunt standing
 * for the bias block's output resistance). Vib2 is an ammeter for the IB2 diode branch.
 Vib2 ib2 ib2m 0
@@ -54,7 +56,7 @@ Iib2 ib2m 0 {ibias}
 Rib2 ib2m 0 10meg
 
 * --- the block ------------------------------------------------------------------------------------
-Xdut vdda 0 x out v1 az ib2 amp2
+Xdut vdda 0 x out v1 az clr ib2 amp2
 
 * --- integrator 2 around it (the level above) ----------------------------------------------------
 * C2 = 4 pF: 44.4 x 44.4 um cap_mim_m3_1 (2 fF/um^2 + perimeter), from X to OUT through the probe.

@@ -28,14 +28,14 @@ VRSTN rst_n 0 PWL(0 {vdd} 1n {vdd} 2n 0 120n 0 121n {vdd})
 RVIN vin_src vin 20
 
 * The analog top level
-xtop vdda 0 vin vcm vrefp vrefn ibias clk rsti az park tsel gsel0 gsel1 gsel2 gsel3 gsel4 gsel5 gsel6 gsel7 q tutsig
+xtop vdda 0 vin vcm vrefp vrefn ibias clk rsti az clr park tsel gsel0 gsel1 gsel2 gsel3 gsel4 gsel5 gsel6 gsel7 q tutsig
 
 * The logic (rtl/tutsig_ctrl.sv, compiled by Icarus) in d_cosim: one input vector, one output vector.
 * Input bridges stand for the logic's input cells (threshold vdd/2, 0.1 ns); output bridges for its
 * output cells (0.3 ns edges), each driving a block's own input inverter.
 aain [clk rst_n g2 g1 g0 test q] [dclk drstn dg2 dg1 dg0 dtest dq] bridge_in
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)
-actrl [dclk drstn dg2 dg1 dg0 dtest dq] [drsti daz dpark dgs7 dgs6 dgs5 dgs4 dgs3 dgs2 dgs1 dgs0 dtsel dvalid dgo2 dgo1 dgo0 dtout dbs] ctrl_model
+actrl [dclk drstn dg2 dg1 dg0 dtest dq] [drsti daz dclr dpark dgs7 dgs6 dgs5 dgs4 dgs3 dgs2 dgs1 dgs0 dtsel dvalid dgo2 dgo1 dgo0 dtout dbs] ctrl_model
 .model ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tutsig_ctrl.vvp"]
-aaout [drsti daz dpark dgs7 dgs6 dgs5 dgs4 dgs3 dgs2 dgs1 dgs0 dtsel] [rsti az park gsel7 gsel6 gsel5 gsel4 gsel3 gsel2 gsel1 gsel0 tsel] bridge_out
+aaout [drsti daz dclr dpark dgs7 dgs6 dgs5 dgs4 dgs3 dgs2 dgs1 dgs0 dtsel] [rsti az clr park gsel7 gsel6 gsel5 gsel4 gsel3 gsel2 gsel1 gsel0 tsel] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=0.3n t_fall=0.3n)

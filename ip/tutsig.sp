@@ -18,13 +18,13 @@
 .include wires/tutsig_wires.sp
 
 
-.subckt tutsig VDDA VSSA VIN VCM VREFP VREFN IBIAS CLK RSTI AZ PARK TSEL
+.subckt tutsig VDDA VSSA VIN VCM VREFP VREFN IBIAS CLK RSTI AZ CLR PARK TSEL
 + GSEL0 GSEL1 GSEL2 GSEL3 GSEL4 GSEL5 GSEL6 GSEL7 Q
 
 * Leaf blocks
 xafe VDDA VSSA VIN VCM VREFP VREFN VG V1 TSEL GSEL0 GSEL1 GSEL2 GSEL3 GSEL4 GSEL5 GSEL6 GSEL7
 + D1N D1P IB1 afe
-xamp2 VDDA VSSA X V2 V1 AZ IB2 amp2
+xamp2 VDDA VSSA X V2 V1 AZ CLR IB2 amp2
 xq VDDA VSSA V2 CLK AZ RSTI PARK IB3 Q D1N D1P D2N D2P quantizer
 xbias VDDA VSSA IBIAS IB1 IB2 IB3 bias
 

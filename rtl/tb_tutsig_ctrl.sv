@@ -8,7 +8,7 @@
 module tb_tutsig_ctrl;
   logic clk = 1'b0, rst_n = 1'b0, test = 1'b0, q = 1'b0;
   logic [2:0] g = 3'd0;
-  logic rsti, az, park, tsel, valid, tout, bs;
+  logic rsti, az, clr, park, tsel, valid, tout, bs;
   logic [7:0] gsel;
   logic [2:0] gout;
 
@@ -28,19 +28,20 @@ module tb_tutsig_ctrl;
   // Every output is known from the first clock edge after reset assertion onwards.
   bit  watch_x = 1'b0;
   always @(negedge clk)
-    if (watch_x && ^{rsti, az, park, gsel, tsel, valid, gout, tout, bs} === 1'bx) begin
+    if (watch_x && ^{rsti, az, clr, park, gsel, tsel, valid, gout, tout, bs} === 1'bx) begin
       failed++;
       $display("FAIL at %0t: unknown output after reset", $time);
     end
 
   // The phase bits of one frame, recorded on each falling edge.
-  task automatic record_frame(output bit [131:0] r, a, p, v);
+  task automatic record_frame(output bit [131:0] r, a, p, v, l);
     for (int k = 0; k < 132; k++) begin
       @(negedge clk);
       r[k] = rsti;
       a[k] = az;
       p[k] = park;
       v[k] = valid;
+      l[k] = clr;
     end
   endtask
 
@@ -51,7 +52,7 @@ module tb_tutsig_ctrl;
     while (rsti) @(negedge clk);
   endtask
 
-  bit [131:0] r, a, p, v;
+  bit [131:0] r, a, p, v, l;
   int n_valid, c;
   bit seen_wrong;
 
@@ -71,7 +72,7 @@ module tb_tutsig_ctrl;
     check(gsel == 8'b0100_0000, $sformatf("first frame after reset uses the pins' G (gsel %b)", gsel));
 
     // Phases of a whole frame, from count 0 (the clock after rsti falls).
-    record_frame(r, a, p, v);
+    record_frame(r, a, p, v, l);
     for (int k = 0; k < 132; k++) begin
       // k counts clocks from count 1 (the first falling edge after the start): count = (k + 1) % 132.
       c = (k + 1) % 132;
@@ -79,6 +80,7 @@ module tb_tutsig_ctrl;
       check(a[k] == (c >= 128 && c <= 130), $sformatf("az at count %0d", c));
       check(p[k] == (c >= 127 && c <= 130), $sformatf("park at count %0d", c));
       check(v[k] == (c == 128), $sformatf("valid at count %0d", c));
+      check(l[k] == (c == 128), $sformatf("clr at count %0d", c));
     end
 
     // VALID carries the frame's own G and TEST.

@@ -5,6 +5,8 @@
 //   rsti  count 128..131  C1 shorted (OTA1 a follower); the quantizer presets its decision to y = -1
 //   az    count 128..130  amp2 and the quantizer's gain stage autozero (released one clock before
 //                         rsti, so their release steps settle before the frame starts)
+//   clr   count 128       amp2 shorts C2 and holds X off V1 for the first autozero clock, so it
+//                         recovers from a saturated V2 (an overranged frame) within the autozero
 //   park  count 127..130  the DACs park
 // The quantizer takes rsti, park and az on the falling clock edge, so its flip-flops on the delayed
 // clock see count n's value at edge n+1 whatever this logic's own delay: the DACs park from edge
@@ -33,6 +35,7 @@ module tutsig_ctrl (
     input  logic       q,
     output logic       rsti,
     output logic       az,
+    output logic       clr,
     output logic       park,
     output logic [7:0] gsel,
     output logic       tsel,
@@ -83,6 +86,7 @@ module tutsig_ctrl (
       started   <= 1'b0;
       rsti      <= 1'b1;
       az        <= 1'b1;
+      clr       <= 1'b0;
       park      <= 1'b1;
       gsel      <= 8'b0000_0001;
       tsel      <= 1'b0;
@@ -96,6 +100,7 @@ module tutsig_ctrl (
       count <= count_next;
       rsti  <= !started || (count_next >= NCONV);
       az    <= !started || (count_next >= NCONV) && (count_next <= NFRAME - 2);
+      clr   <= (count_next == NCONV);
       park  <= !started || (count_next >= NCONV - 1) && (count_next <= NFRAME - 2);
       if (boundary) started <= 1'b1;
       valid <= boundary && converted;

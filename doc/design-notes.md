@@ -160,3 +160,21 @@ Each entry names the bench or run that showed it.
   asymmetry between rising and falling edges leaves a charge per transition that grows with
   1/R1 + 1/R2 (4.5 times larger at G=7 than at G=0) and with OTA1's slower settling at ss, and a
   charge per transition bows the curve, most at zero input where transitions are densest.
+
+## dc_gain: operating points fell back to a transient op (dc_gain, ss, mismatch samples)
+- Seen: in 10 of 30 samples at ss most operating points failed Newton, gmin and source stepping and
+  ngspice finished them as transient ops. Sample 30 read G=7 at -0.0004% against -0.259% once
+  converged, so the gain-ratio rows rested on unsettled points.
+- Cause: the deck asked for reltol = 1e-7, abstol = 1e-15 and vntol = 1e-10, tighter than Newton can
+  reach on the nodes between the off body-tie devices.
+- Fix: reltol = 1e-6, abstol = 1e-14, vntol = 1e-9. Every point converges as an operating point,
+  and the ratios of that sample are the same to all printed digits at reltol 1e-5, 1e-6 and 3e-7.
+
+## Body-tie charge into the virtual ground at a change of range (scratch bench, ff)
+- Seen: after a change from G=0 to G=7, with OTA1 closed by one unit, V1 stood 1.9 mV off its final
+  value a microsecond later at ff (0.2 mV at tt and ss).
+- Cause: the newly selected switch's n-well falls from VDDA to the tie level through its two long
+  tie devices, and that charge went into T, the virtual ground.
+- Fix: the gain switches tie their bodies to VCM, which sits within millivolts of VG and is a
+  decoupled reference; the tie leakage while off goes there too. V1 then settles within 0.5 us at
+  every corner.
