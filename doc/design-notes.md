@@ -143,14 +143,17 @@ Each entry names the bench or run that showed it.
 - Fix: a 20 um / 20 um LVT transmission gate with switched bodies (on: at VG; off: at the rails), the
   same rule as the other precision switches: 0.6 mV in reset at +FS at ss.
 
-## The frame after a -150% FS frame read 4.1% FS off (overrange, tt) - open
+## The frame after a -150% FS frame read 4.1% FS off (overrange, tt)
 - Seen: +37.5% FS read +41.6% after a -150% FS frame; after +150% FS it read within 0.08%.
 - Cause: at -150% FS amp2 saturates (V2 at 0 V) and R3 pulls its summing node X to 1.44 V. Its
-  3-clock autozero, whose pull-up is the class-A PMOS alone, brought V2 only to 0.39 V of its 0.68 V
-  (helper bench: 0.95 mV of error from a 0.3 V start at ss, so 0 V is beyond it); in the next frame X
-  stood 80-160 mV from V1, a large error current into the second integrator.
-- Fix (not made yet; the row stands in the pending list): discharge C2 (tie V2 to X) in the first reset
-  clock so that the autozero starts from V2 near V1, or clamp V2 above about 0.35 V.
+  3-clock autozero, whose pull-up is the class-A PMOS alone (12.5 uA into C2 and CN, 6 pF), brought
+  V2 only to 0.39 V of its 0.68 V; in the next frame X stood 80-160 mV from V1, a large error current
+  into the second integrator.
+- Fix: a new logic output CLR, high in the first reset clock, holds X off V1 and shorts it to V2
+  through a small transmission gate, so C2 and CN are shorted and V2, X and GN settle at MN's diode
+  level in tens of ns; the last two autozero clocks then store C2 as before, and from an OUT 0.25 V
+  high the class-AB pull-down settles fast. The same frame now reads -0.14% FS (scratch deck of
+  three frames at tt: settling, -150%, +37.5%).
 
 ## INL 0.225% FS at G=7 at ss (ramp, ss) - open
 - Seen: the G=7 zero point reads 0.22% FS above the line through the other four; G=0 at ss and both
