@@ -181,3 +181,13 @@ Each entry names the bench or run that showed it.
 - Fix: the gain switches tie their bodies to VCM, which sits within millivolts of VG and is a
   decoupled reference; the tie leakage while off goes there too. V1 then settles within 0.5 us at
   every corner.
+
+## Blocks that could rest at zero current
+No block is self-biased. Every bias current comes from IBIAS, which the chip's bias block sinks: the
+bias block mirrors it from a diode (no loop), OTA1's reference and cascode branches hang from IB1,
+amp2's gain branch copies IB2 through a diode, and the quantizer's gain stages copy IB3. With IBIAS
+present none of them has a zero-current state, so no start-up circuit or start-up bench is needed. The
+quantizer's latches and flip-flops have their own power-up state, shown by the row quant_powerup.
+amp2's class-AB gain branch could rest at zero only if its stored gate levels did; they are written
+in every autozero (and from power-up the logic holds AZ high until the first frame), as the rows
+amp2_autozero and dr3_amp2_current show.
