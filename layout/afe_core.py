@@ -64,8 +64,8 @@ def cuts(layer, x1, y1, x2, y2, size, space):
     pitch = size + space
     nx = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
     ny = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
-    ox = (x1 + x2 - (nx - 1) * pitch - size) / 2
-    oy = (y1 + y2 - (ny - 1) * pitch - size) / 2
+    ox = snap((x1 + x2 - (nx - 1) * pitch - size) / 2)
+    oy = snap((y1 + y2 - (ny - 1) * pitch - size) / 2)
     for i in range(nx):
         for j in range(ny):
             rect(layer, ox + i * pitch, oy + j * pitch, ox + i * pitch + size, oy + j * pitch + size)
@@ -131,7 +131,7 @@ def mos(row, x, kind, w, l, strips, gates, lvt=False, guard=None):
             f.box("poly", gx, YD - 0.68, gx + l, YD + w + 0.13)
             near_x.append(gx)
     if near_x:
-        xa, xb = near_x[0], xr + 0.9
+        xa, xb = near_x[0] - 0.15, xr + 0.9
         f.box("poly", xa, YD - 0.68, xb, YD - 0.35)
         f.box("npc", xa - 0.1, YD - 0.70, xb + 0.1, YD - 0.33)
         f.box("li", xa, YD - 0.60, xb, YD - 0.43)
@@ -143,7 +143,7 @@ def mos(row, x, kind, w, l, strips, gates, lvt=False, guard=None):
         f.box("met1", xr + 0.505, 0, xr + 0.795, YD - 0.40)
         row.pin(xr + 0.65, near_net)
     if far_x:
-        xa, xb = x0 - 0.9, far_x[-1] + l
+        xa, xb = x0 - 0.9, far_x[-1] + l + 0.15
         f.box("poly", xa, YD + w + 0.35, xb, YD + w + 0.68)
         f.box("npc", xa - 0.1, YD + w + 0.33, xb + 0.1, YD + w + 0.70)
         f.box("li", xa, YD + w + 0.43, xb, YD + w + 0.60)
@@ -174,7 +174,7 @@ def ring(row, x1, x2, y_top, kind, net):
     f.box(implant, x1 - 0.125, y_top - 0.125, x2 + 0.675, y_top + 0.675)
     f.cuts("licon", x1 + 0.1, y_top + 0.19, x2 + 0.45, y_top + 0.36, 0.17, 0.17)
     f.box("li", x1 + 0.02, y_top + 0.19, x2 + 0.53, y_top + 0.36)
-    f.cuts("mcon", x1 + 0.1, y_top + 0.19, x2 + 0.45, y_top + 0.36, 0.17, 0.19)
+    f.cuts("mcon", x1 + 0.2, y_top + 0.19, x2 + 0.35, y_top + 0.36, 0.17, 0.19)
     f.box("met1", x1 + 0.13, y_top + 0.13, x2 + 0.42, y_top + 0.42)
 
 
@@ -228,10 +228,12 @@ def gain_switch(row, x, tap_net, gate, gate_bar, wn, wp):
     _, cursor = mos(row, cursor, "n", 0.42, 0.5, [body_n, "VSSA"], [gate_bar])
 
     # pfet well
-    well_x1 = max(frame_right + 4.0, cursor + 1.0)
+    well_x1 = max(frame_right + 4.2, cursor + 1.0)
     cursor = tap(row, well_x1 + 0.4, "n", 1.0, body_p) + GAP
     _, cursor = mos(row, cursor, "p", wfp, 0.35, alternate(tap_net, "VG", np_), [gate_bar] * np_, lvt=True)
-    _, cursor = mos(row, cursor + GAP, "p", 0.42, 10.0, [body_p, None, "VG"], [gate_bar, gate_bar], lvt=True)
+    cursor = tap(row, cursor + GAP, "n", 1.0, body_p) + GAP
+    _, cursor = mos(row, cursor, "p", 0.42, 10.0, [body_p, None, "VG"], [gate_bar, gate_bar], lvt=True)
+    cursor = tap(row, cursor + GAP, "n", 1.0, body_p)
     well_x2 = cursor + 0.4
     f.box("nwell", well_x1, YD - 0.4, well_x2, YD + max(wfp, 1.0) + 0.4)
 
@@ -436,7 +438,7 @@ def draw(y_mid, y_high, short_unit):
     bottom = Row(0.0, -1)
     cursor = x_start
     for g in (6, 4, 2, 0):
-        cursor = gain_switch(bottom, cursor, "t%d" % (8 - g), "G%d" % g, "GB%d" % g, *SIZES[g]) + 3.0
+        cursor = gain_switch(bottom, cursor, "t%d" % (8 - g), "G%d" % g, "GB%d" % g, *SIZES[g]) + 5.0
     ota_nfets(bottom, cursor)
 
     # array and OTA1's pfets above it
@@ -463,7 +465,7 @@ def draw(y_mid, y_high, short_unit):
     upper = Row(y_high, 1)
     cursor = x_start
     for g in (7, 5, 3, 1):
-        cursor = gain_switch(upper, cursor, "t%d" % (8 - g), "G%d" % g, "GB%d" % g, *SIZES[g]) + 3.0
+        cursor = gain_switch(upper, cursor, "t%d" % (8 - g), "G%d" % g, "GB%d" % g, *SIZES[g]) + 5.0
     channel_top = Channel(y_top_low, array_top, upper, trunks)
     high = channel_top.draw(PORTS)
 
