@@ -6,14 +6,18 @@
 #                 pending list; fails when a test fails or signoff says FAIL
 #   make decks    rewrite the converting benches from their frame plans (tutsig/plans.py)
 #   make rtl      compile the control logic for ngspice's d_cosim
+#   make layout   draw afe_core from its klayout.db script into build/gds/afe_core.gds
+#   make picture  render the drawn core into doc/afe_core.png
 
 SHELL := /bin/bash
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/tutsig.toml
 VVP := build/rtl/tutsig_ctrl.vvp
 TB := build/rtl/tb_tutsig_ctrl.vvp
+GDS := build/gds/afe_core.gds
 
-.PHONY: all main rtl decks pytest logic-test signoff pending test results clean
+.PHONY: all main rtl layout picture decks pytest logic-test signoff pending test results clean
 
 all: main
 
@@ -27,10 +31,17 @@ $(TB): rtl/tutsig_ctrl.sv rtl/tb_tutsig_ctrl.sv
 
 rtl: $(VVP)
 
+layout:
+	@mkdir -p $(dir $(GDS))
+	$(KLAYOUT_PYTHON) layout/afe_core.py $(GDS)
+
+picture: layout
+	$(KLAYOUT_PYTHON) layout/render.py $(GDS) doc/afe_core.png
+
 decks:
 	$(PYTHON) benches/gen_decks.py
 
-main: $(VVP)
+main: $(VVP) layout
 	signoff sim $(CONFIG) ramp --corner tt
 	@echo "Conversions (from the ramp bench's post-processing, typical corner, transistors):"
 	@grep -E '^frame|= ' build/signoff/tutsig.sim.ramp/spec/ramp/tt/post.log
@@ -41,7 +52,8 @@ pytest:
 logic-test: $(TB)
 	vvp -n $(TB)
 
-signoff: $(VVP)
+signoff: $(VVP) layout
+	signoff run signoff/afe_core.toml
 	signoff run $(CONFIG)
 
 pending:

@@ -204,19 +204,43 @@ alter vin dc=$vm
 op
 let gn = ($v1p - v(v1))/($vip - v(vins))
 set gain7 = "$&gn"
+* ratio errors, and the signed one of largest magnitude
+let worst = 0
 let r = 100*(($gain1)/($gain0)/(8/(8-1)) - 1)
 echo "ratio_err_g1_pct = $&r"
+if abs(r) > abs(worst)
+  let worst = r
+end
 let r = 100*(($gain2)/($gain0)/(8/(8-2)) - 1)
 echo "ratio_err_g2_pct = $&r"
+if abs(r) > abs(worst)
+  let worst = r
+end
 let r = 100*(($gain3)/($gain0)/(8/(8-3)) - 1)
 echo "ratio_err_g3_pct = $&r"
+if abs(r) > abs(worst)
+  let worst = r
+end
 let r = 100*(($gain4)/($gain0)/(8/(8-4)) - 1)
 echo "ratio_err_g4_pct = $&r"
+if abs(r) > abs(worst)
+  let worst = r
+end
 let r = 100*(($gain5)/($gain0)/(8/(8-5)) - 1)
 echo "ratio_err_g5_pct = $&r"
+if abs(r) > abs(worst)
+  let worst = r
+end
 let r = 100*(($gain6)/($gain0)/(8/(8-6)) - 1)
 echo "ratio_err_g6_pct = $&r"
+if abs(r) > abs(worst)
+  let worst = r
+end
 let r = 100*(($gain7)/($gain0)/(8/(8-7)) - 1)
 echo "ratio_err_g7_pct = $&r"
+if abs(r) > abs(worst)
+  let worst = r
+end
+echo "ratio_err_worst_pct = $&worst"
 .endc
 .end

@@ -430,7 +430,7 @@ def unit_ends():
     return ends
 
 
-def draw(y_mid, y_high, short_unit):
+def draw(y_mid, y_high):
     trunks = {"VSSA": 1.0, "VDDA": 2.0, "VG": 3.0}
     x_start = 5.0
 
@@ -447,8 +447,7 @@ def draw(y_mid, y_high, short_unit):
     xs = x_start + 2.0
     heads = []
     for k, name in enumerate(ORDER):
-        length = UNIT_L * 0.97 if name == short_unit else UNIT_L
-        heads.append(resistor(middle, xs + k * UNIT_PITCH, UNIT_W, length, ends[name][0], ends[name][1]))
+        heads.append(resistor(middle, xs + k * UNIT_PITCH, UNIT_W, UNIT_L, ends[name][0], ends[name][1]))
     array_right = xs + (len(ORDER) - 1) * UNIT_PITCH + UNIT_W / 2
     implants(middle.frame, xs - UNIT_W / 2, array_right, 1.0, 1.0 + 2 * HEAD + UNIT_L)
     ota_pfets(middle, array_right + 3.0)
@@ -477,13 +476,12 @@ def draw(y_mid, y_high, short_unit):
 
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/afe_core.gds"
-    short_unit = None
     # first pass sizes the channels, the second draws at the final heights
-    bottom_height, top_height, _ = draw(100.0, 400.0, short_unit)
+    bottom_height, top_height, _ = draw(100.0, 400.0)
     top.clear()
     y_mid = snap(bottom_height)
     y_top_low = y_mid + 1.0 + 2 * HEAD + UNIT_L + 0.5
-    draw(y_mid, snap(y_top_low + top_height), short_unit)
+    draw(y_mid, snap(y_top_low + top_height))
     for layer in index.values():
         region = db.Region(top.shapes(layer)).merged()
         top.shapes(layer).clear()
