@@ -297,7 +297,7 @@ class Channel:
         for x, net, _ in self.lower.pins + self.upper.pins:
             a, b = spans.get(net, (x, x))
             spans[net] = (min(a, x), max(b, x))
-        for net, x in self.trunks.items():
+        for net, x in self.trunks:
             if net in spans:
                 a, b = spans[net]
                 spans[net] = (min(a, x), max(b, x))
@@ -338,7 +338,7 @@ class Channel:
             else:
                 rect("met3", x - 0.18, yc[net] - 0.165, x + 0.18, y_high)
             rect("via2", x - 0.1, yc[net] - 0.1, x + 0.1, yc[net] + 0.1)
-        for net, x in self.trunks.items():
+        for net, x in self.trunks:
             if net in yc:
                 rect("via2", x - 0.1, yc[net] - 0.1, x + 0.1, yc[net] + 0.1)
         return yc
@@ -430,18 +430,17 @@ def unit_ends():
     return ends
 
 
-def draw(y_mid, y_high):
-    trunks = {"VSSA": 1.0, "VDDA": 2.0, "VG": 3.0}
+def draw(y_mid, y_high, y_ota, heights):
+    left = [("VSSA", 1.0), ("VDDA", 2.0), ("VG", 3.0)]
     x_start = 5.0
 
-    # even-tap gain switches and OTA1's nfets below the bottom channel
+    # even-tap gain switches below the bottom channel
     bottom = Row(0.0, -1)
     cursor = x_start
     for g in (6, 4, 2, 0):
         cursor = gain_switch(bottom, cursor, "t%d" % (8 - g), "G%d" % g, "GB%d" % g, *SIZES[g]) + 5.0
-    ota_nfets(bottom, cursor)
 
-    # array and OTA1's pfets above it
+    # array above it
     middle = Row(y_mid, 1)
     ends = unit_ends()
     xs = x_start + 2.0
@@ -450,8 +449,17 @@ def draw(y_mid, y_high):
         heads.append(resistor(middle, xs + k * UNIT_PITCH, UNIT_W, UNIT_L, ends[name][0], ends[name][1]))
     array_right = xs + (len(ORDER) - 1) * UNIT_PITCH + UNIT_W / 2
     implants(middle.frame, xs - UNIT_W / 2, array_right, 1.0, 1.0 + 2 * HEAD + UNIT_L)
-    ota_pfets(middle, array_right + 3.0)
-    channel_bottom = Channel(0.0, bottom, middle, trunks)
+
+    # OTA1 beside the array: nfets below its own channel, pfets, Rcas, Rz and Cc above
+    ota_low = Row(y_ota, -1)
+    ota_right = ota_nfets(ota_low, array_right + 4.0)
+    ota_up = Row(y_ota + heights[2], 1)
+    ota_right = max(ota_right, ota_pfets(ota_up, array_right + 4.0))
+    right = [("VSSA", ota_right + 3.0), ("VDDA", ota_right + 4.0), ("VG", ota_right + 5.0)]
+    channel_ota = Channel(y_ota, ota_low, ota_up, right)
+    mid = channel_ota.draw(PORTS)
+
+    channel_bottom = Channel(0.0, bottom, middle, left + right)
     low = channel_bottom.draw(PORTS)
 
     # odd-tap gain switches above the top channel
@@ -465,23 +473,25 @@ def draw(y_mid, y_high):
     cursor = x_start
     for g in (7, 5, 3, 1):
         cursor = gain_switch(upper, cursor, "t%d" % (8 - g), "G%d" % g, "GB%d" % g, *SIZES[g]) + 5.0
-    channel_top = Channel(y_top_low, array_top, upper, trunks)
+    channel_top = Channel(y_top_low, array_top, upper, left)
     high = channel_top.draw(PORTS)
 
     # supply and VG trunks on met3 between the channels
-    for net, x in trunks.items():
+    for net, x in left:
         rect("met3", x - 0.2, low[net] - 0.2, x + 0.2, high[net] + 0.2)
-    return channel_bottom.height(), channel_top.height(), y_top_low
+    for net, x in right:
+        rect("met3", x - 0.2, low[net] - 0.2, x + 0.2, mid[net] + 0.2)
+    return channel_bottom.height(), channel_top.height(), channel_ota.height()
 
 
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/afe_core.gds"
     # first pass sizes the channels, the second draws at the final heights
-    bottom_height, top_height, _ = draw(100.0, 400.0)
+    heights = draw(100.0, 400.0, 200.0, (20.0, 20.0, 20.0))
     top.clear()
-    y_mid = snap(bottom_height)
+    y_mid = snap(heights[0])
     y_top_low = y_mid + 1.0 + 2 * HEAD + UNIT_L + 0.5
-    draw(y_mid, snap(y_top_low + top_height))
+    draw(y_mid, snap(y_top_low + heights[1]), y_mid + 14.0, heights)
     for layer in index.values():
         region = db.Region(top.shapes(layer)).merged()
         top.shapes(layer).clear()
