@@ -26,6 +26,7 @@ SD = 0.55        # source/drain strip: one licon column, 0.19 to the gate
 YD = 3.0         # diffusion starts this far from the channel edge
 GAP = 1.0        # between elements
 TRACK = 0.7      # channel track pitch (met2 0.4 wide)
+QUIET = "VG"
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -287,10 +288,11 @@ def implants(f, x1, x2, y1, y2):
 class Channel:
     """Horizontal met2 tracks between a row below and a row above."""
 
-    def __init__(self, y_low, lower, upper, trunks):
+    def __init__(self, y_low, lower, upper, trunks, quiet_side="low"):
         self.y_low = y_low
         self.lower, self.upper = lower, upper
         self.trunks = trunks
+        self.quiet_side = quiet_side
 
     def tracks(self):
         spans = {}
@@ -304,6 +306,8 @@ class Channel:
         ends = []
         assigned = {}
         for net, (a, b) in sorted(spans.items(), key=lambda item: item[1][0]):
+            if net == QUIET:
+                continue
             for k, end in enumerate(ends):
                 if end + 1.2 < a:
                     ends[k] = b
@@ -312,7 +316,17 @@ class Channel:
             else:
                 assigned[net] = len(ends)
                 ends.append(b)
-        return spans, assigned, len(ends)
+        count = len(ends)
+        if QUIET in spans:
+            # the virtual ground gets its own track at the side of most of its pins, a track clear of
+            # its neighbour, to keep its wiring capacitance down
+            if self.quiet_side == "low":
+                assigned = {net: k + 2 for net, k in assigned.items()}
+                assigned[QUIET] = 0
+            else:
+                assigned[QUIET] = count + 1
+            count += 2
+        return spans, assigned, count
 
     def height(self):
         return 1.5 + self.tracks()[2] * TRACK + 1.5
@@ -322,7 +336,8 @@ class Channel:
         y_high = self.y_low + 1.5 + count * TRACK + 1.5
         yc = {net: self.y_low + 1.5 + (k + 0.5) * TRACK for net, k in assigned.items()}
         for net, (a, b) in spans.items():
-            rect("met2", a - 0.3, yc[net] - 0.2, b + 0.3, yc[net] + 0.2)
+            half = 0.15 if net == QUIET else 0.2
+            rect("met2", a - 0.3, yc[net] - half, b + 0.3, yc[net] + half)
             if net in names:
                 label("met2", (a + b) / 2, yc[net], net)
         for x, net, _ in self.lower.pins:
@@ -431,7 +446,7 @@ def unit_ends():
 
 
 def draw(y_mid, y_high, y_ota, heights):
-    left = [("VSSA", 1.0), ("VDDA", 2.0), ("VG", 3.0)]
+    left = [("VSSA", 0.5), ("VDDA", 1.5), ("VG", 3.5)]
     x_start = 5.0
 
     # even-tap gain switches below the bottom channel
@@ -455,7 +470,7 @@ def draw(y_mid, y_high, y_ota, heights):
     ota_right = ota_nfets(ota_low, array_right + 4.0)
     ota_up = Row(y_ota + heights[2], 1)
     ota_right = max(ota_right, ota_pfets(ota_up, array_right + 4.0))
-    right = [("VSSA", ota_right + 3.0), ("VDDA", ota_right + 4.0), ("VG", ota_right + 5.0)]
+    right = [("VSSA", ota_right + 3.0), ("VDDA", ota_right + 4.0), ("VG", ota_right + 6.0)]
     channel_ota = Channel(y_ota, ota_low, ota_up, right)
     mid = channel_ota.draw(PORTS)
 
@@ -473,7 +488,7 @@ def draw(y_mid, y_high, y_ota, heights):
     cursor = x_start
     for g in (7, 5, 3, 1):
         cursor = gain_switch(upper, cursor, "t%d" % (8 - g), "G%d" % g, "GB%d" % g, *SIZES[g]) + 5.0
-    channel_top = Channel(y_top_low, array_top, upper, left)
+    channel_top = Channel(y_top_low, array_top, upper, left, "high")
     high = channel_top.draw(PORTS)
 
     # supply and VG trunks on met3 between the channels
