@@ -248,7 +248,7 @@ def gain_switch(row, x, tap_net, gate, gate_bar, wn, wp):
 
 
 def resistor(row, x, w, l, bottom, top_net, top_kind="m1"):
-    """Vertical res_high_po with slotted heads; returns the top head's met1 y range."""
+    """Vertical res_high_po with slotted heads; returns the y of its top end."""
     f = row.frame
     ya = 1.0
     yb = ya + HEAD
