@@ -1,41 +1,153 @@
-Design review of the plan: cases of the second review
-======================================================
+Design review
+=============
 
-The second review of the plan read the plan and the specification and simulated nothing. Each case
-below is entered here, in the project's words, with what was done for it; the project's review table
-(``docs/review.md``) names the test or run that covers each one.
+The plan was reviewed three times by reading only: once before any circuit was drawn (DR-1 to DR-10),
+once more on the plan for its concrete cases (cases 1 to 4), and once after the first landing on the
+remaining work (DR-11 to DR-15). Each finding is listed with its failing case, its severity, the fix
+(or why there is none) and the test or run that covers it. The rows named here are those of
+``signoff/tutsig.toml`` and ``signoff/afe_core.toml``; their figures are in the README's results table,
+and rows not yet met stand in ``signoff/pending``.
 
-Case 1 - the last decision of one frame drove DAC1 at the start of the next
-----------------------------------------------------------------------------
-Held for the plan. In reset the DAC switches were open with Q holding the previous frame's last
-decision; after the first edge the old bit drove DAC1 for tau, at the frame's heaviest weight, so one
-input could read up to about 0.4% FS apart depending on the previous frame. Fixed: the quantizer's
-decision flip-flop captures a fixed preset (y = -1) at the frame's first edge (the logic's PRESET,
-RSTI held one clock longer, because that flip-flop runs on a delayed clock), and PARK is retimed by an
-identical flip-flop so the DACs release tau after that edge together with the preset. The first
-decision then enters the decode like any other. Shown by the overrange bench, which converts the
-same input after a frame that ends in 1 and after one that ends in 0.
+Severity: *high* breaks a binding row of the specification, *medium* eats most of a budget, *low* is
+a margin or bookkeeping fault.
 
-Case 2 - body diodes of the open gain switches conducted into the virtual ground
----------------------------------------------------------------------------------
-Held for the plan: with bodies tied to a switch terminal, an off switch whose tap sits up to 350 mV
-from VG at full scale forward-biases a body junction, and a few nA into VG is 0.2% FS. Fixed: every
-precision switch has switched body ties; while on, the nfet body and pfet well sit on the switch's
-tie terminal, while off they go to VSSA and VDDA. Shown by the switches bench (leakage error at
-+-100% FS at every corner, 85 C at ff).
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
 
-Case 3 - a gain change could be captured half-changed
-------------------------------------------------------
-Held for the plan: with a synchroniser per bit, a word changing from 3 to 4 near a boundary could be
-sampled as 0, converted and trimmed consistently in the wrong range with VALID high. Fixed in the
-logic: G and TEST are accepted only when two successive synchronised samples agree, and each result
-carries the G and TEST it was converted with. Shown by the logic's Icarus bench, which changes G bit by
-bit across the boundary at eight phases.
-
-Case 4 - linearity was tested only to 75% of full scale
---------------------------------------------------------
-Held in part. The decode's residue grows towards full scale: the ideal-loop cases give up to 0.063%
-FS at +-FS (0.8 of the DAC level), more than the plan's 0.045%, and the loop stays stable to 0.865
-and beyond. The ramp bench now takes its INL points at -100, -50, 0, 50 and 100% FS. The G=7 case with a
-3-sigma OTA1 offset of each sign needs the real-number model, which is not built; it stands in the
-pending list.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - dc_gain at tt, G=7 against G=0, VIN through 50 ohm and a 300 ohm Stest: the shared series
+       resistance gives -1.5% of ratio error against +-1.0%.
+     - high
+     - Shared series resistance held to 50 ohm at every corner: 20 ohm source, Stest under 25 ohm
+       (250/500 um low-threshold gate); unit mismatch 0.12% (2.2/134 um units).
+     - Rows dr1_stest (switches bench, VIN 0.5-1.3 V) and gain_ratio_g1..g7 (dc_gain drives VIN
+       through the source and Stest, 30 samples); the extracted core's own row in afe_core.toml.
+   * - DR-2
+     - Gain switches, Stest, Szero, C1 reset and autozero switches at ss/1.62 V/-20 C: standard
+       devices are off near 0.9 V, tens of kohm.
+     - high
+     - Low-threshold transmission gates with switched body ties (on: tied near the switch's own
+       level; off: at the rails).
+     - Rows dr1_stest, dr2_gain_switch and body_leak (switches bench), amp2_autozero (amp2_loop).
+   * - DR-3
+     - amp2 as a current-starved inverter at ss/1.62 V/-20 C: thresholds add to 1.5 V and the gain
+       collapses.
+     - high
+     - Class-AB inverter with capacitive level shift: PMOS bias stored from a mirror of IBIAS, NMOS
+       gate autozeroed to the output.
+     - Rows dr3_amp2_gain, dr3_amp2_current, amp2_pm, amp2_power (amp2_loop, IBIAS at the corner
+       value).
+   * - DR-4
+     - amp2's autozero and the DACs dumped about 2 pC a frame into VCM: 1.7 mV of zero shift that
+       test mode does not see.
+     - high
+     - amp2 autozeroes against V1; both DACs parked in reset; VCM an input loaded only by gates and
+       its decoupling; Stest and Szero break-before-make.
+     - Rows dr4_vcm (offset bench), dr4_vcm_test (trim bench), dr4_first_frame (test_switch bench).
+   * - DR-5
+     - VCM from an internal divider differs from the tester's zero: 1.4-2.8% FS at the G=7 third
+       point.
+     - high
+     - VCM is an input port from the chip's reference; the tester refers its points to VCM.
+     - Trim bench with VCM, VREFP and VREFN through their source impedances (rows trim_g0, trim_g7).
+   * - DR-6
+     - Any DC conversion: the decode's normaliser gave -2.3 to -3.0% gain error, shared by every
+       decoder so that no agreement test could see it.
+     - high
+     - RES = (S2 + w S1)/8192 with w = 19/8 for the NRZ DAC and its delay; residue bound stated.
+     - tests/test_decim.py against an independent ideal-loop simulation (tests/cases), known streams,
+       sign and factor-of-two cases, garbled input.
+   * - DR-7
+     - A DAC whose rise and fall differ by 0.3 ns bows the transfer curve by 0.225% FS.
+     - high
+     - DAC charge asymmetry held to 30 ps a transition pair at every corner: strong final drivers and
+       a flip-flop whose slave is written on both sides at once.
+     - Rows dr7_dac1_asym, dr7_dac2_asym, dac_skew_patterns (dac_skew bench).
+   * - DR-8
+     - The third point counts an even-order bow twice, plus the quantization of three points: up to
+       0.2% FS with no analog error.
+     - high
+     - Budget of twice the bow, quantization from RES averaged over two tester steps, and word
+       resolution; bow held at 0.05% FS.
+     - tests/test_trim.py; rows dr8_bow_g0, dr8_bow_g7 (trim bench, residue-corrected).
+   * - DR-9
+     - Two good estimates of one input differ by their frames' residues, up to 0.09% FS against the
+       0.1% agreement row.
+     - medium
+     - Both sides compare residue-corrected estimates.
+     - The shared correction (tutsig/residue.py) and its tests; the agreement bench comes with the
+       model and stands in the pending list until then.
+   * - DR-10
+     - FS = 400/(8-G) mV scales every % FS figure by 8 the wrong way.
+     - high
+     - FS(G) = 400 (8-G)/8 mV, one definition.
+     - tests/test_decim.py (FS(0) = 400, FS(4) = 200, FS(7) = 50 mV).
+   * - Case 1
+     - The previous frame's last decision drove DAC1 for tau at the start of the next frame: up to
+       0.4% FS between two frames of one input.
+     - high
+     - The quantizer presets its decision (y = -1) at the frame's first edge and releases the DACs
+       with it.
+     - Rows last_bit, last_bit_cases, overrange_next (overrange bench).
+   * - Case 2
+     - Body diodes of off gain switches conduct into the virtual ground at full scale: a few nA is
+       0.2% FS.
+     - high
+     - Switched body ties: off bodies at the rails.
+     - Row body_leak (switches bench at +-100% FS, every corner).
+   * - Case 3
+     - A G word changing from 3 to 4 near a boundary could be taken as 0 and trimmed as range 0.
+     - high
+     - G and TEST accepted only when two synchronised samples agree; each result carries its own G
+       and TEST.
+     - The logic's Icarus bench (rtl/tb_tutsig_ctrl.sv) changes G bit by bit across the boundary at
+       eight phases.
+   * - Case 4
+     - Linearity was tested only to 75% FS, where the residue and the loop's limits are smaller.
+     - medium
+     - INL points at -100, -50, 0, 50 and 100% FS; the residue bound tested to 0.865 of the DAC level.
+       The G=7 case with a 3-sigma OTA1 offset of each sign needs the model.
+     - Rows inl_g0, inl_g7 (ramp bench); tests/test_decim.py; the offset case stands in the pending
+       list (g7_offset_case).
+   * - DR-11
+     - w rests on R2 C1 and R3 C2, which move by +25% and -22% at ss and ff: a model built from
+       resistor ratios alone disagrees with the transistors by 0.65-0.71% FS.
+     - high
+     - The corner's loop constants are measured on the netlist under test in the same bench run
+       (a short auxiliary deck of the converting benches' post-processing) and used by the
+       correction, and later by the model.
+     - tests of the correction at a2/(b1 c2) = 1.50 and 2.40; the constants printed by every
+       converting bench.
+   * - DR-12
+     - Corrected with nominal constants, up to 0.06% FS a point is left at ff; V1 and V2 sampled
+       mid-clock miss up to 0.039% FS.
+     - medium
+     - One correction function with the corner's constants, V1 and V2 read 0.2 ns before edge 128.
+     - Ideal-loop cases at tau/T = 0.04 and 0.07, and a case that must fail with nominal constants
+       (tests/test_residue.py).
+   * - DR-13
+     - The test-mode zero can't be dithered and counts twice: about 0.11% FS of quantization plus
+       twice a 0.05% bow is 0.21% against 0.2%.
+     - high
+     - The bow is held under 0.02% FS; a test of the tester procedure over a grid of offsets, gains
+       and corner constants prints the worst quantization term.
+     - tests of the tester procedure on ideal-loop frames; rows dr8_bow_g0, dr8_bow_g7.
+   * - DR-14
+     - About 160 transistor frames at 50 s and the other work exceed CI's time on a 2-core machine.
+     - high
+     - One frame at most 40 s at tt with the extracted core; no frame that no figure needs; the whole
+       CI at most 180 CPU-minutes.
+     - doc/timing.md, from the run folders of a whole run.
+   * - DR-15
+     - A halved OTA1 gain moves no model figure enough to fail a row, so it cannot serve as the
+       model's planted fault.
+     - low
+     - The model's fault is a slip whose figure the model turns into a failed row (a DAC-driver slip
+       of about 0.3 ns of charge asymmetry).
+     - Comes with the model; stands in the pending list (fault_circuit_model).
