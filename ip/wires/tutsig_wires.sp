@@ -1,5 +1,6 @@
-* Estimated schematic wire loads of the Tutsig top level (ideal capacitors to VSSA, standing for the
-* routing that is not drawn yet). Dropped once the top is drawn and extracted.
+* Estimated wire loads between the Tutsig blocks (ideal capacitors to VSSA, standing for the
+* routing that is not drawn yet). The drawn core's own wiring comes with its extracted netlist;
+* these are the routes from its ports to the other blocks, dropped once the top is drawn.
 * Estimates: about 0.1 fF/um for met1/met2 over substrate, plus vias; lengths from the floor plan of
 * the plan (afe_core beside the integrating capacitors, amp2 and the quantizer beside them).
 .subckt tutsig_wires VSSA VG V1 X V2 Q D1N D1P D2N D2P VCMI VREFPI VREFNI RST RSTB

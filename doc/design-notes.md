@@ -173,14 +173,14 @@ Each entry names the bench or run that showed it.
 - Fix: reltol = 1e-6, abstol = 1e-14, vntol = 1e-9. Every point converges as an operating point,
   and the ratios of that sample are the same to all printed digits at reltol 1e-5, 1e-6 and 3e-7.
 
-## Body-tie charge into the virtual ground at a change of range (scratch bench, ff)
-- Seen: after a change from G=0 to G=7, with OTA1 closed by one unit, V1 stood 1.9 mV off its final
-  value a microsecond later at ff (0.2 mV at tt and ss).
-- Cause: the newly selected switch's n-well falls from VDDA to the tie level through its two long
-  tie devices, and that charge went into T, the virtual ground.
-- Fix: the gain switches tie their bodies to VCM, which sits within millivolts of VG and is a
-  decoupled reference; the tie leakage while off goes there too. V1 then settles within 0.5 us at
-  every corner.
+## Gain-switch body ties moved from the virtual ground to VCM (scratch bench, every corner)
+- Seen: a change from G=0 to G=7 with OTA1 closed by one unit, sampled once a microsecond later with
+  a coarse time step, seemed to leave V1 1.9 mV off at ff; the tie devices dump the newly selected
+  switch's well charge into their T terminal, the virtual ground.
+- Checked: averaged over the first frame after a change (2.2-15 us) with a 50 ns step, the error
+  was at most 0.006% FS at G=7 at any corner with ties on either node, so it never mattered.
+- Kept: the ties go to VCM, which sits within millivolts of VG and is a decoupled reference, so that
+  their charge and their leakage while off stay off the virtual ground.
 
 ## Blocks that could rest at zero current
 No block is self-biased. Every bias current comes from IBIAS, which the chip's bias block sinks: the
