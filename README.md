@@ -102,15 +102,19 @@ From `signoff run signoff/tutsig.toml` of 2026-12-21 23:38 UTC, on the tree of c
 
 ## Commands
 
-- `make` — the main job: the five-point conversions at G=0 and G=7 at the typical corner on
-  transistors, printing each input, code and error.
-- `make test` — the test command, which `.ci/run` calls: the Python tests, the control logic's own
-  Icarus bench, `signoff run signoff/tutsig.toml` whole, then the pending list. It fails when a test
-  fails or signoff says FAIL.
+- `make` runs the main job: the five-point conversions at G=0 and G=7 at the typical corner on
+  transistors (with the extracted core), printing each input, code and error.
+- `make test` is the test command, which `.ci/run` calls: the Python tests, the control logic's own
+  Icarus bench, the layout, `signoff run` whole on each configuration in `signoff/` (the drawn core's
+  `afe_core.toml`, then `tutsig.toml`), then the pending list. It fails when a test fails or signoff
+  says FAIL.
 
-Other targets: `make decks` rewrites the converting benches from their frame plans
-(`tutsig/plans.py`), `make rtl` compiles the logic for d_cosim, `make results` rewrites the table
-above from the last whole run.
+Other targets: `make layout` draws afe_core into `build/gds/afe_core.gds`, `make picture` renders it
+into `doc/afe_core.png`, `make decks` rewrites the converting benches from their frame plans
+(`tutsig/plans.py`), `make rtl` compiles the logic for d_cosim, `make results` rewrites the table above
+from the last whole run, and `make crossings` runs each block's shortest bench at the crossings of the
+specification's ranges (`corners/crossings.toml`, outside CI; its last results are in
+`doc/crossings.md`).
 
 ## Tools the project needs
 
@@ -118,26 +122,30 @@ above from the last whole run.
   `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list
   (`signoff/pending`), which `make test` prints; `SIGNOFF FAIL` fails the test command.
 - ngspice 45 with XSPICE d_cosim and Icarus Verilog's ivlng library; Icarus Verilog (iverilog, vvp).
-- The SKY130 kit (sky130A) under `PDK_ROOT`.
+- The SKY130 kit (sky130A) under `PDK_ROOT`; KLayout's Python module (`$PYTHON_EXE`), Magic and
+  Netgen for the drawn core's checks.
 - Python 3.11 with pytest (installed by `.ci/run`), GNU make.
 
 ## Run times
 
-One transistor frame (13.2 us of the whole modulator with its logic) takes about 100-110 s of ngspice
-time on one thread; `make test` (the whole `.ci/run`) took 46 min 24 s (2784 s) on this 8-core machine, on a clean clone of commit b6d54a2. The
-figures, and the run that made them, are in `docs/timing.md`.
+The CPU time of the whole CI run, counted by bench, and the run that made it are in `doc/timing.md`.
 
 ## Layout of the repository
 
-- `ip/` — one block a file: `afe_core.sp` (ladder, switches, R2 and DAC1, with `ota1.sp`), `amp2.sp`,
-  `quantizer.sp`, `bias.sp`; `tutsig.sp` is the level above (C1, C2, R3, R4, DAC2, reset switch,
-  reference decoupling) and `wires/` its estimated wire loads.
-- `benches/` — plain ngspice decks; the converting ones are written by `benches/gen_decks.py`.
-- `rtl/` — `tutsig_ctrl.sv` and its self-checking Icarus bench.
-- `tutsig/` — the Python measurement package: full scale, the decimator, the tester's trim, the
-  benches' post-processing and the results table.
-- `tests/` — Python tests; `tests/cases/` holds inputs the project writes (with their generators).
-- `signoff/` — the configuration, the copy of the specification's locked limits, the pending list.
-- `docs/` — design notes (`design-notes.md`), the project's review table of the design review's findings
-  (`review.md`), run times (`timing.md`); `doc/design_review.rst` enters the cases of the second review
-  of the plan.
+- `ip/`: one block a file. `afe_core.sp` is the drawn core (ladder, gain switches, R2, and OTA1 from
+  `ota1.sp`); `afe_switches.sp` holds the test and DAC1 switches and the switch drivers; `afe.sp` joins
+  the two; `amp2.sp`, `quantizer.sp`, `bias.sp`. `tutsig.sp` is the level above (C1, C2, R3, R4, DAC2,
+  reset switch, reference decoupling) and `wires/` the estimated routes between blocks.
+- `layout/`: the klayout.db script that draws afe_core, and its renderer.
+- `benches/`: plain ngspice decks; the converting ones are written by `benches/gen_decks.py`.
+- `rtl/`: `tutsig_ctrl.sv` and its self-checking Icarus bench.
+- `tutsig/`: the Python measurement package (full scale, the decimator, the residue correction and the
+  loop constants of a corner, the tester's trim, the benches' post-processing, the results and
+  run-time tables).
+- `tests/`: Python tests; `tests/cases/` holds inputs the project writes (with their generators),
+  `tests/faults/` the planted faults' patches.
+- `signoff/`: the configurations, the copies of the specification's locked limits, the pending list.
+- `corners/`: the crossings configuration, outside CI.
+- `doc/`: the review table of the design reviews (`design_review.rst`), design notes
+  (`design-notes.md`), run times (`timing.md`), the crossings (`crossings.md`) and the drawn core's
+  picture.
