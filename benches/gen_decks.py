@@ -8,6 +8,10 @@ sources with 1 ns edges. G and TEST for frame m change 8 clocks before the frame
 its reset clocks (so two synchronised samples agree before it); VIN changes 50 ns after that boundary,
 inside the reset clocks. The transient has a 100 ns step: its vectors are linearized onto that grid (a
 sample 49.5 ns after each clock edge) and written to frames.txt for tutsig.post.
+
+For the residue correction each deck also writes ends.txt: V1 and V2 of every frame 0.2 ns before its
+edge 0 (the levels the frame starts from) and 0.2 ns before its edge 128 (the end state; from edge 128
+amp2 and C1 are in reset), and the reference span VREFP - VREFN over the converting frames.
 """
 
 import sys
@@ -28,6 +32,7 @@ TITLES = {
     "power": "analog power over one converting frame",
 }
 SAVED = ["q", "rsti", "tsel"] + [f"gsel{k}" for k in range(8)] + ["vin_src", "vcm_src", "vcm"]
+LEAD = 0.2e-9  # the end state is read this long before edge 128
 
 
 def _pwl(points):
@@ -41,6 +46,20 @@ def _steps(values, change_times, edge=1e-9):
         if value != points[-1][1]:
             points += [(when, points[-1][1]), (when + edge, value)]
     return _pwl(points)
+
+
+def _ends(plan, first, stop):
+    """Control lines that read each frame's start and end levels of V1 and V2 into ends.txt. The
+    measures' own output goes to /dev/null, so they print no figures."""
+    lines, names = ["* Residue: V1, V2 0.2 ns before edges 0 and 128 of each frame, and the reference span"], []
+    for m in range(len(plan)):
+        for edge, when in (("start", frame_start(m) - LEAD), ("end", frame_start(m) + 128 * T_CLK - LEAD)):
+            for node in ("v1", "v2"):
+                names.append(f"{node}_{edge}_{m}")
+                lines.append(f"meas tran {names[-1]} find v(xtop.{node}) at={when * 1e9:.4f}n > /dev/null")
+    lines += ["let span = v(vrefp) - v(vrefn)",
+              f"meas tran vref_span avg span from={first * 1e6:.4f}u to={stop * 1e6:.4f}u > /dev/null"]
+    return lines + ["print vref_span " + " ".join(names) + " > ends.txt"]
 
 
 def deck(name):
@@ -66,7 +85,7 @@ def deck(name):
         *(f"VG{b} g{b} 0 {_steps(bits[f'g{b}'], config_times)}" for b in range(3)),
         f"VTEST test 0 {_steps(tests, config_times)}",
         "",
-        ".save " + " ".join(f"v({node})" for node in SAVED) + " v(xtop.v1) v(xtop.v2)"
+        ".save " + " ".join(f"v({node})" for node in SAVED) + " v(xtop.v1) v(xtop.v2) v(vrefp) v(vrefn)"
         + (" i(VVDDA) i(VVCM) i(VVREFP) i(VVREFN)" if name == "power" else ""),
         f".tran 100n {stop * 1e6:.4f}u 0 20n",
         "* The integrators' swings over the converting frames, half their peak-to-peak range",
@@ -96,6 +115,8 @@ def deck(name):
         "set wr_vecnames",
         "option numdgt=9",
         "run",
+        *_ends(plan, first, stop),
+        "* linearize makes a new plot of the listed vectors: measures on the transient come first",
         "linearize " + " ".join(f"v({node})" for node in SAVED),
         "wrdata frames.txt " + " ".join(f"v({node})" for node in SAVED),
         "* quit: in batch mode ngspice would otherwise run the deck's analyses a second time",
