@@ -146,9 +146,13 @@ def test_post_main_exit_codes(tmp_path, monkeypatch, capsys):
     path = record(tmp_path / "frames.txt", frame_plan(0, [0.0]) + frame_plan(0, points) + frame_plan(7, points))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["ramp"]) == 0
-    assert "inl_g0_pct = " in capsys.readouterr().out
+    # The ramp's frames are also residue-corrected: without end states and a run deck it fails.
+    assert post.main(["ramp"]) == 1
     assert post.main(["offset"]) == 1
+    single = tmp_path / "single"
+    single.mkdir()
+    assert post.main(["offset", str(record(single / "frames.txt", frame_plan(0, [0.0])))]) == 0
+    assert "offset_mv = " in capsys.readouterr().out
     assert post.main(["nobench"]) == 2
     monkeypatch.delenv("SIGNOFF_VDD")
     assert post.main(["ramp"]) == 1

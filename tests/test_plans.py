@@ -33,5 +33,26 @@ def test_plan_goes_through_post(tmp_path, name):
             for g, test, x in PLANS[name]]
     found = framing.split(framing.read(record(tmp_path / "r.txt", plan)), VDD)
     assert len(found) == len(PLANS[name]) and SETTLING[name] in (0, 1)
-    figures = post.BENCHES[name](found)
+    # The ideal frames' own results stand for the residue-corrected estimates.
+    figures = post.BENCHES[name](found, [frame.conversion().res for frame in found])
     assert figures and all(value == value for value in figures.values())
+
+
+def test_trim_bow_needs_corrected_estimates(tmp_path):
+    plan = [(g, test, 0.0 if test else x, ideal_bits(0.8 * (0.0 if test else x))) for g, test, x in PLANS["trim"]]
+    found = framing.split(framing.read(record(tmp_path / "r.txt", plan)), VDD)
+    with pytest.raises(framing.DecodeError):
+        post.BENCHES["trim"](found)
+    with pytest.raises(framing.DecodeError):
+        post.BENCHES["trim"](found, [0.0] * (len(found) - 1))
+
+
+def test_post_without_end_states_fails(tmp_path, monkeypatch):
+    # A converting record whose folder holds no ends.txt (nor a run deck): the post must fail.
+    plan = [(g, test, 0.0 if test else x, ideal_bits(0.8 * (0.0 if test else x))) for g, test, x in PLANS["trim"]]
+    path = record(tmp_path / "frames.txt", plan)
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert post.main(["trim", str(path)]) == 1
+    (tmp_path / "ends.txt").write_text("vref_span = 1.0\n" + "".join(
+        f"v1_start_{m} = 0.9\nv2_start_{m} = 0.7\nv1_end_{m} = 0.9\nv2_end_{m} = 0.7\n" for m in range(len(plan))))
+    assert post.main(["trim", str(path)]) == 1  # no run.sp: the constants can't be measured

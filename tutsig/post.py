@@ -7,6 +7,12 @@ each frame (range, mode, input, code, error) and then the bench's figures as 'na
 A deck may start with settling frames from power-up (tutsig.plans.SETTLING), which are printed and
 not used. Any missing, garbled or short record, or a frame count that differs from the deck's plan,
 exits non-zero.
+
+Except on the offset bench, each frame's residue-corrected estimate is printed beside the raw one:
+the loop constants are measured on the run's own netlist (tutsig.corner, in the record's folder) and
+the frames' end states read from the deck's ends.txt. The trim bench's bow figures come from the
+corrected estimates. Every other figure is the decimator's raw result, as the product gives it. The
+offset bench, run 20 times a corner, is left raw to save the constants run's 50 s each time.
 """
 
 import os
@@ -14,9 +20,10 @@ import statistics
 import sys
 from pathlib import Path
 
+from . import corner
 from . import frames as framing
-from . import trim
-from .decim import DOUT_MAX, DecodeError
+from . import residue, trim
+from .decim import DOUT_MAX, U_FS, DecodeError
 from .plans import PLANS, SETTLING
 
 
@@ -27,12 +34,16 @@ def _used(frames, count, bench):
     return used
 
 
-def _line(frame):
+def _line(frame, corrected=None):
     conversion = frame.conversion()
     mode = "test" if frame.test else "norm"
-    return (f"frame {frame.index:2d} G={frame.g} {mode} in {frame.applied * 100:+8.3f} %FS "
+    line = (f"frame {frame.index:2d} G={frame.g} {mode} in {frame.applied * 100:+8.3f} %FS "
             f"({(frame.vin - frame.vcm_src) * 1e3:+9.4f} mV) code {conversion.dout:+5d} res {conversion.res_code:+6d}"
             f"{' OVR' if conversion.ovr else ''} error {frame.error_pct():+.4f} %FS")
+    if corrected is not None:
+        line += (f" | raw {conversion.fraction_fs * 100:+9.4f} corrected {corrected / U_FS * 100:+9.4f} %FS "
+                 f"(error {(corrected / U_FS - frame.applied) * 100:+.4f})")
+    return line
 
 
 def _inl_pct(points):
@@ -46,7 +57,7 @@ def _inl_pct(points):
     return max(abs(y - (my + slope * (x - mx))) for x, y in zip(xs, ys)) * 100
 
 
-def ramp(frames):
+def ramp(frames, corrected=None):
     used = _used(frames, 10, "ramp")
     figures = {}
     for g in (0, 7):
@@ -58,7 +69,7 @@ def ramp(frames):
     return figures
 
 
-def offset(frames):
+def offset(frames, corrected=None):
     (frame,) = _used(frames, 1, "offset")
     if frame.g != 0 or frame.test:
         raise DecodeError("offset: the frame is not a normal conversion at G=0")
@@ -72,16 +83,19 @@ def offset(frames):
 TRIM_FRAMES = 6
 
 
-def trim_figures(frames):
+def trim_figures(frames, corrected=None):
     used = _used(frames, 2 * TRIM_FRAMES, "trim")
+    if corrected is None or len(corrected) != len(frames):
+        raise DecodeError("trim: the bow figures need every frame's residue-corrected estimate")
+    estimate = dict(zip((frame.index for frame in frames), corrected))
     figures, deviations = {}, {"test": [], "norm": []}
     for g in (0, 7):
         mine = [frame for frame in used if frame.g == g]
         if len(mine) != TRIM_FRAMES:
             raise DecodeError(f"trim: {len(mine)} frames at G={g}, not {TRIM_FRAMES}")
 
-        def point(chosen):
-            return trim.Point(tuple(frame.applied for frame in chosen), tuple(frame.conversion().res for frame in chosen))
+        def point(chosen, value=lambda frame: frame.conversion().res):
+            return trim.Point(tuple(frame.applied for frame in chosen), tuple(value(frame) for frame in chosen))
 
         zero = point([frame for frame in mine if frame.test])
         middle = point([frame for frame in mine if not frame.test and abs(frame.applied) < 0.25])
@@ -93,7 +107,12 @@ def trim_figures(frames):
         print(f"trim G={g}: offset word {words.offset_word} ({words.offset_lsb:+.3f} LSB), gain word {words.gain_word} "
               f"(x{words.gain:.5f}), third point {error:+.4f} %FS")
         figures[f"err_g{g}_pct"] = error
-        figures[f"bow_g{g}_pct"] = abs(trim.bow_pct(middle, plus, minus))
+        # The bow from residue-corrected estimates: one frame's residue is as large as the bow's limit.
+        fine = [point([frame for frame in mine if not frame.test and select(frame.applied)], lambda frame: estimate[frame.index])
+                for select in (lambda x: abs(x) < 0.25, lambda x: x > 0.5, lambda x: x < -0.5)]
+        raw_bow = trim.bow_pct(middle, plus, minus)
+        figures[f"bow_g{g}_pct"] = abs(trim.bow_pct(*fine))
+        print(f"trim G={g}: bow {trim.bow_pct(*fine):+.4f} %FS corrected, {raw_bow:+.4f} %FS raw")
         for frame in mine:
             deviations["test" if frame.test else "norm"].append(frame.vcm - frame.vcm_src)
     figures["vcm_dev_uv"] = abs(statistics.fmean(deviations["norm"])) * 1e6
@@ -101,7 +120,7 @@ def trim_figures(frames):
     return figures
 
 
-def overrange(frames):
+def overrange(frames, corrected=None):
     over, after_over, under, after_under = _used(frames, 4, "overrange")
     if not (over.applied > 1.2 and under.applied < -1.2 and 0.3 < after_over.applied < 0.45 and 0.3 < after_under.applied < 0.45):
         raise DecodeError("overrange: the frames are not +150%, +37.5%, -150%, +37.5% FS")
@@ -117,7 +136,7 @@ def overrange(frames):
     }
 
 
-def test_switch(frames):
+def test_switch(frames, corrected=None):
     used = _used(frames, 6, "test_switch")
     modes = [frame.test for frame in used]
     if modes != [False, False, True, True, False, False]:
@@ -131,6 +150,7 @@ def test_switch(frames):
 
 
 BENCHES = {"ramp": ramp, "offset": offset, "trim": trim_figures, "overrange": overrange, "test_switch": test_switch}
+CORRECTED = {"ramp", "trim", "overrange", "test_switch"}
 
 
 def main(argv):
@@ -144,9 +164,16 @@ def main(argv):
         folder = os.environ.get("SIGNOFF_DIR", "")
         record = Path(argv[1]) if len(argv) > 1 else Path(folder or ".", "frames.txt")
         found = framing.split(framing.read(record), vdd)
-        for frame in found:
-            print(_line(frame))
-        figures = BENCHES[argv[0]](found)
+        corrected = None
+        if argv[0] in CORRECTED:
+            states = residue.read_ends(record.parent / "ends.txt", len(found))
+            measured = corner.measure(record.parent)
+            print("\n".join(measured.lines()))
+            constants = measured.constants()
+            corrected = [residue.correct(frame.bits, state, constants).corrected for frame, state in zip(found, states)]
+        for k, frame in enumerate(found):
+            print(_line(frame, None if corrected is None else corrected[k]))
+        figures = BENCHES[argv[0]](found, corrected)
     except (DecodeError, trim.TrimError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
