@@ -56,3 +56,19 @@ def test_post_without_end_states_fails(tmp_path, monkeypatch):
     (tmp_path / "ends.txt").write_text("vref_span = 1.0\n" + "".join(
         f"v1_start_{m} = 0.9\nv2_start_{m} = 0.7\nv1_end_{m} = 0.9\nv2_end_{m} = 0.7\n" for m in range(len(plan))))
     assert post.main(["trim", str(path)]) == 1  # no run.sp: the constants can't be measured
+
+
+@pytest.mark.parametrize("name", sorted(PLANS))
+def test_deck_reads_each_frames_end_state(name):
+    # V1 and V2 0.2 ns before edge 0 and edge 128 of every frame, and all of them printed to ends.txt.
+    from tutsig.plans import T_CLK, frame_start
+
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    for m in range(len(PLANS[name])):
+        for node in ("v1", "v2"):
+            start = f"meas tran {node}_start_{m} find v(xtop.{node}) at={(frame_start(m) - 0.2e-9) * 1e9:.4f}n"
+            end = f"meas tran {node}_end_{m} find v(xtop.{node}) at={(frame_start(m) + 128 * T_CLK - 0.2e-9) * 1e9:.4f}n"
+            assert start in text and end in text
+    printed = next(line for line in text.splitlines() if line.startswith("print vref_span"))
+    assert printed.endswith("> ends.txt") and len(printed.split()) == 2 + 4 * len(PLANS[name]) + 2
+    assert text.index("> ends.txt") < text.index("\nlinearize")
