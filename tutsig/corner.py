@@ -215,8 +215,10 @@ def _edges(time, clock, level):
 
 
 def dac_step(time, current, edges, span):
-    """(R', tau, rise minus fall) of a DAC whose decision alternates at `edges`: the resistance that
-    its two levels imply for a reference span, and its charge-equivalent step time after the edges."""
+    """(R', tau, skew) of a DAC whose decision alternates at `edges`: the resistance that its two
+    levels imply for a reference span, its charge-equivalent step time after the edges, and that time
+    for steps down in current (to y = +1, which draws current out of the virtual ground) less that
+    for steps up."""
     levels = [_mean(time, current, t + 40e-9, t + 90e-9) for t in edges]
     delays, signs = [], []
     for k in range(1, len(edges)):
@@ -249,7 +251,7 @@ class Measured:
     c2: float
     tau1: float  # DAC1 step time, s
     tau2: float
-    skew1: float  # DAC1 rise minus fall step time, s
+    skew1: float  # DAC1 step time to y = +1 less that to y = -1, s
 
     def constants(self):
         return Constants(r2c1=self.r2 * self.c1, r3c2=self.r3 * self.c2, r3_r4=self.r3 / self.r4, tau=self.tau1, period=PERIOD)
@@ -259,7 +261,8 @@ class Measured:
         return [f"constants: R2 {self.r2 / 1e3:.3f} k (with its switches), C1 {self.c1 * 1e12:.4f} p, R3 {self.r3 / 1e3:.3f} k, "
                 f"R4 {self.r4 / 1e3:.3f} k (with its switches), C2 {self.c2 * 1e12:.4f} p",
                 f"constants: R2 C1 {c.r2c1 * 1e9:.2f} ns, R3 C2 {c.r3c2 * 1e9:.2f} ns, R3/R4 {c.r3_r4:.5f}, "
-                f"tau {self.tau1 * 1e9:.3f} ns (DAC2 {self.tau2 * 1e9:.3f} ns, DAC1 rise-fall {self.skew1 * 1e12:+.1f} ps)",
+                f"tau {self.tau1 * 1e9:.3f} ns (DAC2 {self.tau2 * 1e9:.3f} ns; DAC1's y = +1 state {-self.skew1 * 1e12:+.1f} ps "
+                f"longer than ideal a transition pair)",
                 f"constants: a2/(b1 c2) {c.a:.5f}, tau/T {c.tau_t:.5f}, w {c.w:.5f} (decimator 2.375)"]
 
 
