@@ -32,8 +32,8 @@ from .residue import Constants, ResidueError
 
 PERIOD = 100e-9
 FIRST_EDGE = 10.5e-9  # CLK crosses VDD/2 at 10.5 ns + k T
-ALTERNATING = range(9, 20)  # edges whose decisions alternate (6..20 in the stimulus), less a margin
-STOP = 2.11e-6
+ALTERNATING = range(9, 16)  # edges whose decisions alternate (6 onwards in the stimulus), less a margin
+STOP = 1.61e-6
 RAMP = (0.2e-6, 1.2e-6, 0.5)  # the capacitor ramp: start, end, volts
 RAMP_WINDOW = (0.4e-6, 1.0e-6)
 R3_STEP = 0.25  # V across the R3 copy
