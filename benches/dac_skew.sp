@@ -11,7 +11,7 @@ dac_skew: net DAC charge per transition pair of the quantizer's DAC drivers and 
 * Each window spans 64 whole clocks between mid-clock points in like states of its pattern.
 * Tolerances: reltol 1e-5 and a 0.25 ns step limit (reltol 1e-4 moved asym_ps by ~5 ps).
 * Edge k: CLK rises (50 %) at 10.5 ns + k * 100 ns. Reset as at a frame's end: AZ high for edges 1..3,
-* PARK until edge 4, RSTI until edge 5 (frame clock 0, the preset -1); A is decided at edges 6..73,
+* PARK until edge 4.5 (the falling edge), RSTI until edge 5 (frame clock 0, the preset -1); A is decided at edges 6..73,
 * B at 74..145. Windows: A from edge 8 + 50 ns to edge 72 + 50 ns, B from edge 76 + 50 ns to edge
 * 140 + 50 ns.
 .param vdd=1.8 vcm=0.9 vrefp=1.4 vrefn=0.4 ibias=10u
@@ -30,9 +30,9 @@ Rib3 ib3 0 10meg
 * clock: 10 MHz, 1 ns edges, through 50 ohm
 Vclk clks 0 PULSE(0 {vdd} 10n 1n 1n 49n 100n)
 Rclk clks clk 50
-* logic outputs, 1 ns after the clock edge, 0.3 ns edges
+* logic outputs, 1 ns after the clock edge (PARK after the falling edge), 0.3 ns edges
 Vrst rsti 0 PWL(0 {vdd} 511n {vdd} 511.3n 0)
-Vpark park 0 PWL(0 {vdd} 411n {vdd} 411.3n 0)
+Vpark park 0 PWL(0 {vdd} 461n {vdd} 461.3n 0)
 Vaz az 0 PWL(0 0 111n 0 111.3n {vdd} 411n {vdd} 411.3n 0)
 
 * IN: V2 through 60 kohm (amp2's output), +-50 mV about VCM, set 60 ns after the edge before its

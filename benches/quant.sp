@@ -1,13 +1,14 @@
 quant: quantizer and bias block - decisions, clock-to-DAC delay, preset, power-up, power, bias copies
-* Time base: CLK rises (50 %) at 10.5 ns + k * 100 ns ("edge k"). The logic's outputs (RSTI, AZ, PARK)
-* change 1 ns after an edge with 0.3 ns edges, as the d_cosim bridges will. RSTI and PARK are high
-* from the start until the frame below begins.
+* Time base: CLK rises (50 %) at 10.5 ns + k * 100 ns ("edge k") and falls 50 ns later. The logic's
+* outputs change 1 ns after a clock edge with 0.3 ns edges, as the d_cosim bridges will: RSTI and AZ
+* after rising edges, PARK after falling edges. RSTI and PARK are high from the start until the frame
+* below begins.
 *  edges 0..2   AZ high, IN = VCM + 300 mV (a previous frame's reset, at V2's top)
 *  edges 3, 4   IN = VCM + 350 mV (a +1 decision): with RSTI high Q must be 0 (preset_ok)
 *  edges 5..7   AZ high again (clocks 128..130 of a frame), IN = VCM: the autozeroed threshold is VCM,
 *               reached from 300 mV away in the slow direction (the quantizer closes and opens its
 *               AZ switches at the following CLK falling edges)
-*  PARK falls after edge 8, RSTI after edge 9 (PARK 127..130, RSTI 128..131 of a frame)
+*  PARK falls at edge 8.5, RSTI after edge 9 (PARK 127.5..131.5, RSTI 128..131 of a frame)
 *  edge 9       frame clock 0, IN = +50 mV: Q must still be the preset 0 (preset_ok)
 *  edges 10..17 IN = +1, -1, +50, -50, +300, -300, +1, -1 mV (the last two: recovery after 300 mV)
 * A second quantizer and bias block (xpu, xbpu) power up: VDDA ramps 0 -> vdd in 1 us, clock running,
@@ -53,9 +54,9 @@ Vm3 ib3q ib3 0
 Vclk clks 0 PULSE(0 {vdd} 10n 1n 1n 49n 100n)
 Rclk clks clk 50
 
-* logic outputs (0.3 ns edges, 1 ns after the clock edge)
+* logic outputs (0.3 ns edges, 1 ns after the clock edge; PARK after the falling edge)
 Vrst rsti 0 PWL(0 {vdd} 911n {vdd} 911.3n 0)
-Vpark park 0 PWL(0 {vdd} 811n {vdd} 811.3n 0)
+Vpark park 0 PWL(0 {vdd} 861n {vdd} 861.3n 0)
 Vaz az 0 PWL(0 {vdd} 211n {vdd} 211.3n 0 511n 0 511.3n {vdd} 811n {vdd} 811.3n 0)
 
 * IN: V2 through 60 kohm, standing for amp2's output; steps 60 ns after an edge (after the mid-clock

@@ -6,10 +6,11 @@
 * A*(V2 - V2az). StrongARM (PMOS lvt input pair, clocked by CLK rising) -> inverters -> NAND SR latch.
 * A flip-flop on CKD (CLK delayed ~3.5 ns by an RC stage) captures the decision: Q. The DAC gate edges
 * follow CKD, so tau does not depend on how long the latch took.
-* RSTI, PARK and AZ are first taken on CLK falling (mid-clock), so the CKD flip-flops see clock n's
-* value at edge n+1 whatever the logic's own delay: Q is the preset 0 from edge 129 + tau to edge 1 + tau
-* (the first decision of a frame is the fixed y = -1), PARKq parks the DACs from 128 + tau to 0 + tau,
-* and the AZ switches are closed from clock 128.5 to 131.5, with the StrongARM held in reset.
+* PARK comes from the logic already retimed to CLK falling, and AZ is taken on CLK falling here, so the
+* CKD flip-flops see clock n's value at edge n+1 whatever the logic's own delay: PARKq parks the DACs
+* from 128 + tau to 0 + tau, and Q is the preset 0 one clock later, from edge 129 + tau to edge 1 + tau
+* (the first decision of a frame is the fixed y = -1). The AZ switches are closed from clock 128.5 to
+* 131.5, with the StrongARM held in reset. RSTI is not used here.
 * D1N = Q & !PARKq, D1P = Q | PARKq, D2N = !Q & !PARKq, D2P = !Q | PARKq: every output is a NAND2/NOR2
 * and a strong driver inverter. DR-7: the flip-flop's slave is written on both sides at once, so each
 * DAC state starts and ends through paths with equal counts of NMOS- and PMOS-driven edges; the
@@ -76,10 +77,7 @@ XMb2 s2 IB3 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4
 * ---- control buffers from VDDA (inputs come from the logic at VDD levels)
 Xaz1 AZ azn VDDA VSSA qz_inv wn=0.42 wp=0.84 $ minimum: input buffers load the logic lightly
 Xaz2 azn azp VDDA VSSA qz_inv wn=0.42 wp=0.84 $ minimum
-Xrs1 RSTI rstn VDDA VSSA qz_inv wn=0.42 wp=0.84 $ minimum
-Xrs2 rstn rstp VDDA VSSA qz_inv wn=0.42 wp=0.84 $ minimum
 Xpk1 PARK parkn VDDA VSSA qz_inv wn=0.42 wp=0.84 $ minimum
-Xpk2 parkn parkp VDDA VSSA qz_inv wn=0.42 wp=0.84 $ minimum
 
 * ---- clock: ckn, ckp to the mid-clock samplers and the delay; sackn to the StrongARM
 Xck1 CLK ckn VDDA VSSA qz_inv wn=0.42 wp=0.84 $ clock input buffer; drives Xck2 and three sampler clocks
@@ -100,14 +98,8 @@ Xd3 ckd0 ckdb VDDA VSSA qz_inv wn=0.42 wp=0.84 $ sharpens the edge
 Xd4 ckdb ckd VDDA VSSA qz_inv wn=0.84 wp=1.68 $ CKD to the two flip-flops
 Xd5 ckd ckdb2 VDDA VSSA qz_inv wn=0.84 wp=1.68 $ CKD complement for the flip-flops
 
-* ---- mid-clock samplers of RSTI and PARK (negative-edge: take D when CLK falls)
-Xsr rstp ckn ckp rss rsx VDDA VSSA qz_dff $ rsx = RSTI of the clock just gone
-Xsp parkp ckn ckp pks pkx VDDA VSSA qz_dff $ pkx = PARK of the clock just gone
-Xsr_l1 rss nc1 VDDA VSSA qz_inv wn=0.42 wp=0.84 $ load balance
-Xsp_l1 pks nc2 VDDA VSSA qz_inv wn=0.42 wp=0.84 $ load balance
-Xsp_i pkx pkxn VDDA VSSA qz_inv wn=0.42 wp=0.84 $ PARK complement for the park flip-flop's gate
-* AZ too is taken on CLK falling: the AZ switches close and open mid-clock, away from CLK rising,
-* and the StrongARM is held in reset in between (below).
+* ---- AZ sampler: the AZ switches close and open mid-clock, away from CLK rising, and the StrongARM
+* is held in reset in between (below)
 Xsa azp ckn ckp azs azx VDDA VSSA qz_dff $ azx = AZ of the clock just gone, azs = its complement
 Xsa_b1 azx azxn VDDA VSSA qz_inv wn=0.42 wp=0.84 $ minimum
 Xsa_b2 azxn azg VDDA VSSA qz_inv wn=0.42 wp=0.84 $ drives the two AZ switch gates (~3 fF)
@@ -146,8 +138,8 @@ Xsb2 o2 o2b VDDA VSSA qz_inv wn=0.42 wp=0.84 $ same as Xsb1
 Xsr1 o1b qsb qs VDDA VSSA qz_nand2 wn=0.84 wp=0.42 $ qs = 1 after o1 (y = +1); series NMOS 2x
 Xsr2 o2b qs qsb VDDA VSSA qz_nand2 wn=0.84 wp=0.42 $ qsb = 1 after o2
 * ---- decision and park flip-flops on CKD, identical, each behind an identical NOR2
-Xdn qsb rsx dd VDDA VSSA qz_nor2 wn=0.42 wp=0.84 $ dd = decision & !RSTI: preset 0 in reset; minimum (not timing-critical)
-Xpn pkxn VSSA pkd VDDA VSSA qz_nor2 wn=0.42 wp=0.84 $ pkd = PARK (same gate as the decision path)
+Xdn qsb pk dd VDDA VSSA qz_nor2 wn=0.42 wp=0.84 $ dd = decision & !PARKq: preset 0 the clock after the park starts; minimum
+Xpn parkn VSSA pkd VDDA VSSA qz_nor2 wn=0.42 wp=0.84 $ pkd = PARK (same gate as the decision path)
 Xfq dd ckd ckdb2 fqs fqx VDDA VSSA qz_dff $ decision flip-flop: Q
 Xfp pkd ckd ckdb2 fps fpx VDDA VSSA qz_dff $ park flip-flop: PARKq, identical
 * complementary outputs, each one inverter from a slave node (S = !D, X = D), loads balanced:
@@ -157,7 +149,7 @@ Xoqb fqx qdb VDDA VSSA qz_inv wn=1.5 wp=2 $ qdb = !Q, to the DAC2 gates; same as
 Xoport fqx Qi VDDA VSSA qz_inv wn=0.42 wp=0.84 $ to the logic (Q port), off the DAC paths
 Xoport2 Qi Q VDDA VSSA qz_inv wn=0.84 wp=1.68 $ Q port driver
 Xol1 fqs nc3 VDDA VSSA qz_inv wn=0.42 wp=0.84 $ load balance with Xoport on fqx
-Xop fps pk VDDA VSSA qz_inv wn=0.84 wp=1.68 $ pk = PARKq, to the two NOR2 (not timing-critical within a frame)
+Xop fps pk VDDA VSSA qz_inv wn=0.84 wp=1.68 $ pk = PARKq, to the two NOR2 and the preset (not timing-critical within a frame)
 Xopb fpx pkb VDDA VSSA qz_inv wn=0.84 wp=1.68 $ pkb = !PARKq, to the two NAND2
 Xol2 fps nc4 VDDA VSSA qz_inv wn=0.42 wp=0.84 $ load balance, as in the decision flip-flop
 Xol3 fpx nc5 VDDA VSSA qz_inv wn=0.42 wp=0.84 $ load balance

@@ -33,10 +33,23 @@ module tb_tutsig_ctrl;
       $display("FAIL at %0t: unknown output after reset", $time);
     end
 
-  // The phase bits of one frame, recorded on each falling edge.
+  // park changes only on falling edges; the others only on rising edges or at reset.
+  always @(park)
+    if (watch_x && rst_n && clk !== 1'b0) begin
+      failed++;
+      $display("FAIL at %0t: park changed while the clock was high", $time);
+    end
+  always @(rsti or az or valid)
+    if (watch_x && rst_n && clk !== 1'b1) begin
+      failed++;
+      $display("FAIL at %0t: rsti, az or valid changed while the clock was low", $time);
+    end
+
+  // The phase bits of one frame, recorded just after each falling edge.
   task automatic record_frame(output bit [131:0] r, a, p, v);
     for (int k = 0; k < 132; k++) begin
       @(negedge clk);
+      #1;
       r[k] = rsti;
       a[k] = az;
       p[k] = park;

@@ -2,14 +2,15 @@
 //
 // A frame is 128 conversion clocks (count 0..127) and 4 reset clocks (count 128..131). Every output
 // is a register, so nothing glitches into the analog switches:
-//   rsti  count 128..131  C1 shorted (OTA1 a follower); the quantizer presets its decision to y = -1
+//   rsti  count 128..131  C1 shorted (OTA1 a follower)
 //   az    count 128..130  amp2 and the quantizer's gain stage autozero (released one clock before
 //                         rsti, so their release steps settle before the frame starts)
-//   park  count 127..130  the DACs park
-// The quantizer takes rsti, park and az on the falling clock edge, so its flip-flops on the delayed
-// clock see count n's value at edge n+1 whatever this logic's own delay: the DACs park from edge
-// 128 + tau to edge 0 + tau, the decision is the preset y = -1 from edge 129 + tau to edge 1 + tau (so
-// the frame's first decision is always the same), and the autozero switches close for 128.5..131.5.
+//   park  count 127..130  the DACs park, and the quantizer presets its decision to y = -1
+// park is a falling-edge register (high from 127.5 to 131.5), because the quantizer's flip-flops
+// sample it a few ns after CLK rises and must see count n's value at edge n+1: the DACs park from
+// edge 128 + tau to edge 0 + tau, and the decision is the preset from edge 129 + tau to edge 1 + tau,
+// so the frame's first decision is always the same. The quantizer retimes az to the falling edge
+// itself, since amp2 takes az as it is.
 //   gsel  one-hot gain range, tsel test mode: both change only at edge 128 (the start of the reset
 //         clocks), from values sampled at that frame boundary, so the next frame converts with them.
 //   valid one clock at count 128 after each whole frame; gout and tout are the range and mode that
@@ -83,7 +84,6 @@ module tutsig_ctrl (
       started   <= 1'b0;
       rsti      <= 1'b1;
       az        <= 1'b1;
-      park      <= 1'b1;
       gsel      <= 8'b0000_0001;
       tsel      <= 1'b0;
       cfg_frame <= 4'b0;
@@ -96,7 +96,6 @@ module tutsig_ctrl (
       count <= count_next;
       rsti  <= !started || (count_next >= NCONV);
       az    <= !started || (count_next >= NCONV) && (count_next <= NFRAME - 2);
-      park  <= !started || (count_next >= NCONV - 1) && (count_next <= NFRAME - 2);
       if (boundary) started <= 1'b1;
       valid <= boundary && converted;
       if (boundary) begin
@@ -109,6 +108,12 @@ module tutsig_ctrl (
       if (count_next == 0) converted <= 1'b1;
       bs <= tsel & q;
     end
+  end
+
+  // Park on the falling edge, from the count of the clock in progress
+  always_ff @(negedge clk or posedge rst_i) begin
+    if (rst_i) park <= 1'b1;
+    else park <= !started || (count >= NCONV - 1) && (count <= NFRAME - 2);
   end
 
 endmodule
