@@ -6,11 +6,11 @@
 * A*(V2 - V2az). StrongARM (PMOS lvt input pair, clocked by CLK rising) -> inverters -> NAND SR latch.
 * A flip-flop on CKD (CLK delayed ~3.5 ns by an RC stage) captures the decision: Q. The DAC gate edges
 * follow CKD, so tau does not depend on how long the latch took.
-* PARK comes from the logic already retimed to CLK falling, and AZ is taken on CLK falling here, so the
-* CKD flip-flops see clock n's value at edge n+1 whatever the logic's own delay: PARKq parks the DACs
-* from 128 + tau to 0 + tau, and Q is the preset 0 one clock later, from edge 129 + tau to edge 1 + tau
-* (the first decision of a frame is the fixed y = -1). The AZ switches are closed from clock 128.5 to
-* 131.5, with the StrongARM held in reset. RSTI is not used here.
+* PARK comes from the logic already retimed to CLK falling, so the CKD flip-flops see clock n's value
+* at edge n+1 whatever the logic's own delay: PARKq parks the DACs from 128 + tau to 0 + tau, and Q is
+* the preset 0 one clock later, from edge 129 + tau to edge 1 + tau (the first decision of a frame is
+* the fixed y = -1). PARKq also holds the StrongARM in reset, and the AZ switches close only while it
+* does (AZ & PARKq: 128 + tau to 131 + the logic's delay). RSTI is not used here.
 * D1N = Q & !PARKq, D1P = Q | PARKq, D2N = !Q & !PARKq, D2P = !Q | PARKq: every output is a NAND2/NOR2
 * and a strong driver inverter. DR-7: the flip-flop's slave is written on both sides at once, so each
 * DAC state starts and ends through paths with equal counts of NMOS- and PMOS-driven edges; the
@@ -76,20 +76,19 @@ XMb2 s2 IB3 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4
 
 * ---- control buffers from VDDA (inputs come from the logic at VDD levels)
 Xaz1 AZ azn VDDA VSSA qz_inv wn=0.42 wp=0.84 $ minimum: input buffers load the logic lightly
-Xaz2 azn azp VDDA VSSA qz_inv wn=0.42 wp=0.84 $ minimum
 Xpk1 PARK parkn VDDA VSSA qz_inv wn=0.42 wp=0.84 $ minimum
 
-* ---- clock: ckn, ckp to the mid-clock samplers and the delay; sackn to the StrongARM
-Xck1 CLK ckn VDDA VSSA qz_inv wn=0.42 wp=0.84 $ clock input buffer; drives Xck2 and three sampler clocks
-Xck2 ckn ckp VDDA VSSA qz_inv wn=0.84 wp=1.68 $ samplers, delay driver, StrongARM gate
-* The StrongARM is held in reset while the AZ switches are closed (sampled AZ, azs = !AZ): its kicks
-* would pass through the closed switch into the floating input node and out to V2 (measured: 330 mV
-* spikes on IN through 60 k), and the first one after the switch opens is then common to both sides.
-Xck3 ckp azs sackn VDDA VSSA qz_nand2 wn=1 wp=1 $ tail and four reset gates, ~10 fF
-* RC delay: ckp -> inverter -> R into C -> inverter -> CKD (rises ~3.5 ns after CLK at tt).
+* ---- clock: ckn to the delay, ckp and sackn to the StrongARM
+Xck1 CLK ckn VDDA VSSA qz_inv wn=0.42 wp=0.84 $ clock input buffer; drives Xck2 and the RC (its 5 k or so is small beside R)
+Xck2 ckn ckp VDDA VSSA qz_inv wn=0.84 wp=1.68 $ StrongARM gate
+* The StrongARM is held in reset while the DACs are parked, and so while the AZ switches are closed:
+* its kicks would pass through the closed switch into the floating input node and out to V2
+* (measured: 330 mV spikes on IN through 60 k), and one while the switch opens would be frozen into
+* the stored threshold.
+Xck3 ckp pkb sackn VDDA VSSA qz_nand2 wn=1 wp=1 $ tail and four reset gates, ~10 fF
+* RC delay: CLK -> inverter -> R into C -> inverter -> CKD (rises ~3.5 ns after CLK at tt).
 * Poly R and MIM C spread about +-25 % over corners, less than an inverter chain's speed does.
-Xd1 ckp dn VDDA VSSA qz_inv wn=0.42 wp=0.84 $ drives the RC (its 5 k or so is small beside R)
-XRd dn drc VSSA sky130_fd_pr__res_high_po w=0.35 l=60 $ ~60 kohm: large R, small C for the RC (power)
+XRd ckn drc VSSA sky130_fd_pr__res_high_po w=0.35 l=60 $ ~60 kohm: large R, small C for the RC (power)
 XCd drc VSSA sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 $ ~68 fF; RC ~4 ns, CKD ~3.5 ns after CLK
 * the inverter reading the slow ramp has a weak NMOS so that its crowbar current stays small
 XMd2n ckd0 drc VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, long: limits the crowbar current on the slow ramp
@@ -98,11 +97,8 @@ Xd3 ckd0 ckdb VDDA VSSA qz_inv wn=0.42 wp=0.84 $ sharpens the edge
 Xd4 ckdb ckd VDDA VSSA qz_inv wn=0.84 wp=1.68 $ CKD to the two flip-flops
 Xd5 ckd ckdb2 VDDA VSSA qz_inv wn=0.84 wp=1.68 $ CKD complement for the flip-flops
 
-* ---- AZ sampler: the AZ switches close and open mid-clock, away from CLK rising, and the StrongARM
-* is held in reset in between (below)
-Xsa azp ckn ckp azs azx VDDA VSSA qz_dff $ azx = AZ of the clock just gone, azs = its complement
-Xsa_b1 azx azxn VDDA VSSA qz_inv wn=0.42 wp=0.84 $ minimum
-Xsa_b2 azxn azg VDDA VSSA qz_inv wn=0.42 wp=0.84 $ drives the two AZ switch gates (~3 fF)
+* ---- AZ switch gate: AZ & PARKq, so the switches open while the StrongARM is still held in reset
+Xazg azn pkb azg VDDA VSSA qz_nor2 wn=0.42 wp=0.84 $ drives the two AZ switch gates (~3 fF)
 
 * ---- gain stage (main) and its dummy, current-starved inverters
 XCc1 g1 IN sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF coupling: ~20x the stage's input capacitance
@@ -146,11 +142,10 @@ Xfp pkd ckd ckdb2 fps fpx VDDA VSSA qz_dff $ park flip-flop: PARKq, identical
 * each slave node drives one keeper inside the flip-flop and two inverters outside.
 Xoq fqs qd VDDA VSSA qz_inv wn=1.5 wp=2 $ qd = Q, to the DAC1 gates (~12 fF); wn/wp trims rise against fall (DR-7)
 Xoqb fqx qdb VDDA VSSA qz_inv wn=1.5 wp=2 $ qdb = !Q, to the DAC2 gates; same as Xoq
-Xoport fqx Qi VDDA VSSA qz_inv wn=0.42 wp=0.84 $ to the logic (Q port), off the DAC paths
-Xoport2 Qi Q VDDA VSSA qz_inv wn=0.84 wp=1.68 $ Q port driver
-Xol1 fqs nc3 VDDA VSSA qz_inv wn=0.42 wp=0.84 $ load balance with Xoport on fqx
+Xoport fqs Q VDDA VSSA qz_inv wn=0.42 wp=0.84 $ Q port (~20 fF of wire to the logic), off the DAC paths
+Xol1 fqx nc3 VDDA VSSA qz_inv wn=0.42 wp=0.84 $ load balance with Xoport on fqs
 Xop fps pk VDDA VSSA qz_inv wn=0.84 wp=1.68 $ pk = PARKq, to the two NOR2 and the preset (not timing-critical within a frame)
-Xopb fpx pkb VDDA VSSA qz_inv wn=0.84 wp=1.68 $ pkb = !PARKq, to the two NAND2
+Xopb fpx pkb VDDA VSSA qz_inv wn=0.84 wp=1.68 $ pkb = !PARKq, to the two NAND2, the StrongARM gate and the AZ gate
 Xol2 fps nc4 VDDA VSSA qz_inv wn=0.42 wp=0.84 $ load balance, as in the decision flip-flop
 Xol3 fpx nc5 VDDA VSSA qz_inv wn=0.42 wp=0.84 $ load balance
 
