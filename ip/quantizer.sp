@@ -3,7 +3,7 @@
 * IN (= V2) -> Cc -> current-starved inverter gain stage (gain ~18), autozeroed during AZ (input shorted
 * to output), beside an identical dummy stage autozeroed at the same time with its Cc to VSSA: the two
 * outputs carry the same trip point and the same AZ charge injection, so the StrongARM sees only
-* A*(V2 - V2az). StrongARM (PMOS lvt input pair, clocked by CLK rising) -> inverters -> NAND SR latch.
+* A*(V2 - V2az). StrongARM (PMOS lvt input pair, from CLK rising to CKD) -> inverters -> NAND SR latch.
 * A flip-flop on CKD (CLK delayed ~3.5 ns by an RC stage) captures the decision: Q. The DAC gate edges
 * follow CKD, so tau does not depend on how long the latch took.
 * PARK comes from the logic already retimed to CLK falling, so the CKD flip-flops see clock n's value
@@ -32,6 +32,16 @@ XMnb m B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
 XMpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 XMpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends qz_nand2
+
+* NAND3: series NMOS (A next to the output), parallel PMOS
+.subckt qz_nand3 A B C Y VDD VSS wn=1.26 wp=0.84
+XMna Y A m1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMnb m1 B m2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMnc m2 C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMpc Y C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends qz_nand3
 
 * NOR2: series PMOS (A next to the output), parallel NMOS
 .subckt qz_nor2 A B Y VDD VSS wn=0.42 wp=1.68
@@ -81,11 +91,14 @@ Xpk1 PARK parkn VDDA VSSA qz_inv wn=0.42 wp=0.84 $ minimum
 * ---- clock: ckn to the delay, ckp and sackn to the StrongARM
 Xck1 CLK ckn VDDA VSSA qz_inv wn=0.42 wp=0.84 $ clock input buffer; drives Xck2 and the RC (its 5 k or so is small beside R)
 Xck2 ckn ckp VDDA VSSA qz_inv wn=0.84 wp=1.68 $ StrongARM gate
-* The StrongARM is held in reset while the DACs are parked, and so while the AZ switches are closed:
-* its kicks would pass through the closed switch into the floating input node and out to V2
-* (measured: 330 mV spikes on IN through 60 k), and one while the switch opens would be frozen into
-* the stored threshold.
-Xck3 ckp pkb sackn VDDA VSSA qz_nand2 wn=1 wp=1 $ tail and four reset gates, ~10 fF
+* The StrongARM evaluates from CLK rising until CKD and is reset there, not at CLK falling: the SR
+* latch holds the decision meanwhile, and the reset shares the flip-flop's burst of edges (one
+* switching event fewer a clock; 6% fewer solver iterations a frame).
+* It is held in reset while the DACs are parked, and so while the AZ switches are closed: its kicks
+* would pass through the closed switch into the floating input node and out to V2 (measured: 330 mV
+* spikes on IN through 60 k), and one while the switch opens would be frozen into the stored
+* threshold.
+Xck3 ckp ckdb pkb sackn VDDA VSSA qz_nand3 wn=1.5 wp=1 $ tail and four reset gates, ~10 fF
 * RC delay: CLK -> inverter -> R into C -> inverter -> CKD (rises ~3.5 ns after CLK at tt).
 * Poly R and MIM C spread about +-25 % over corners, less than an inverter chain's speed does.
 XRd ckn drc VSSA sky130_fd_pr__res_high_po w=0.35 l=60 $ ~60 kohm: large R, small C for the RC (power)
@@ -93,7 +106,7 @@ XCd drc VSSA sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 $ ~68 fF; RC ~4 ns, CKD ~3.5
 * the inverter reading the slow ramp has a weak NMOS so that its crowbar current stays small
 XMd2n ckd0 drc VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, long: limits the crowbar current on the slow ramp
 XMd2p ckd0 drc VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reads the ramp (its rise makes CKD); short: the long pfet_01v8 has |Vt| ~1 V
-Xd3 ckd0 ckdb VDDA VSSA qz_inv wn=0.42 wp=0.84 $ sharpens the edge
+Xd3 ckd0 ckdb VDDA VSSA qz_inv wn=0.42 wp=0.84 $ sharpens the edge; ends the StrongARM's evaluation
 Xd4 ckdb ckd VDDA VSSA qz_inv wn=0.84 wp=1.68 $ CKD to the two flip-flops
 Xd5 ckd ckdb2 VDDA VSSA qz_inv wn=0.84 wp=1.68 $ CKD complement for the flip-flops
 
@@ -112,8 +125,8 @@ XMp2 or g2 s2 VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XMn2 or g2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy = main
 XMz2 g2 azg or VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy AZ switch = main
 
-* ---- StrongARM, PMOS input (inputs sit near 0.6-0.7 V), precharged low while CLK low
-XMt T sackn VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, on while CLK high
+* ---- StrongARM, PMOS input (inputs sit near 0.6-0.7 V), reset low from CKD to the next CLK rising
+XMt T sackn VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, on from CLK rising to CKD
 XMi1 p1 og T VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input pair, lvt for Vsg at 1.62 V
 XMi2 p2 or T VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input pair
 XMc1 o1 o2 p1 VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled PMOS
