@@ -93,7 +93,7 @@ Xck1 CLK ckn VDDA VSSA qz_inv wn=0.42 wp=0.84 $ clock input buffer; drives Xck2 
 Xck2 ckn ckp VDDA VSSA qz_inv wn=0.84 wp=1.68 $ StrongARM gate
 * The StrongARM evaluates from CLK rising until CKD and is reset there, not at CLK falling: the SR
 * latch holds the decision meanwhile, and the reset shares the flip-flop's burst of edges (one
-* switching event fewer a clock; 6% fewer solver iterations a frame).
+* switching event fewer a clock, 8% fewer solver iterations a frame).
 * It is held in reset while the DACs are parked, and so while the AZ switches are closed: its kicks
 * would pass through the closed switch into the floating input node and out to V2 (measured: 330 mV
 * spikes on IN through 60 k), and one while the switch opens would be frozen into the stored
