@@ -160,3 +160,27 @@ Each entry names the bench or run that showed it.
   asymmetry between rising and falling edges leaves a charge per transition that grows with
   1/R1 + 1/R2 (4.5 times larger at G=7 than at G=0) and with OTA1's slower settling at ss, and a
   charge per transition bows the curve, most at zero input where transitions are densest.
+
+## A transistor frame took 120 s of ngspice time against the 40 s budget (offset bench, tt)
+- Seen: the offset deck (power-up and one frame, 14.25 us) ran 116 s of transient time at tt on
+  one thread: 17,286 accepted and 6,564 rejected time points, 110,667 solver iterations, two thirds
+  of the time in device evaluation (ngspice's `rusage all` in a copy of the run folder's deck).
+- Cause: every MOS is evaluated at every iteration whether it switches or not, so the time goes
+  with the device count: the quantizer held 212 of the modulator's 424 devices, 54 of them in three
+  mid-clock samplers, and the bias block 34 unit devices that never move. Each burst of edges costs
+  10 to 40 time points, so a burst of its own (the StrongARM's reset at CLK falling) costs more than
+  the devices in it.
+- Fix: PARK comes from a falling-edge register of the logic; the preset, the StrongARM hold and the
+  AZ switch window (AZ & PARKq) come from the park flip-flop, so the quantizer needs no sampler
+  (212 to 142 devices); the bias groups are m=8 kit devices (34 to 6 instances); the StrongARM
+  resets at CKD instead of CLK falling. The modulator has 326 device instances instead of 424, and
+  the same deck takes 104,140 iterations (6% fewer) at a quarter less time each: 94 s against
+  132 s of transient time when both ran side by side on the same loaded machine (29% less). That
+  is still about twice the budget; the blocks outside the quantizer and bias (afe_core,
+  afe_switches, amp2 and the top level, 178 instances, many of them static switch bodies and
+  gain-select buffers) now carry most of the device evaluations.
+- Tried without gain, on the first 31 clocks: a pair that snaps the RC node to the rail once CKD
+  has switched (removes its 4 ns exponential tail, but 7-10% more iterations), one gate level fewer
+  in the DAC drivers (1% more), and the RC stage reset at CLK falling (no change). A frame's time
+  points follow the DAC transitions and the analog settling after them (about 35 more points in a
+  clock with a transition than in one without) more than the number of logic stages.
