@@ -4,10 +4,10 @@ quant: quantizer and bias block - decisions, clock-to-DAC delay, preset, power-u
 * after rising edges, PARK after falling edges. RSTI and PARK are high from the start until the frame
 * below begins.
 *  edges 0..2   AZ high, IN = VCM + 300 mV (a previous frame's reset, at V2's top)
-*  edges 3, 4   IN = VCM + 350 mV (a +1 decision): with RSTI high Q must be 0 (preset_ok)
+*  edges 3, 4   IN = VCM + 350 mV (a +1 decision): with RSTI and PARK high Q must be 0 (preset_ok)
 *  edges 5..7   AZ high again (clocks 128..130 of a frame), IN = VCM: the autozeroed threshold is VCM,
-*               reached from 300 mV away in the slow direction (the quantizer closes and opens its
-*               AZ switches at the following CLK falling edges)
+*               reached from 300 mV away in the slow direction (the quantizer's AZ switches follow
+*               AZ while its parked state holds the StrongARM in reset)
 *  PARK falls at edge 8.5, RSTI after edge 9 (PARK 127.5..131.5, RSTI 128..131 of a frame)
 *  edge 9       frame clock 0, IN = +50 mV: Q must still be the preset 0 (preset_ok)
 *  edges 10..17 IN = +1, -1, +50, -50, +300, -300, +1, -1 mV (the last two: recovery after 300 mV)
@@ -132,7 +132,7 @@ while k < 8
   let k = k + 1
 end
 echo "resolve_ok = $&ok"
-* ---- preset: Q = 0 after edges 3, 4 (RSTI high, a +1 decision) and 9 (frame clock 0, IN +50 mV)
+* ---- preset: Q = 0 after edges 3, 4 (RSTI and PARK high, a +1 decision) and 9 (frame clock 0, IN +50 mV)
 let pok = 1
 meas tran p1 find v(q) at=370.5e-9
 meas tran p2 find v(q) at=470.5e-9
