@@ -9,8 +9,11 @@
 // park is a falling-edge register (high from 127.5 to 131.5), because the quantizer's flip-flops
 // sample it a few ns after CLK rises and must see count n's value at edge n+1: the DACs park from
 // edge 128 + tau to edge 0 + tau, and the decision is the preset from edge 129 + tau to edge 1 + tau,
-// so the frame's first decision is always the same. The quantizer retimes az to the falling edge
-// itself, since amp2 takes az as it is.
+// so the frame's first decision is always the same. The quantizer closes its autozero switches on
+// az and its own retimed park (128 + tau to 131 plus this logic's delay); amp2 takes az as it is.
+// Timing: rsti, az and the other outputs change on CLK rising, park on CLK falling, and each must
+// settle within about 45 ns of its edge (park before the quantizer samples it, 3-7 ns after the
+// next CLK rising).
 //   gsel  one-hot gain range, tsel test mode: both change only at edge 128 (the start of the reset
 //         clocks), from values sampled at that frame boundary, so the next frame converts with them.
 //   valid one clock at count 128 after each whole frame; gout and tout are the range and mode that
