@@ -174,13 +174,30 @@ Each entry names the bench or run that showed it.
   AZ switch window (AZ & PARKq) come from the park flip-flop, so the quantizer needs no sampler
   (212 to 142 devices); the bias groups are m=8 kit devices (34 to 6 instances); the StrongARM
   resets at CKD instead of CLK falling. The modulator has 326 device instances instead of 424, and
-  the same deck takes 104,140 iterations (6% fewer) at a quarter less time each: 94 s against
-  132 s of transient time when both ran side by side on the same loaded machine (29% less). That
-  is still about twice the budget; the blocks outside the quantizer and bias (afe_core,
-  afe_switches, amp2 and the top level, 178 instances, many of them static switch bodies and
-  gain-select buffers) now carry most of the device evaluations.
+  the same deck takes 104,140 iterations (6% fewer) at a quarter less time each: 85-94 s against
+  127-132 s of transient time in three runs of both side by side on the same loaded machine (32%
+  less, so about 70 s where the old deck took 100-110 s). That is still nearly twice the budget;
+  the blocks outside the quantizer and bias (afe_core, afe_switches, amp2 and the top level, 178
+  instances, many of them static switch bodies and gain-select buffers) now carry most of the
+  device evaluations.
 - Tried without gain, on the first 31 clocks: a pair that snaps the RC node to the rail once CKD
   has switched (removes its 4 ns exponential tail, but 7-10% more iterations), one gate level fewer
   in the DAC drivers (1% more), and the RC stage reset at CLK falling (no change). A frame's time
   points follow the DAC transitions and the analog settling after them (about 35 more points in a
   clock with a transition than in one without) more than the number of logic stages.
+
+## Without the SR latch the decoded result hung on the solver's rounding (offset bench, tt and ff)
+- Seen: with the SR latch removed (the StrongARM holding its decision until the flip-flop had taken
+  it, its reset following ckdb2), quant and dac_skew passed at every corner, but the offset frame
+  read +9.3% FS (code +190) at ff through signoff, and -0.29% FS (code -6, as with the latch) when
+  the same deck ran outside signoff's start-up settings (ngbehavior=hsa, one thread); at tt it read
+  -0.31% and +0.68%. With the latch the frame reads the same under both settings.
+- Cause: not pinned down. The likely one is a race at CKD: ckdb2 both closes the flip-flop master's
+  NMOS pass and starts the StrongARM's reset, so dd moves while the master closes, and where it
+  lands depends on rounding. A rerun at ff with the decision nodes saved showed no short DAC pulse
+  and Q equal to the DAC state at every edge, but it was one of the runs that read right.
+- Fix: the SR latch restored; it holds the decision through the reset, so dd does not move at CKD.
+  The latch-free path would have saved 8 devices and 2% of the iterations, about 5% of a frame.
+- Note: the profiling copies (no start-up file, block files included as they are) also moved the
+  decode of a circuit without this race by 4 residue units (0.03% FS), so one frame without its
+  residue is no A/B test at 0.005% FS.
