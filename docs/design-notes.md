@@ -174,9 +174,10 @@ Each entry names the bench or run that showed it.
   AZ switch window (AZ & PARKq) come from the park flip-flop, so the quantizer needs no sampler
   (212 to 142 devices); the bias groups are m=8 kit devices (34 to 6 instances); the StrongARM
   resets at CKD instead of CLK falling. The modulator has 326 device instances instead of 424, and
-  the same deck takes 104,140 iterations (6% fewer) at a quarter less time each: 85-94 s against
-  127-132 s of transient time in three runs of both side by side on the same loaded machine (32%
-  less, so about 70 s where the old deck took 100-110 s). That is still nearly twice the budget;
+  the same deck takes 105,184 iterations instead of 111,907 (6% fewer) at a quarter less time
+  each: 125 s against 185 s of transient time with signoff's start-up settings, both run side by
+  side on the same loaded machine (32% less; three more pairs without those settings gave 29-35%),
+  so about 70 s where the old deck took 100-110 s. That is still nearly twice the budget;
   the blocks outside the quantizer and bias (afe_core, afe_switches, amp2 and the top level, 178
   instances, many of them static switch bodies and gain-select buffers) now carry most of the
   device evaluations.
