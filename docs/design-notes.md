@@ -161,10 +161,11 @@ Each entry names the bench or run that showed it.
   1/R1 + 1/R2 (4.5 times larger at G=7 than at G=0) and with OTA1's slower settling at ss, and a
   charge per transition bows the curve, most at zero input where transitions are densest.
 
-## A transistor frame took 120 s of ngspice time against the 40 s budget (offset bench, tt)
-- Seen: the offset deck (power-up and one frame, 14.25 us) ran 116 s of transient time at tt on
-  one thread: 17,286 accepted and 6,564 rejected time points, 110,667 solver iterations, two thirds
-  of the time in device evaluation (ngspice's `rusage all` in a copy of the run folder's deck).
+## A transistor frame took 100-110 s of ngspice time against the 40 s budget (offset bench, tt)
+- Seen: the offset deck (power-up and one frame, 14.25 us) ran 185 s of transient time at tt with
+  signoff's start-up settings on this loaded machine: 17,367 accepted and 6,651 rejected time
+  points, 111,907 solver iterations, three quarters of the time in device evaluation (ngspice's
+  `rusage all` in a copy of the run folder's deck).
 - Cause: every MOS is evaluated at every iteration whether it switches or not, so the time goes
   with the device count: the quantizer held 212 of the modulator's 424 devices, 54 of them in three
   mid-clock samplers, and the bias block 34 unit devices that never move. Each burst of edges costs
