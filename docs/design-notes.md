@@ -176,9 +176,11 @@ Each entry names the bench or run that showed it.
   (212 to 142 devices); the bias groups are m=8 kit devices (34 to 6 instances); the StrongARM
   resets at CKD instead of CLK falling. The modulator has 326 device instances instead of 424, and
   the same deck takes 105,184 iterations instead of 111,907 (6% fewer) at a quarter less time
-  each: 125 s against 185 s of transient time with signoff's start-up settings, both run side by
-  side on the same loaded machine (32% less; three more pairs without those settings gave 29-35%),
-  so about 70 s where the old deck took 100-110 s. That is still nearly twice the budget;
+  each: 125 s against 185 s and 90 s against 138 s of transient time with signoff's start-up
+  settings, each pair run side by side on the same loaded machine (32-35% less; three more pairs
+  without those settings gave 29-35%), so about 65-75 s where the old deck took 100-110 s. Single
+  runs on this shared machine moved by up to 40% with its load, so only side-by-side pairs count.
+  That is still nearly twice the budget;
   the blocks outside the quantizer and bias (afe_core, afe_switches, amp2 and the top level, 178
   instances, many of them static switch bodies and gain-select buffers) now carry most of the
   device evaluations.
