@@ -3,13 +3,14 @@
 * IN (= V2) -> Cc -> current-starved inverter gain stage (gain ~18), autozeroed during AZ (input shorted
 * to output), beside an identical dummy stage autozeroed at the same time with its Cc to VSSA: the two
 * outputs carry the same trip point and the same AZ charge injection, so the StrongARM sees only
-* A*(V2 - V2az). StrongARM (PMOS lvt input pair, clocked by CLK rising) -> inverters -> NAND SR latch.
+* A*(V2 - V2az). StrongARM (PMOS lvt input pair, from CLK rising to CKD) -> inverters -> NAND SR latch.
 * A flip-flop on CKD (CLK delayed ~3.5 ns by an RC stage) captures the decision: Q. The DAC gate edges
 * follow CKD, so tau does not depend on how long the latch took.
-* RSTI, PARK and AZ are first taken on CLK falling (mid-clock), so the CKD flip-flops see clock n's
-* value at edge n+1 whatever the logic's own delay: Q is the preset 0 from edge 129 + tau to edge 1 + tau
-* (the first decision of a frame is the fixed y = -1), PARKq parks the DACs from 128 + tau to 0 + tau,
-* and the AZ switches are closed from clock 128.5 to 131.5, with the StrongARM held in reset.
+* PARK comes from the logic already retimed to CLK falling, so the CKD flip-flops see clock n's value
+* at edge n+1 whatever the logic's own delay: PARKq parks the DACs from 128 + tau to 0 + tau, and Q is
+* the preset 0 one clock later, from edge 129 + tau to edge 1 + tau (the first decision of a frame is
+* the fixed y = -1). PARKq also holds the StrongARM in reset, and the AZ switches close only while it
+* does (AZ & PARKq: 128 + tau to 131 + the logic's delay). RSTI is not used here.
 * D1N = Q & !PARKq, D1P = Q | PARKq, D2N = !Q & !PARKq, D2P = !Q | PARKq: every output is a NAND2/NOR2
 * and a strong driver inverter. DR-7: the flip-flop's slave is written on both sides at once, so each
 * DAC state starts and ends through paths with equal counts of NMOS- and PMOS-driven edges; the
@@ -31,6 +32,16 @@ XMnb m B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
 XMpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 XMpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends qz_nand2
+
+* NAND3: series NMOS (A next to the output), parallel PMOS
+.subckt qz_nand3 A B C Y VDD VSS wn=1.26 wp=0.84
+XMna Y A m1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMnb m1 B m2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMnc m2 C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMpc Y C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends qz_nand3
 
 * NOR2: series PMOS (A next to the output), parallel NMOS
 .subckt qz_nor2 A B Y VDD VSS wn=0.42 wp=1.68
@@ -75,42 +86,32 @@ XMb2 s2 IB3 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4
 
 * ---- control buffers from VDDA (inputs come from the logic at VDD levels)
 Xaz1 AZ azn VDDA VSSA qz_inv wn=0.42 wp=0.84 $ minimum: input buffers load the logic lightly
-Xaz2 azn azp VDDA VSSA qz_inv wn=0.42 wp=0.84 $ minimum
-Xrs1 RSTI rstn VDDA VSSA qz_inv wn=0.42 wp=0.84 $ minimum
-Xrs2 rstn rstp VDDA VSSA qz_inv wn=0.42 wp=0.84 $ minimum
 Xpk1 PARK parkn VDDA VSSA qz_inv wn=0.42 wp=0.84 $ minimum
-Xpk2 parkn parkp VDDA VSSA qz_inv wn=0.42 wp=0.84 $ minimum
 
-* ---- clock: ckn, ckp to the mid-clock samplers and the delay; sackn to the StrongARM
-Xck1 CLK ckn VDDA VSSA qz_inv wn=0.42 wp=0.84 $ clock input buffer; drives Xck2 and three sampler clocks
-Xck2 ckn ckp VDDA VSSA qz_inv wn=0.84 wp=1.68 $ samplers, delay driver, StrongARM gate
-* The StrongARM is held in reset while the AZ switches are closed (sampled AZ, azs = !AZ): its kicks
+* ---- clock: ckn to the delay, ckp and sackn to the StrongARM
+Xck1 CLK ckn VDDA VSSA qz_inv wn=0.42 wp=0.84 $ clock input buffer; drives Xck2 and the RC (its 5 k or so is small beside R)
+Xck2 ckn ckp VDDA VSSA qz_inv wn=0.84 wp=1.68 $ StrongARM gate
+* The StrongARM evaluates from CLK rising until CKD and is reset there, not at CLK falling: the SR
+* latch holds the decision meanwhile, and the reset shares the flip-flop's burst of edges (one
+* switching event fewer a clock, 8% fewer solver iterations a frame).
+* It is held in reset while the DACs are parked, and so while the AZ switches are closed: its kicks
 * would pass through the closed switch into the floating input node and out to V2 (measured: 330 mV
-* spikes on IN through 60 k), and the first one after the switch opens is then common to both sides.
-Xck3 ckp azs sackn VDDA VSSA qz_nand2 wn=1 wp=1 $ tail and four reset gates, ~10 fF
-* RC delay: ckp -> inverter -> R into C -> inverter -> CKD (rises ~3.5 ns after CLK at tt).
+* spikes on IN through 60 k), and one while the switch opens would be frozen into the stored
+* threshold.
+Xck3 ckp ckdb pkb sackn VDDA VSSA qz_nand3 wn=1.5 wp=1 $ tail and four reset gates, ~10 fF
+* RC delay: CLK -> inverter -> R into C -> inverter -> CKD (rises ~3.5 ns after CLK at tt).
 * Poly R and MIM C spread about +-25 % over corners, less than an inverter chain's speed does.
-Xd1 ckp dn VDDA VSSA qz_inv wn=0.42 wp=0.84 $ drives the RC (its 5 k or so is small beside R)
-XRd dn drc VSSA sky130_fd_pr__res_high_po w=0.35 l=60 $ ~60 kohm: large R, small C for the RC (power)
+XRd ckn drc VSSA sky130_fd_pr__res_high_po w=0.35 l=60 $ ~60 kohm: large R, small C for the RC (power)
 XCd drc VSSA sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 $ ~68 fF; RC ~4 ns, CKD ~3.5 ns after CLK
 * the inverter reading the slow ramp has a weak NMOS so that its crowbar current stays small
 XMd2n ckd0 drc VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, long: limits the crowbar current on the slow ramp
 XMd2p ckd0 drc VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reads the ramp (its rise makes CKD); short: the long pfet_01v8 has |Vt| ~1 V
-Xd3 ckd0 ckdb VDDA VSSA qz_inv wn=0.42 wp=0.84 $ sharpens the edge
+Xd3 ckd0 ckdb VDDA VSSA qz_inv wn=0.42 wp=0.84 $ sharpens the edge; ends the StrongARM's evaluation
 Xd4 ckdb ckd VDDA VSSA qz_inv wn=0.84 wp=1.68 $ CKD to the two flip-flops
 Xd5 ckd ckdb2 VDDA VSSA qz_inv wn=0.84 wp=1.68 $ CKD complement for the flip-flops
 
-* ---- mid-clock samplers of RSTI and PARK (negative-edge: take D when CLK falls)
-Xsr rstp ckn ckp rss rsx VDDA VSSA qz_dff $ rsx = RSTI of the clock just gone
-Xsp parkp ckn ckp pks pkx VDDA VSSA qz_dff $ pkx = PARK of the clock just gone
-Xsr_l1 rss nc1 VDDA VSSA qz_inv wn=0.42 wp=0.84 $ load balance
-Xsp_l1 pks nc2 VDDA VSSA qz_inv wn=0.42 wp=0.84 $ load balance
-Xsp_i pkx pkxn VDDA VSSA qz_inv wn=0.42 wp=0.84 $ PARK complement for the park flip-flop's gate
-* AZ too is taken on CLK falling: the AZ switches close and open mid-clock, away from CLK rising,
-* and the StrongARM is held in reset in between (below).
-Xsa azp ckn ckp azs azx VDDA VSSA qz_dff $ azx = AZ of the clock just gone, azs = its complement
-Xsa_b1 azx azxn VDDA VSSA qz_inv wn=0.42 wp=0.84 $ minimum
-Xsa_b2 azxn azg VDDA VSSA qz_inv wn=0.42 wp=0.84 $ drives the two AZ switch gates (~3 fF)
+* ---- AZ switch gate: AZ & PARKq, so the switches open while the StrongARM is still held in reset
+Xazg azn pkb azg VDDA VSSA qz_nor2 wn=0.42 wp=0.84 $ drives the two AZ switch gates (~3 fF)
 
 * ---- gain stage (main) and its dummy, current-starved inverters
 XCc1 g1 IN sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF coupling: ~20x the stage's input capacitance
@@ -124,8 +125,8 @@ XMp2 or g2 s2 VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XMn2 or g2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy = main
 XMz2 g2 azg or VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy AZ switch = main
 
-* ---- StrongARM, PMOS input (inputs sit near 0.6-0.7 V), precharged low while CLK low
-XMt T sackn VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, on while CLK high
+* ---- StrongARM, PMOS input (inputs sit near 0.6-0.7 V), reset low from CKD to the next CLK rising
+XMt T sackn VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, on from CLK rising to CKD
 XMi1 p1 og T VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input pair, lvt for Vsg at 1.62 V
 XMi2 p2 or T VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input pair
 XMc1 o1 o2 p1 VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled PMOS
@@ -146,19 +147,18 @@ Xsb2 o2 o2b VDDA VSSA qz_inv wn=0.42 wp=0.84 $ same as Xsb1
 Xsr1 o1b qsb qs VDDA VSSA qz_nand2 wn=0.84 wp=0.42 $ qs = 1 after o1 (y = +1); series NMOS 2x
 Xsr2 o2b qs qsb VDDA VSSA qz_nand2 wn=0.84 wp=0.42 $ qsb = 1 after o2
 * ---- decision and park flip-flops on CKD, identical, each behind an identical NOR2
-Xdn qsb rsx dd VDDA VSSA qz_nor2 wn=0.42 wp=0.84 $ dd = decision & !RSTI: preset 0 in reset; minimum (not timing-critical)
-Xpn pkxn VSSA pkd VDDA VSSA qz_nor2 wn=0.42 wp=0.84 $ pkd = PARK (same gate as the decision path)
+Xdn qsb pk dd VDDA VSSA qz_nor2 wn=0.42 wp=0.84 $ dd = decision & !PARKq: preset 0 the clock after the park starts; minimum
+Xpn parkn VSSA pkd VDDA VSSA qz_nor2 wn=0.42 wp=0.84 $ pkd = PARK (same gate as the decision path)
 Xfq dd ckd ckdb2 fqs fqx VDDA VSSA qz_dff $ decision flip-flop: Q
 Xfp pkd ckd ckdb2 fps fpx VDDA VSSA qz_dff $ park flip-flop: PARKq, identical
 * complementary outputs, each one inverter from a slave node (S = !D, X = D), loads balanced:
 * each slave node drives one keeper inside the flip-flop and two inverters outside.
 Xoq fqs qd VDDA VSSA qz_inv wn=1.5 wp=2 $ qd = Q, to the DAC1 gates (~12 fF); wn/wp trims rise against fall (DR-7)
 Xoqb fqx qdb VDDA VSSA qz_inv wn=1.5 wp=2 $ qdb = !Q, to the DAC2 gates; same as Xoq
-Xoport fqx Qi VDDA VSSA qz_inv wn=0.42 wp=0.84 $ to the logic (Q port), off the DAC paths
-Xoport2 Qi Q VDDA VSSA qz_inv wn=0.84 wp=1.68 $ Q port driver
-Xol1 fqs nc3 VDDA VSSA qz_inv wn=0.42 wp=0.84 $ load balance with Xoport on fqx
-Xop fps pk VDDA VSSA qz_inv wn=0.84 wp=1.68 $ pk = PARKq, to the two NOR2 (not timing-critical within a frame)
-Xopb fpx pkb VDDA VSSA qz_inv wn=0.84 wp=1.68 $ pkb = !PARKq, to the two NAND2
+Xoport fqs Q VDDA VSSA qz_inv wn=0.42 wp=0.84 $ Q port (~20 fF of wire to the logic), off the DAC paths
+Xol1 fqx nc3 VDDA VSSA qz_inv wn=0.42 wp=0.84 $ load balance with Xoport on fqs
+Xop fps pk VDDA VSSA qz_inv wn=0.84 wp=1.68 $ pk = PARKq, to the two NOR2 and the preset (not timing-critical within a frame)
+Xopb fpx pkb VDDA VSSA qz_inv wn=0.84 wp=1.68 $ pkb = !PARKq, to the two NAND2, the StrongARM gate and the AZ gate
 Xol2 fps nc4 VDDA VSSA qz_inv wn=0.42 wp=0.84 $ load balance, as in the decision flip-flop
 Xol3 fpx nc5 VDDA VSSA qz_inv wn=0.42 wp=0.84 $ load balance
 

@@ -191,3 +191,48 @@ quantizer's latches and flip-flops have their own power-up state, shown by the r
 amp2's class-AB gain branch could rest at zero only if its stored gate levels did; they are written
 in every autozero (and from power-up the logic holds AZ high until the first frame), as the rows
 amp2_autozero and dr3_amp2_current show.
+
+## A transistor frame took 100-110 s of ngspice time against the 40 s budget (offset bench, tt)
+- Seen: the offset deck (power-up and one frame, 14.25 us) ran 185 s of transient time at tt with
+  signoff's start-up settings on this loaded machine: 17,367 accepted and 6,651 rejected time
+  points, 111,907 solver iterations, three quarters of the time in device evaluation (ngspice's
+  `rusage all` in a copy of the run folder's deck).
+- Cause: every MOS is evaluated at every iteration whether it switches or not, so the time goes
+  with the device count: the quantizer held 212 of the modulator's 424 devices, 54 of them in three
+  mid-clock samplers, and the bias block 34 unit devices that never move. Each burst of edges costs
+  10 to 40 time points, so a burst of its own (the StrongARM's reset at CLK falling) costs more than
+  the devices in it.
+- Fix: PARK comes from a falling-edge register of the logic; the preset, the StrongARM hold and the
+  AZ switch window (AZ & PARKq) come from the park flip-flop, so the quantizer needs no sampler
+  (212 to 142 devices); the bias groups are m=8 kit devices (34 to 6 instances); the StrongARM
+  resets at CKD instead of CLK falling. The modulator has 326 device instances instead of 424, and
+  the same deck takes 105,184 iterations instead of 111,907 (6% fewer) at a quarter less time
+  each: 125 s against 185 s and 90 s against 138 s of transient time with signoff's start-up
+  settings, each pair run side by side on the same loaded machine (32-35% less; three more pairs
+  without those settings gave 29-35%), so about 65-75 s where the old deck took 100-110 s. Single
+  runs on this shared machine moved by up to 40% with its load, so only side-by-side pairs count.
+  That is still nearly twice the budget;
+  the blocks outside the quantizer and bias (afe_core, afe_switches, amp2 and the top level, 178
+  instances, many of them static switch bodies and gain-select buffers) now carry most of the
+  device evaluations.
+- Tried without gain, on the first 31 clocks: a pair that snaps the RC node to the rail once CKD
+  has switched (removes its 4 ns exponential tail, but 7-10% more iterations), one gate level fewer
+  in the DAC drivers (1% more), and the RC stage reset at CLK falling (no change). A frame's time
+  points follow the DAC transitions and the analog settling after them (about 35 more points in a
+  clock with a transition than in one without) more than the number of logic stages.
+
+## Without the SR latch the decoded result hung on the solver's rounding (offset bench, tt and ff)
+- Seen: with the SR latch removed (the StrongARM holding its decision until the flip-flop had taken
+  it, its reset following ckdb2), quant and dac_skew passed at every corner, but the offset frame
+  read +9.3% FS (code +190) at ff through signoff, and -0.29% FS (code -6, as with the latch) when
+  the same deck ran outside signoff's start-up settings (ngbehavior=hsa, one thread); at tt it read
+  -0.31% and +0.68%. With the latch the frame reads the same under both settings.
+- Cause: not pinned down. The likely one is a race at CKD: ckdb2 both closes the flip-flop master's
+  NMOS pass and starts the StrongARM's reset, so dd moves while the master closes, and where it
+  lands depends on rounding. A rerun at ff with the decision nodes saved showed no short DAC pulse
+  and Q equal to the DAC state at every edge, but it was one of the runs that read right.
+- Fix: the SR latch restored; it holds the decision through the reset, so dd does not move at CKD.
+  The latch-free path would have saved 8 devices and 2% of the iterations, about 5% of a frame.
+- Note: the profiling copies (no start-up file, block files included as they are) also moved the
+  decode of a circuit without this race by 4 residue units (0.03% FS), so one frame without its
+  residue is no A/B test at 0.005% FS.
