@@ -155,14 +155,22 @@ Each entry names the bench or run that showed it.
   high the class-AB pull-down settles fast. The same frame now reads -0.14% FS (scratch deck of
   three frames at tt: settling, -150%, +37.5%).
 
-## INL 0.225% FS at G=7 at ss (ramp, ss) - open
-- Seen: the G=7 zero point reads 0.22% FS above the line through the other four; G=0 at ss and both
-  ranges at tt and ff are within 0.07%. The trim third point (0.215%) and the bow (0.063%) at G=7 at ss
-  show the same.
-- Cause: not found yet. A candidate: OTA1's virtual ground moves by a few mV at each DAC edge; any
-  asymmetry between rising and falling edges leaves a charge per transition that grows with
-  1/R1 + 1/R2 (4.5 times larger at G=7 than at G=0) and with OTA1's slower settling at ss, and a
-  charge per transition bows the curve, most at zero input where transitions are densest.
+## INL 0.225% FS at G=7 at ss (ramp, ss)
+- Seen: the G=7 zero point read 0.22% FS above the line through the other four at ss; G=0 at ss and
+  both ranges at tt and ff were within 0.07%. The trim third point (0.215%) and the bow (0.063%) at
+  G=7 at ss showed the same.
+- Ruled out by short benches at ss: OTA1's static input error over V1's swing is linear within
+  2 uV; the mean of VG over a frame differs by 0.5 uV between zero and +-75% FS (an even-order part
+  of 0.001% FS at G=7); the charge that the newly selected switch's well gives up after a change of
+  range costs at most 0.006% FS over the first frame.
+- Cause, shown by A/B on the ramp at ss with the earlier netlist: the selected gain switch's body
+  ties hung its p-well and n-well on VG through tie devices that are deep in subthreshold at
+  ss/1.62 V/-20 C. They act as nonlinear resistors into the bodies' junction capacitance, so VG's
+  edge at every DAC transition pumps a net charge through them that grows with the transition rate,
+  highest at zero input, and with the switch's size, 8 times larger at G=7 (48/96 um) than at G=0.
+  The earlier netlist read 0.225% FS; the same netlist with only the ties moved to VCM read 0.023%.
+- Fix: the gain switches' ties go to VCM, a decoupled reference within millivolts of VG. The ramp at
+  ss on today's netlist reads 0.012% FS at G=7 (0.032% without the C2 clear of the overrange fix).
 
 ## dc_gain: operating points fell back to a transient op (dc_gain, ss, mismatch samples)
 - Seen: in 10 of 30 samples at ss most operating points failed Newton, gmin and source stepping and
@@ -172,15 +180,6 @@ Each entry names the bench or run that showed it.
   reach on the nodes between the off body-tie devices.
 - Fix: reltol = 1e-6, abstol = 1e-14, vntol = 1e-9. Every point converges as an operating point,
   and the ratios of that sample are the same to all printed digits at reltol 1e-5, 1e-6 and 3e-7.
-
-## Gain-switch body ties moved from the virtual ground to VCM (scratch bench, every corner)
-- Seen: a change from G=0 to G=7 with OTA1 closed by one unit, sampled once a microsecond later with
-  a coarse time step, seemed to leave V1 1.9 mV off at ff; the tie devices dump the newly selected
-  switch's well charge into their T terminal, the virtual ground.
-- Checked: averaged over the first frame after a change (2.2-15 us) with a 50 ns step, the error
-  was at most 0.006% FS at G=7 at any corner with ties on either node, so it never mattered.
-- Kept: the ties go to VCM, which sits within millivolts of VG and is a decoupled reference, so that
-  their charge and their leakage while off stay off the virtual ground.
 
 ## Blocks that could rest at zero current
 No block is self-biased. Every bias current comes from IBIAS, which the chip's bias block sinks: the
