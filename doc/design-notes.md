@@ -164,11 +164,12 @@ Each entry names the bench or run that showed it.
   of 0.001% FS at G=7); the charge that the newly selected switch's well gives up after a change of
   range costs at most 0.006% FS over the first frame.
 - Cause, shown by A/B on the ramp at ss with the earlier netlist: the selected gain switch's body
-  ties hung its p-well and n-well on VG through tie devices that are deep in subthreshold at
-  ss/1.62 V/-20 C. They act as nonlinear resistors into the bodies' junction capacitance, so VG's
-  edge at every DAC transition pumps a net charge through them that grows with the transition rate,
-  highest at zero input, and with the switch's size, 8 times larger at G=7 (48/96 um) than at G=0.
-  The earlier netlist read 0.225% FS; the same netlist with only the ties moved to VCM read 0.023%.
+  ties hung its p-well and n-well on VG. The earlier netlist read 0.225% FS; the same netlist with
+  only the ties moved to VCM read 0.023%. A mechanism that fits, not shown node by node: at
+  ss/1.62 V/-20 C the tie devices are deep in subthreshold and act as nonlinear resistors into the
+  bodies' junction capacitance, so VG's edge at every DAC transition pumps a net charge through them
+  that grows with the transition rate (highest at zero input) and with the switch's size (8 times
+  larger at G=7, 48/96 um, than at G=0).
 - Fix: the gain switches' ties go to VCM, a decoupled reference within millivolts of VG. The ramp at
   ss on today's netlist reads 0.012% FS at G=7 (0.032% without the C2 clear of the overrange fix).
 
