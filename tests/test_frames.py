@@ -55,7 +55,7 @@ def test_split_reads_each_frame(tmp_path):
 
 def test_ramp_figures_known_answer(tmp_path):
     points = [-1.0, -0.5, 0.0, 0.5, 1.0]
-    plan = frame_plan(0, [0.0]) + frame_plan(0, points) + frame_plan(7, points)
+    plan = frame_plan(0, points) + frame_plan(7, points)
     figures = post.ramp(framing.split(framing.read(record(tmp_path / "r.txt", plan)), VDD))
     # The ideal loop's worst residue over these points is at +-FS: 0.0626% FS.
     assert figures["error_g0_pct"] == pytest.approx(0.0626, abs=0.001)
@@ -67,8 +67,8 @@ def test_ramp_picks_the_worst_in_either_order(tmp_path, order):
     # One frame reads 6.25% FS high (its bits are those of a larger input); the worst error finds it
     # wherever it stands.
     points = [-1.0, -0.5, 0.0, 0.5, 0.75][::order]
-    plan = frame_plan(0, [0.0]) + frame_plan(0, points) + frame_plan(7, [-1.0, -0.5, 0.0, 0.5, 0.75])
-    bad = 1 + points.index(0.75)
+    plan = frame_plan(0, points) + frame_plan(7, [-1.0, -0.5, 0.0, 0.5, 0.75])
+    bad = points.index(0.75)
     g, test, applied, _ = plan[bad]
     plan[bad] = (g, test, applied, ideal_bits(0.8 * 0.8125))
     figures = post.ramp(framing.split(framing.read(record(tmp_path / "r.txt", plan)), VDD))
@@ -77,7 +77,7 @@ def test_ramp_picks_the_worst_in_either_order(tmp_path, order):
 
 
 def test_overrange_known_answer(tmp_path):
-    plan = frame_plan(0, [0.0]) + [(0, False, 1.5, [0] + [1] * (N - 1))] + frame_plan(0, [0.375]) + \
+    plan = [(0, False, 1.5, [0] + [1] * (N - 1))] + frame_plan(0, [0.375]) + \
         [(0, False, -1.5, [0] * N)] + frame_plan(0, [0.375])
     figures = post.overrange(framing.split(framing.read(record(tmp_path / "r.txt", plan)), VDD))
     assert figures["ovr_ok"] == 1 and figures["lastbit_cases"] == 2

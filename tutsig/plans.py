@@ -28,7 +28,7 @@ INL_POINTS = (-1.0, -0.5, 0.0, 0.5, 1.0)
 
 PLANS = {
     # Five points across each range's full scale, at G=0 and G=7 (untrimmed error and INL).
-    "ramp": _settle(0) + [(0, NORMAL, x) for x in INL_POINTS] + [(7, NORMAL, x) for x in INL_POINTS],
+    "ramp": [(0, NORMAL, x) for x in INL_POINTS] + [(7, NORMAL, x) for x in INL_POINTS],
     # One conversion of VCM itself at G=0 (input-referred offset, over mismatch).
     "offset": [(0, NORMAL, 0.0)],
     # The tester's procedure at G=0 and G=7: a test-mode zero, a normal zero (for the bow), and +-75% FS
@@ -39,15 +39,18 @@ PLANS = {
         + [(g, NORMAL, 0.75 + s * LSB) for s in STEPS] + [(g, NORMAL, -0.75 + s * LSB) for s in STEPS]],
     # Inputs beyond full scale, each followed by a frame in range (clamp, OVR, recovery; and the same
     # input after frames that end in either decision).
-    "overrange": _settle(0) + [(0, NORMAL, 1.5), (0, NORMAL, 0.375), (0, NORMAL, -1.5), (0, NORMAL, 0.375)],
+    "overrange": [(0, NORMAL, 1.5), (0, NORMAL, 0.375), (0, NORMAL, -1.5), (0, NORMAL, 0.375)],
     # Into and out of test mode: the first frame after each change against the next one.
     "test_switch": _settle(0) + [(0, NORMAL, 0.375)] * 2 + [(0, TEST, 0.375)] * 2 + [(0, NORMAL, 0.375)] * 2,
     # One frame at a mid-scale input for the analog power.
-    "power": _settle(0) + [(0, NORMAL, 0.375)],
+    "power": [(0, NORMAL, 0.375)],
 }
 
 
-SETTLING = {name: 0 if name == "offset" else 1 for name in PLANS}
+# Settling frames: the test-mode zero that opens the trim bench is counted twice by the third point, and
+# the first frame after power-up read 0.03% FS (G=0) to 0.12% FS (G=7) off the next ones at ss, so the
+# trim bench and the mode-change bench keep one; the others use their first frame.
+SETTLING = {name: 1 if name in ("trim", "test_switch") else 0 for name in PLANS}
 
 
 def frame_start(index):
