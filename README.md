@@ -21,11 +21,11 @@ is autozeroed on a capacitor, so its current follows IBIAS at every supply with 
                  R2 = 8R --- DAC1 (VREFP/VREFN, parked) -- VG  VCM--|+/ (2-stage Miller)
                                                                                  |
  V1 --R3 = 3R--+--- amp2: autozeroed class-AB inverter, C2 4 pF feedback --- V2  |
- DAC2 --R4=10R-+    (autozeroes X against V1 in reset)                           |
+ DAC2 --R4=10R-+    (autozeroes X against V1 in reset, C2 cleared first by CLR)  |
  V2 --- quantizer: autozeroed inverter gain stage -> StrongARM -> SR latch -> flip-flop on a
         delayed clock -> Q, and the DAC drivers D1N/D1P, D2N/D2P (parked, preset)
  bias: IBIAS (10 uA sunk by the chip) -> OTA1, amp2, quantizer
- tutsig_ctrl (SystemVerilog, in ngspice by d_cosim): 132-clock frame, RSTI, PRESET, AZ, PARK,
+ tutsig_ctrl (SystemVerilog, in ngspice by d_cosim): 132-clock frame, RSTI, AZ, CLR, PARK,
         one-hot GSEL[7:0], TSEL, VALID with the frame's G and TEST, BS in test mode
  decimator (Python now): RES = (S2 + w S1)/8192, w = 19/8; DOUT[11:0], OVR; tester trim per range
 ```
