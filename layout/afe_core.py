@@ -213,7 +213,7 @@ def gain_switch(row, x, tap_net, gate, gate_bar, wn, wp):
     cursor = hole_x1 + 0.6
     cursor = tap(row, cursor, "p", 1.0, body_n) + GAP
     _, cursor = mos(row, cursor, "n", wfn, 0.15, alternate(tap_net, "VG", nn), [gate] * nn, lvt=True)
-    _, cursor = mos(row, cursor + GAP, "n", 0.42, 2.0, [body_n, "VG"], [gate])
+    _, cursor = mos(row, cursor + GAP, "n", 0.42, 2.0, [body_n, "VCM"], [gate])
     hole_x2 = cursor + 0.6
     hole_y1, hole_y2 = 1.6, YD + max(wfn, 1.0) + 0.13 + 0.6
     f.box("dnwell", hole_x1 - 1.5, hole_y1 - 1.5, hole_x2 + 1.5, hole_y2 + 1.5)
@@ -233,7 +233,7 @@ def gain_switch(row, x, tap_net, gate, gate_bar, wn, wp):
     cursor = tap(row, well_x1 + 0.4, "n", 1.0, body_p) + GAP
     _, cursor = mos(row, cursor, "p", wfp, 0.35, alternate(tap_net, "VG", np_), [gate_bar] * np_, lvt=True)
     cursor = tap(row, cursor + GAP, "n", 1.0, body_p) + GAP
-    _, cursor = mos(row, cursor, "p", 0.42, 10.0, [body_p, None, "VG"], [gate_bar, gate_bar], lvt=True)
+    _, cursor = mos(row, cursor, "p", 0.42, 10.0, [body_p, None, "VCM"], [gate_bar, gate_bar], lvt=True)
     cursor = tap(row, cursor + GAP, "n", 1.0, body_p)
     well_x2 = cursor + 0.4
     f.box("nwell", well_x1, YD - 0.4, well_x2, YD + max(wfp, 1.0) + 0.4)
@@ -446,7 +446,7 @@ def unit_ends():
 
 
 def draw(y_mid, y_high, y_ota, heights):
-    left = [("VSSA", 0.5), ("VDDA", 1.5), ("VG", 3.5)]
+    left = [("VCM", -0.5), ("VSSA", 0.5), ("VDDA", 1.5), ("VG", 3.5)]
     x_start = 5.0
 
     # even-tap gain switches below the bottom channel
@@ -470,7 +470,8 @@ def draw(y_mid, y_high, y_ota, heights):
     ota_right = ota_nfets(ota_low, array_right + 4.0)
     ota_up = Row(y_ota + heights[2], 1)
     ota_right = max(ota_right, ota_pfets(ota_up, array_right + 4.0))
-    right = [("VSSA", ota_right + 3.0), ("VDDA", ota_right + 4.0), ("VG", ota_right + 6.0)]
+    right = [("VSSA", ota_right + 3.0), ("VDDA", ota_right + 4.0), ("VG", ota_right + 6.0),
+             ("VCM", ota_right + 8.0)]
     channel_ota = Channel(y_ota, ota_low, ota_up, right)
     mid = channel_ota.draw(PORTS)
 
