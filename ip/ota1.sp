@@ -54,8 +54,9 @@ XM4C  n1   n1a  p4   VDDA sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56
 * common source: W/L = 16 (not wider) so that n1 = VDD - Vsg6 stays low enough at ff to leave the
 * pmos cascode its headroom, and high enough at ss (0.73 V) for the nmos cascode; gm6 about 300 uS
 XM6   OUT  n1   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* Miller capacitor 0.66 pF (18 x 18 um mim): loop unity gain 21-24 MHz in place (0.8 pF gave 19.2 at ss)
-XCC   n1   nz   sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-* nulling resistor about 9.5 k (> 1/gm6): moves the zero into the LHP near 40-60 MHz for phase margin
-XRZ   nz   OUT  VSSA sky130_fd_pr__res_high_po w=1 l=30
+* Miller capacitor 0.58 pF (17 x 17 um mim); the drawn plates add about 25 fF across it
+XCC   n1   nz   sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+* nulling resistor about 13 k, about 3.5/gm6: its LHP zero sits near the output pole, which the
+* virtual ground's wiring (about 180 fF, seen at V1 through C1) pulls down to 20-30 MHz
+XRZ   nz   OUT  VSSA sky130_fd_pr__res_high_po w=1 l=40
 .ends ota1

@@ -28,6 +28,10 @@ GAP = 1.0        # between elements
 TRACK = 0.7      # channel track pitch (met2 0.4 wide)
 QUIET = "VG"
 
+# OTA1 compensation, as in its schematic
+CC_SIDE = 17.0
+RZ_L = 40.0
+
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("afe_core")
@@ -360,22 +364,23 @@ class Channel:
 
 
 
-def mim(row, x, top_net, bottom_net):
-    """cap_mim_m3_1 18 x 18 um; both plates reach the channel on met3."""
+def mim(row, x, side, top_net, bottom_net):
+    """cap_mim_m3_1, square; both plates reach the channel on met3."""
     f = row.frame
     yc = 4.0
-    f.box("met3", x - 0.2, yc - 0.2, x + 18.2, yc + 18.2)
-    f.box("capm", x, yc, x + 18, yc + 18)
-    f.box("met4", x + 0.195, yc + 0.195, x + 17.805, yc + 17.805)
-    f.cuts("via3", x + 0.5, yc + 0.5, x + 17.5, yc + 17.5, 0.2, 0.2)
+    f.box("met3", x - 0.2, yc - 0.2, x + side + 0.2, yc + side + 0.2)
+    f.box("capm", x, yc, x + side, yc + side)
+    f.box("met4", x + 0.195, yc + 0.195, x + side - 0.195, yc + side - 0.195)
+    f.cuts("via3", x + 0.5, yc + 0.5, x + side - 0.5, yc + side - 0.5, 0.2, 0.2)
     f.box("met3", x + 0.82, 0, x + 1.18, yc)
     row.pin(x + 1.0, bottom_net, "m3")
     # top plate out through met4 to a met3 island below the bottom plate
-    f.box("met4", x + 14.7, 0.6, x + 15.3, yc + 1.0)
-    f.box("via3", x + 14.9, 0.9, x + 15.1, 1.1)
-    f.box("met3", x + 14.82, 0, x + 15.18, 1.5)
-    row.pin(x + 15.0, top_net, "m3")
-    return x + 18.2
+    xt = x + side - 3.0
+    f.box("met4", xt - 0.3, 0.6, xt + 0.3, yc + 1.0)
+    f.box("via3", xt - 0.1, 0.9, xt + 0.1, 1.1)
+    f.box("met3", xt - 0.18, 0, xt + 0.18, 1.5)
+    row.pin(xt, top_net, "m3")
+    return x + side + 0.2
 
 
 def ota_pfets(row, x):
@@ -397,9 +402,9 @@ def ota_pfets(row, x):
     cursor += 3.0
     resistor(row, cursor, 1.0, 45.0, "g", "n1a", "m3")
     cursor += 4.0
-    resistor(row, cursor, 1.0, 30.0, "nz", "V1", "m3")
+    resistor(row, cursor, 1.0, RZ_L, "nz", "V1", "m3")
     implants(f, cursor - 4.5, cursor + 0.5, 1.0, 1.0 + 2 * HEAD + 45.0)
-    return mim(row, cursor + 3.5, "n1", "nz")
+    return mim(row, cursor + 3.5, CC_SIDE, "n1", "nz")
 
 
 def ota_nfets(row, x):
