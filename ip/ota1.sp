@@ -1,18 +1,11 @@
-* ota1: two-stage Miller OTA of the first integrator (integrator 1 of the modulator).
-* Stage 1: nfet_01v8_lvt input pair with nfet_01v8_lvt cascodes and a self-biased low-voltage
-* cascode pfet_01v8_lvt mirror (telescopic, single-ended). Stage 2: pfet_01v8_lvt common source
-* with an nfet_01v8 current-sink load. Miller capacitor with a series nulling resistor (LHP zero).
-* Why telescopic: in place OTA1 drives R3 = 60 k, which caps stage 2 at about 21-25 dB, so stage 1
-* must give >= 55 dB at ff/85 C, where the LVT pfets need about 0.5 V across them for output
-* resistance; a simple mirror load gave 44-62 dB only (see the design notes).
-* Bias: IB takes about ibias (10 uA tt, 8 uA ss, 12 uA ff) sourced into IB by the bias block.
-* Currents at tt: reference 10 uA, tail 20 uA, stage 2 40 uA, cascode bias 2 x 2.5 uA:
-* 75 uA, 135 uW at 1.8 V (ff: 90 uA, 178 uW at 1.98 V).
-* Junction areas: single finger, ad = as = 0.29*W, pd = ps = 2*(W+0.29) (um).
-* Ports: INP = VCM (non-inverting), INN = VG (inverting), OUT = V1.
+* OTA1, two-stage Miller OTA
+* R3 (60 k) caps the second stage at 21-25 dB, so the first stage is telescopic, and its LVT pfet load
+* is a low-voltage cascode because those pfets lose their output resistance below about 0.5 V at ff.
+* Cc and Rz leave room for the drawn core's wiring: about 180 fF on VG and 25 fF across Cc.
 .subckt ota1 VDDA VSSA INP INN OUT IB
 
 * --- bias ----------------------------------------------------------------------------------------
+* IB takes ibias (8/10/12 uA at ss/tt/ff); at tt 75 uA in all, 135 uW (ff: 90 uA, 178 uW)
 * reference diode: W/L = 2 keeps Vgs near 0.72-0.79 V at 8-12 uA, long L for mirror matching
 XMB   IB   IB   VSSA VSSA sky130_fd_pr__nfet_01v8     w=4  l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * tail: 2x the reference (20 uA tt); L = 2 for output resistance (CMRR), Vdsat < 0.25 V at ss
@@ -51,12 +44,13 @@ XM3C  g    n1a  p3   VDDA sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56
 XM4C  n1   n1a  p4   VDDA sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * --- stage 2 -------------------------------------------------------------------------------------
-* common source: W/L = 16 (not wider) so that n1 = VDD - Vsg6 stays low enough at ff to leave the
-* pmos cascode its headroom, and high enough at ss (0.73 V) for the nmos cascode; gm6 about 300 uS
+* common source: W/L = 16 (not wider, nor shorter) so that n1 = VDD - Vsg6 stays low enough at ff to
+* leave the pmos cascode its headroom, and high enough at ss (0.73 V) for the nmos cascode; gm6 about
+* 270 uS (8/0.5 gave 340 uS but raised n1 to 1.53 V at ff, and A0 fell to 63 dB)
 XM6   OUT  n1   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * Miller capacitor 0.58 pF (17 x 17 um mim); the drawn plates add about 25 fF across it
 XCC   n1   nz   sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-* nulling resistor about 13 k, about 3.5/gm6: its LHP zero sits near the output pole, which the
-* virtual ground's wiring (about 180 fF, seen at V1 through C1) pulls down to 20-30 MHz
+* nulling resistor about 13 k (3.5/gm6): its LHP zero, near 30 MHz, offsets the output pole that VG's
+* wiring (seen at V1 through C1) pulls down; 9.5 k with 18 x 18 um gave 17.4 MHz at ss, 59.5 deg at ff
 XRZ   nz   OUT  VSSA sky130_fd_pr__res_high_po w=1 l=40
 .ends ota1
