@@ -8,23 +8,24 @@
 * IB takes ibias (8/10/12 uA at ss/tt/ff); at tt 75 uA in all, 135 uW (ff: 90 uA, 178 uW)
 * reference diode: W/L = 2 keeps Vgs near 0.72-0.79 V at 8-12 uA, long L for mirror matching
 XMB   IB   IB   VSSA VSSA sky130_fd_pr__nfet_01v8     w=4  l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* tail: 2x the reference (20 uA tt); L = 2 for output resistance (CMRR), Vdsat < 0.25 V at ss
-XM5   tail IB   VSSA VSSA sky130_fd_pr__nfet_01v8     w=8  l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* tail: 2.25x the reference (22.5 uA tt), the current taken from the cascode-gate branches: gm1 for
+* 21 MHz at 85 C (2x gave 19.5 MHz at tt/85 C); L = 2 for output resistance, Vdsat < 0.25 V at ss
+XM5   tail IB   VSSA VSSA sky130_fd_pr__nfet_01v8     w=9  l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
 * stage-2 sink: 4x the reference (40 uA tt); sinks R3 (+-4 uA) and C1 current (<= 6 uA) with margin
 XM7   OUT  IB   VSSA VSSA sky130_fd_pr__nfet_01v8     w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* cascode-gate branch: 1/4 of the reference (2.5 uA) into a pfet_01v8_lvt diode ...
-XMBP  vcp  IB   VSSA VSSA sky130_fd_pr__nfet_01v8     w=1  l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cascode-gate branch: 1/8 of the reference (1.25 uA) into a pfet_01v8_lvt diode ...
+XMBP  vcp  IB   VSSA VSSA sky130_fd_pr__nfet_01v8     w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCP  vcp  vcp  VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4  l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ... mirrored 1:1 into the stack that makes vcn (fed from IB, so it needs no start-up)
 XMCPM vcn  vcp  VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4  l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * vcn = Vgs(lvt, like the cascode) + Vgs(wide nfet_01v8) = 1.10-1.27 V over corners: puts the input
-* pair drains at 0.53-0.59 V (>= 0.2 V above the tail) and leaves n1 >= 0.1 V above them at ss
-XMCN1 vcn  vcn  cn   VSSA sky130_fd_pr__nfet_01v8_lvt w=2  l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCN2 cn   cn   VSSA VSSA sky130_fd_pr__nfet_01v8     w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* pair drains at 0.56-0.61 V (>= 0.2 V above the tail) and leaves n1 >= 0.1 V above them at ss
+XMCN1 vcn  vcn  cn   VSSA sky130_fd_pr__nfet_01v8_lvt w=1  l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCN2 cn   cn   VSSA VSSA sky130_fd_pr__nfet_01v8     w=8  l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * --- stage 1 -------------------------------------------------------------------------------------
 * input pair: LVT for headroom at 0.9 V input, ss/-20 C/1.62 V (tail stays >= 0.29 V);
-* W/L = 32 puts 10 uA in weak inversion (gm/Id about 20, gm1 about 200 uS); WL = 72 um^2 because
+* W/L = 32 puts 11 uA in weak inversion (gm/Id about 22, gm1 about 240 uS); WL = 72 um^2 because
 * the pair sets sigma(Vos): 20 um^2 gave about 2.0 mV, 60 um^2 1.3 mV, against the 1.2 mV budget
 XM1   c1   INN  tail VSSA sky130_fd_pr__nfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XM2   c2   INP  tail VSSA sky130_fd_pr__nfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
@@ -50,7 +51,7 @@ XM4C  n1   n1a  p4   VDDA sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56
 XM6   OUT  n1   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * Miller capacitor 0.58 pF (17 x 17 um mim); the drawn plates add about 25 fF across it
 XCC   n1   nz   sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-* nulling resistor about 13 k (3.5/gm6): its LHP zero, near 30 MHz, offsets the output pole that VG's
+* nulling resistor about 14 k (3.7/gm6): its LHP zero, near 30 MHz, offsets the output pole that VG's
 * wiring (seen at V1 through C1) pulls down; 9.5 k with 18 x 18 um gave 17.4 MHz at ss, 59.5 deg at ff
-XRZ   nz   OUT  VSSA sky130_fd_pr__res_high_po w=1 l=40
+XRZ   nz   OUT  VSSA sky130_fd_pr__res_high_po w=1 l=42
 .ends ota1

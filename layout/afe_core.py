@@ -30,7 +30,7 @@ QUIET = "VG"
 
 # OTA1 compensation, as in its schematic
 CC_SIDE = 17.0
-RZ_L = 40.0
+RZ_L = 42.0
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -411,12 +411,12 @@ def ota_nfets(row, x):
     """OTA1's nfets in the substrate, between VSSA taps."""
     cursor = tap(row, x, "p", 2.0, "VSSA") + GAP
     _, cursor = mos(row, cursor, "n", 4, 2, ["VSSA", "IB1"], ["IB1"])
-    _, cursor = mos(row, cursor + GAP, "n", 4, 2, alternate("VSSA", "tail", 2), ["IB1"] * 2)
-    _, cursor = mos(row, cursor + GAP, "n", 1, 2, ["VSSA", "vcp"], ["IB1"])
+    _, cursor = mos(row, cursor + GAP, "n", 4.5, 2, alternate("VSSA", "tail", 2), ["IB1"] * 2)
+    _, cursor = mos(row, cursor + GAP, "n", 0.5, 2, ["VSSA", "vcp"], ["IB1"])
     cursor = tap(row, cursor + GAP, "p", 2.0, "VSSA") + GAP
     _, cursor = mos(row, cursor, "n", 4, 2, alternate("VSSA", "V1", 4), ["IB1"] * 4, guard="VSSA")
-    _, cursor = mos(row, cursor + GAP, "n", 4, 2, alternate("VSSA", "cn", 4), ["cn"] * 4, guard="VSSA")
-    _, cursor = mos(row, cursor + GAP, "n", 2, 1, ["cn", "vcn"], ["vcn"], lvt=True)
+    _, cursor = mos(row, cursor + GAP, "n", 4, 2, alternate("VSSA", "cn", 2), ["cn"] * 2, guard="VSSA")
+    _, cursor = mos(row, cursor + GAP, "n", 1, 1, ["cn", "vcn"], ["vcn"], lvt=True)
     # input pair: ABBA pairs, XM1 (gate VG) on the far bar, XM2 (gate VCM) on the near bar
     strips, gates = ["tail"], []
     for p in "ABBAABBA":
