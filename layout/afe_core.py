@@ -475,8 +475,10 @@ def draw(y_mid, y_high, y_ota, heights):
     ota_right = ota_nfets(ota_low, array_right + 4.0)
     ota_up = Row(y_ota + heights[2], 1)
     ota_right = max(ota_right, ota_pfets(ota_up, array_right + 4.0))
-    right = [("VSSA", ota_right + 3.0), ("VDDA", ota_right + 4.0), ("VG", ota_right + 6.0),
-             ("VCM", ota_right + 8.0)]
+    # VG rises beside the input pair's gate pin, so its track in OTA1's channel stays a stub
+    vg_pin = min(x for x, net, _ in ota_low.pins if net == "VG")
+    right = [("VSSA", ota_right + 3.0), ("VDDA", ota_right + 4.0), ("VG", vg_pin + 1.0),
+             ("VCM", ota_right + 6.0)]
     channel_ota = Channel(y_ota, ota_low, ota_up, right)
     mid = channel_ota.draw(PORTS)
 
