@@ -8,8 +8,8 @@
 * IB takes ibias (8/10/12 uA at ss/tt/ff); at tt 75 uA in all, 135 uW (ff: 90 uA, 178 uW)
 * reference diode: W/L = 2 keeps Vgs near 0.72-0.79 V at 8-12 uA, long L for mirror matching
 XMB   IB   IB   VSSA VSSA sky130_fd_pr__nfet_01v8     w=4  l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* tail: 2.25x the reference (22.5 uA tt), the current taken from the cascode-gate branches: gm1 for
-* 21 MHz at 85 C (2x gave 19.5 MHz at tt/85 C); L = 2 for output resistance, Vdsat < 0.25 V at ss
+* tail: 2.25x the reference (22.5 uA tt), the extra taken from the cascode-gate branches, because at
+* 2x the loop fell to 19.5 MHz at tt/85 C; L = 2 for output resistance, Vdsat < 0.25 V at ss
 XM5   tail IB   VSSA VSSA sky130_fd_pr__nfet_01v8     w=9  l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
 * stage-2 sink: 4x the reference (40 uA tt); sinks R3 (+-4 uA) and C1 current (<= 6 uA) with margin
 XM7   OUT  IB   VSSA VSSA sky130_fd_pr__nfet_01v8     w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -51,7 +51,7 @@ XM4C  n1   n1a  p4   VDDA sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56
 XM6   OUT  n1   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * Miller capacitor 0.58 pF (17 x 17 um mim); the drawn plates add about 25 fF across it
 XCC   n1   nz   sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-* nulling resistor about 14 k (3.7/gm6): its LHP zero, near 30 MHz, offsets the output pole that VG's
+* nulling resistor about 14 k (3.7/gm6): its LHP zero, near 25 MHz, offsets the output pole that VG's
 * wiring (seen at V1 through C1) pulls down; 9.5 k with 18 x 18 um gave 17.4 MHz at ss, 59.5 deg at ff
 XRZ   nz   OUT  VSSA sky130_fd_pr__res_high_po w=1 l=42
 .ends ota1
