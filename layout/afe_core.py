@@ -28,6 +28,10 @@ GAP = 1.0        # between elements
 TRACK = 0.7      # channel track pitch (met2 0.4 wide)
 QUIET = "VG"
 
+# OTA1 compensation, as in its schematic
+CC_SIDE = 17.0
+RZ_L = 42.0
+
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("afe_core")
@@ -213,7 +217,7 @@ def gain_switch(row, x, tap_net, gate, gate_bar, wn, wp):
     cursor = hole_x1 + 0.6
     cursor = tap(row, cursor, "p", 1.0, body_n) + GAP
     _, cursor = mos(row, cursor, "n", wfn, 0.15, alternate(tap_net, "VG", nn), [gate] * nn, lvt=True)
-    _, cursor = mos(row, cursor + GAP, "n", 0.42, 2.0, [body_n, "VG"], [gate])
+    _, cursor = mos(row, cursor + GAP, "n", 0.42, 2.0, [body_n, "VCM"], [gate])
     hole_x2 = cursor + 0.6
     hole_y1, hole_y2 = 1.6, YD + max(wfn, 1.0) + 0.13 + 0.6
     f.box("dnwell", hole_x1 - 1.5, hole_y1 - 1.5, hole_x2 + 1.5, hole_y2 + 1.5)
@@ -233,7 +237,7 @@ def gain_switch(row, x, tap_net, gate, gate_bar, wn, wp):
     cursor = tap(row, well_x1 + 0.4, "n", 1.0, body_p) + GAP
     _, cursor = mos(row, cursor, "p", wfp, 0.35, alternate(tap_net, "VG", np_), [gate_bar] * np_, lvt=True)
     cursor = tap(row, cursor + GAP, "n", 1.0, body_p) + GAP
-    _, cursor = mos(row, cursor, "p", 0.42, 10.0, [body_p, None, "VG"], [gate_bar, gate_bar], lvt=True)
+    _, cursor = mos(row, cursor, "p", 0.42, 10.0, [body_p, None, "VCM"], [gate_bar, gate_bar], lvt=True)
     cursor = tap(row, cursor + GAP, "n", 1.0, body_p)
     well_x2 = cursor + 0.4
     f.box("nwell", well_x1, YD - 0.4, well_x2, YD + max(wfp, 1.0) + 0.4)
@@ -360,22 +364,23 @@ class Channel:
 
 
 
-def mim(row, x, top_net, bottom_net):
-    """cap_mim_m3_1 18 x 18 um; both plates reach the channel on met3."""
+def mim(row, x, side, top_net, bottom_net):
+    """cap_mim_m3_1, square; both plates reach the channel on met3."""
     f = row.frame
     yc = 4.0
-    f.box("met3", x - 0.2, yc - 0.2, x + 18.2, yc + 18.2)
-    f.box("capm", x, yc, x + 18, yc + 18)
-    f.box("met4", x + 0.195, yc + 0.195, x + 17.805, yc + 17.805)
-    f.cuts("via3", x + 0.5, yc + 0.5, x + 17.5, yc + 17.5, 0.2, 0.2)
+    f.box("met3", x - 0.2, yc - 0.2, x + side + 0.2, yc + side + 0.2)
+    f.box("capm", x, yc, x + side, yc + side)
+    f.box("met4", x + 0.195, yc + 0.195, x + side - 0.195, yc + side - 0.195)
+    f.cuts("via3", x + 0.5, yc + 0.5, x + side - 0.5, yc + side - 0.5, 0.2, 0.2)
     f.box("met3", x + 0.82, 0, x + 1.18, yc)
     row.pin(x + 1.0, bottom_net, "m3")
     # top plate out through met4 to a met3 island below the bottom plate
-    f.box("met4", x + 14.7, 0.6, x + 15.3, yc + 1.0)
-    f.box("via3", x + 14.9, 0.9, x + 15.1, 1.1)
-    f.box("met3", x + 14.82, 0, x + 15.18, 1.5)
-    row.pin(x + 15.0, top_net, "m3")
-    return x + 18.2
+    xt = x + side - 3.0
+    f.box("met4", xt - 0.3, 0.6, xt + 0.3, yc + 1.0)
+    f.box("via3", xt - 0.1, 0.9, xt + 0.1, 1.1)
+    f.box("met3", xt - 0.18, 0, xt + 0.18, 1.5)
+    row.pin(xt, top_net, "m3")
+    return x + side + 0.2
 
 
 def ota_pfets(row, x):
@@ -397,21 +402,21 @@ def ota_pfets(row, x):
     cursor += 3.0
     resistor(row, cursor, 1.0, 45.0, "g", "n1a", "m3")
     cursor += 4.0
-    resistor(row, cursor, 1.0, 30.0, "nz", "V1", "m3")
+    resistor(row, cursor, 1.0, RZ_L, "nz", "V1", "m3")
     implants(f, cursor - 4.5, cursor + 0.5, 1.0, 1.0 + 2 * HEAD + 45.0)
-    return mim(row, cursor + 3.5, "n1", "nz")
+    return mim(row, cursor + 3.5, CC_SIDE, "n1", "nz")
 
 
 def ota_nfets(row, x):
     """OTA1's nfets in the substrate, between VSSA taps."""
     cursor = tap(row, x, "p", 2.0, "VSSA") + GAP
     _, cursor = mos(row, cursor, "n", 4, 2, ["VSSA", "IB1"], ["IB1"])
-    _, cursor = mos(row, cursor + GAP, "n", 4, 2, alternate("VSSA", "tail", 2), ["IB1"] * 2)
-    _, cursor = mos(row, cursor + GAP, "n", 1, 2, ["VSSA", "vcp"], ["IB1"])
+    _, cursor = mos(row, cursor + GAP, "n", 4.5, 2, alternate("VSSA", "tail", 2), ["IB1"] * 2)
+    _, cursor = mos(row, cursor + GAP, "n", 0.5, 2, ["VSSA", "vcp"], ["IB1"])
     cursor = tap(row, cursor + GAP, "p", 2.0, "VSSA") + GAP
     _, cursor = mos(row, cursor, "n", 4, 2, alternate("VSSA", "V1", 4), ["IB1"] * 4, guard="VSSA")
-    _, cursor = mos(row, cursor + GAP, "n", 4, 2, alternate("VSSA", "cn", 4), ["cn"] * 4, guard="VSSA")
-    _, cursor = mos(row, cursor + GAP, "n", 2, 1, ["cn", "vcn"], ["vcn"], lvt=True)
+    _, cursor = mos(row, cursor + GAP, "n", 4, 2, alternate("VSSA", "cn", 2), ["cn"] * 2, guard="VSSA")
+    _, cursor = mos(row, cursor + GAP, "n", 1, 1, ["cn", "vcn"], ["vcn"], lvt=True)
     # input pair: ABBA pairs, XM1 (gate VG) on the far bar, XM2 (gate VCM) on the near bar
     strips, gates = ["tail"], []
     for p in "ABBAABBA":
@@ -446,7 +451,7 @@ def unit_ends():
 
 
 def draw(y_mid, y_high, y_ota, heights):
-    left = [("VSSA", 0.5), ("VDDA", 1.5), ("VG", 3.5)]
+    left = [("VCM", -0.5), ("VSSA", 0.5), ("VDDA", 1.5), ("VG", 3.5)]
     x_start = 5.0
 
     # even-tap gain switches below the bottom channel
@@ -470,7 +475,10 @@ def draw(y_mid, y_high, y_ota, heights):
     ota_right = ota_nfets(ota_low, array_right + 4.0)
     ota_up = Row(y_ota + heights[2], 1)
     ota_right = max(ota_right, ota_pfets(ota_up, array_right + 4.0))
-    right = [("VSSA", ota_right + 3.0), ("VDDA", ota_right + 4.0), ("VG", ota_right + 6.0)]
+    # VG rises beside the input pair's gate pin, so its track in OTA1's channel stays a stub
+    vg_pin = min(x for x, net, _ in ota_low.pins if net == "VG")
+    right = [("VSSA", ota_right + 3.0), ("VDDA", ota_right + 4.0), ("VG", vg_pin + 1.0),
+             ("VCM", ota_right + 6.0)]
     channel_ota = Channel(y_ota, ota_low, ota_up, right)
     mid = channel_ota.draw(PORTS)
 
