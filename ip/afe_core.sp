@@ -3,13 +3,12 @@
 .include ota1.sp
 
 * Low-threshold transmission gate with switched body ties
-* T is the terminal that stays at the virtual ground, O the other. While on, the nfet body and the
-* pfet well are tied to B (VCM, within millivolts of T), so no body effect raises the threshold at
-* ss/1.62 V/-20 C; while off they go to the rails, so an off switch with O up to 350 mV from T
-* forward-biases no junction. The ties go to VCM rather than T so that the well's charge at a change of
-* range, and the ties' leakage while off, go to the reference instead of into the virtual ground (with
-* T as the tie, V1 moved 1.9 mV a microsecond after a change to G=7 at ff). In layout each nfet sits
-* in its own p-well in deep n-well and each pfet in its own n-well.
+* T is the terminal at the virtual ground, O the other. While on, the nfet body and the pfet well are
+* tied to B (VCM, within millivolts of T), so no body effect raises the threshold at ss/1.62 V/-20 C;
+* while off they go to the rails, so an off switch with O up to 350 mV from T forward-biases no
+* junction. The ties must not hang on T itself: at ss the tie devices are in subthreshold, and tied
+* to VG they bowed G=7 by 0.22% FS (see the design notes). Each nfet sits in its own p-well in deep
+* n-well and each pfet in its own n-well.
 .subckt afe_tgb T O B EN ENB VDDA VSSA wn=1 wp=2
 XMN  O EN  T nb sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XMP  O ENB T nw sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
