@@ -236,3 +236,34 @@ amp2_autozero and dr3_amp2_current show.
 - Note: the profiling copies (no start-up file, block files included as they are) also moved the
   decode of a circuit without this race by 4 residue units (0.03% FS), so one frame without its
   residue is no A/B test at 0.005% FS.
+
+## Layout of afe_core: DRC faults while drawing (afe_core, drc)
+- Contact arrays centred off the 5 nm grid shrank their cuts when snapped (licon and mcon rules): the
+  array origin is snapped instead. A contact centred on a 0.15 um gate stuck out of its bar (li.5,
+  licon.8): the gate bars start 0.15 um before the first finger. Guard-ring mcons lacked met1
+  enclosure on one side (m1.4): the fill is inset. The 16-finger switch pfets and their long ties
+  were more than 15 um from an n-tap (LU.3): taps between them. A deep n-well sat 3.5 um from the
+  next switch's VDDA well (nwell.7): 5 um between switches.
+
+## afe_core: LVS mismatch after the switches' body ties moved to VCM (afe_core, lvs)
+- Cause: the schematic's ties went to the new terminal B (VCM) while the layout still drew them to VG.
+- Fix: the ties' sources drawn to VCM, on met3 trunks on the far side of VCM from VG's trunk.
+
+## OTA1: 17.4-19.5 MHz, and 59.2 deg at ff, on the extracted core (ota1_loop)
+- Cause: the drawn wiring puts about 185 fF on VG, which V1 sees through C1, and 28 fF of plate
+  fringe across Cc; the drawn fingers also fall in other model bins than the single schematic devices
+  (32.1 against 28.7 MHz with the same wiring). Near its crossing the loop falls at only 12-20 dB a
+  decade, so small loads move the crossing far. A shorter M6 put n1 at 1.53 V at ff (A0 63 dB); a
+  larger stage-2 sink reached 195 uW at ff.
+- Fix: Cc 17 x 17 um (0.58 pF) and Rz about 14 k (its left-half-plane zero near the lowered output
+  pole); the tail at 2.25 x IB with the two cascode-gate branches halved to 1.25 uA, so the total
+  current is unchanged: 26.8-28.8 MHz and 69.6-83.0 deg extracted, 182.5 uW at ff. sigma(Vos) fell
+  from 1.18 to 1.01 mV with it.
+
+## The loop's delay tau is not the gate-edge time (trim bench, every corner)
+- Seen: the corner constants measured on the netlist under test give tau of 11.4 ns (tt), 16.0 ns (ss)
+  and 8.1 ns (ff) as the charge-equivalent step time of DAC1's current, against 4.4-7 ns from clock
+  edge to switch gate edge (quant_tau).
+- Cause: R2's own distributed capacitance delays the current that reaches VG by about 7 ns.
+- Consequence: w_true is 1.92-2.71 over the corners, not 1.96-2.83; the decimator keeps 19/8 and
+  the trim takes the gain error. The residue correction uses the measured tau.
