@@ -150,7 +150,9 @@ def test_switch(frames, corrected=None):
 
 
 BENCHES = {"ramp": ramp, "offset": offset, "trim": trim_figures, "overrange": overrange, "test_switch": test_switch}
-CORRECTED = {"ramp", "trim", "overrange", "test_switch"}
+# Benches whose figures need the corrected values. The others print raw values only: each correction
+# runs the corner's constants deck, about a CPU-minute.
+CORRECTED = {"trim"}
 
 
 def main(argv):
