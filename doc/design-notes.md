@@ -267,3 +267,10 @@ amp2_autozero and dr3_amp2_current show.
 - Cause: R2's own distributed capacitance delays the current that reaches VG by about 7 ns.
 - Consequence: w_true is 1.92-2.71 over the corners, not 1.96-2.83; the decimator keeps 19/8 and
   the trim takes the gain error. The residue correction uses the measured tau.
+
+## KLU does not keep the converter's results (ramp, tt, ss, ff, A/B)
+- Seen: with `.option klu` in the converter harness the ramp ran 8-12% faster, but its frames'
+  residue-corrected values moved by up to 0.017% FS at tt, 0.025% at ss and 0.021% at ff against
+  the same netlist without it, against the 0.005% FS that a solver option must keep.
+- Kept: ngspice's default solver and tolerances. Paired frames half an LSB apart already scatter by
+  0.005-0.01% FS after correction, so a solver change can hardly be shown to keep 0.005%.
