@@ -1,13 +1,19 @@
 dac_skew: net DAC charge per transition pair of the quantizer's DAC drivers and DAC switches (DR-7)
-* The quantizer drives a replica of DAC1 (NMOS w=2 to VREFN, PMOS w=4 to VREFP, eight 20 k units to a
-* virtual ground) and of DAC2 (same switches, ten units). Each virtual ground is a fixture source at
-* VCM whose current is measured. IN makes Q follow, for 64 clocks each after the AZ/park release,
+* The quantizer drives the real DAC paths: DAC1 inside an afe instance (its switches in afe_switches,
+* R2 = eight 20 k units to VG in afe_core), DAC2 as the top level's own switches and R4 (ten units to
+* X). VG and X are each held at VCM by a fixture source whose current is measured. OTA1 stays powered
+* (IB1 from a 10 uA source) so that its input devices sit at VG as in the converter; with VG held it
+* sets nothing the measurement sees, and its output V1 runs to a rail. VIN = VCM, so the ladder and
+* Stest carry no current; G = 0, test mode off. The references arrive through 100 ohm each onto
+* their on-chip decoupling and wire loads, as in the converter.
+* IN makes Q follow, for 64 clocks each after the AZ/park release,
 *   A = +1,-1,+1,-1,...        (1/2 transition pair a clock, 32 pairs in its window)
 *   B = +1,+1,+1,+1,-1,-1,-1,-1 (1/8 pair a clock, 8 pairs in its window)
 * Both have density 1/2, so their mean DAC currents differ only by the charge the transitions add:
 *   mean = I0 + (pairs per clock) q / T   =>   q = (I_A - I_B) T / (1/2 - 1/8)
-* asym_ps = q / (2 x 3.125 uA) (DAC1), dac2_asym_ps = q2 / (2 x 2.5 uA) (DAC2: 0.5 V / 200 k): the
-* time by which the y = +1 state outlasts its ideal length per pair, signed (positive: +1 longer).
+* asym_ps = q / (2 x 3.125 uA) (DAC1: 0.5 V / 160 k), dac2_asym_ps = q2 / (2 x 2.5 uA) (DAC2:
+* 0.5 V / 200 k), in ps: the time by which the y = +1 state outlasts its ideal length per pair,
+* signed (positive: +1 longer). dac1_level_ua, dac2_level_ua: half the +1 to -1 current step, in uA.
 * Each window spans 64 whole clocks between mid-clock points in like states of its pattern.
 * Tolerances: reltol 1e-5 and a 0.25 ns step limit (reltol 1e-4 moved asym_ps by ~5 ps).
 * Edge k: CLK rises (50 %) at 10.5 ns + k * 100 ns. Reset as at a frame's end: AZ high for edges 1..3,
@@ -16,16 +22,44 @@ dac_skew: net DAC charge per transition pair of the quantizer's DAC drivers and 
 * 140 + 50 ns.
 .param vdd=1.8 vcm=0.9 vrefp=1.4 vrefn=0.4 ibias=10u
 .csparam vdd={vdd}
+.include ../ip/afe.sp
 .include ../ip/quantizer.sp
+.include ../ip/wires/tutsig_wires.sp
 
-* supplies and references (the chip's reference, decoupled on chip: plain sources here)
+* DAC2 as in the top level: its switches and R4, lines copied from it
+.subckt dac2_fixture VDDA VSSA D2N D2P VREFP VREFN X
+xr4a D2O r4a VSSA sky130_fd_pr__res_high_po w=1 l=60.3
+xr4b r4a r4b VSSA sky130_fd_pr__res_high_po w=1 l=60.3
+xr4c r4b r4c VSSA sky130_fd_pr__res_high_po w=1 l=60.3
+xr4d r4c r4d VSSA sky130_fd_pr__res_high_po w=1 l=60.3
+xr4e r4d r4e VSSA sky130_fd_pr__res_high_po w=1 l=60.3
+xr4f r4e r4f VSSA sky130_fd_pr__res_high_po w=1 l=60.3
+xr4g r4f r4g VSSA sky130_fd_pr__res_high_po w=1 l=60.3
+xr4h r4g r4h VSSA sky130_fd_pr__res_high_po w=1 l=60.3
+xr4i r4h r4i VSSA sky130_fd_pr__res_high_po w=1 l=60.3
+xr4j r4i X VSSA sky130_fd_pr__res_high_po w=1 l=60.3
+xmdn D2O D2N VREFN VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdp D2O D2P VREFP VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends dac2_fixture
+
+* supplies; the references through 100 ohm each, as in the converter
 Vq vddq 0 {vdd}
-Vcm vcm 0 {vcm}
-Vrp vrefp 0 {vrefp}
-Vrn vrefn 0 {vrefn}
-* IB3: the bias block's output sinks {ibias} (10 Mohm shunt: its output resistance)
+Vcms vcm_src 0 {vcm}
+Rcm vcm_src vcm 100
+Vrps vrefp_src 0 {vrefp}
+Rrp vrefp_src vrefp 100
+Vrns vrefn_src 0 {vrefn}
+Rrn vrefn_src vrefn 100
+* reference decoupling, as in the top level
+xcdm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=49.8 l=49.8
+xcdp vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=49.8 l=49.8
+xcdn vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=49.8 l=49.8
+* IB3: the bias block's output sinks {ibias}; IB1: it sources {ibias} into OTA1 (10 Mohm shunts:
+* their output resistances)
 Iib3 ib3 0 {ibias}
 Rib3 ib3 0 10meg
+Iib1 vddq ib1 {ibias}
+Rib1 ib1 0 10meg
 
 * clock: 10 MHz, 1 ns edges, through 50 ohm
 Vclk clks 0 PULSE(0 {vdd} 10n 1n 1n 49n 100n)
@@ -34,6 +68,10 @@ Rclk clks clk 50
 Vrst rsti 0 PWL(0 {vdd} 511n {vdd} 511.3n 0)
 Vpark park 0 PWL(0 {vdd} 461n {vdd} 461.3n 0)
 Vaz az 0 PWL(0 0 111n 0 111.3n {vdd} 411n {vdd} 411.3n 0)
+* gain G = 0, test mode off (logic levels)
+Vg0 gsel0 0 {vdd}
+Vgz gz 0 0
+Vts tsel 0 0
 
 * IN: V2 through 60 kohm (amp2's output), +-50 mV about VCM, set 60 ns after the edge before its
 * decision: VCM + Voff (-50 mV during the patterns) + Vpa (A: +100 mV every other clock) + Vpb (B)
@@ -42,43 +80,22 @@ Voff ins1 ins0 PWL(0 0 570.5n 0 571n -0.05 14570n -0.05 14570.5n 0)
 Vpa ins2 ins1 PULSE(0 0.1 570.5n 0.5n 0.5n 99.5n 200n 34)
 Vpb ins ins2 PULSE(0 0.1 7370.5n 0.5n 0.5n 399.5n 800n 9)
 Rin ins in 60k
+* VIN at VCM through 20 ohm
+Vvin vins 0 {vcm}
+Rvin vins vin 20
 
 xq vddq 0 in clk az rsti park ib3 q d1n d1p d2n d2p quantizer
 * Q port load: a logic input (inverter standing for the bridge)
 Xlq q qlb vddq 0 qz_inv wn=0.42 wp=0.84
 
-* wire on each DAC gate line: ~30 fF (MIM standing for the wire)
-XCw1 d1n 0 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-XCw2 d1p 0 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-XCw3 d2n 0 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-XCw4 d2p 0 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-
-* DAC1 replica: switches, R2 = eight 20 k units, virtual ground fixture vg1 at VCM
-XM1n r1a d1n vrefn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ DAC1 switch to VREFN
-XM1p r1a d1p vrefp vddq sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ DAC1 switch to VREFP
-XR11 r1a r1b 0 sky130_fd_pr__res_high_po w=1.41 l=86
-XR12 r1b r1c 0 sky130_fd_pr__res_high_po w=1.41 l=86
-XR13 r1c r1d 0 sky130_fd_pr__res_high_po w=1.41 l=86
-XR14 r1d r1e 0 sky130_fd_pr__res_high_po w=1.41 l=86
-XR15 r1e r1f 0 sky130_fd_pr__res_high_po w=1.41 l=86
-XR16 r1f r1g 0 sky130_fd_pr__res_high_po w=1.41 l=86
-XR17 r1g r1h 0 sky130_fd_pr__res_high_po w=1.41 l=86
-XR18 r1h vg1 0 sky130_fd_pr__res_high_po w=1.41 l=86
+* DAC1 path: the front end, VG held by fixture vg1 at VCM
+xafe vddq 0 vin vcm vrefp vrefn vg1 v1 tsel gsel0 gz gz gz gz gz gz gz d1n d1p ib1 afe
 Vvg1 vg1 0 {vcm}
-* DAC2 replica: same switches, R4 = ten 20 k units, fixture vg2 at VCM
-XM2n r2a d2n vrefn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ DAC2 switch to VREFN
-XM2p r2a d2p vrefp vddq sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ DAC2 switch to VREFP
-XR21 r2a r2b 0 sky130_fd_pr__res_high_po w=1.41 l=86
-XR22 r2b r2c 0 sky130_fd_pr__res_high_po w=1.41 l=86
-XR23 r2c r2d 0 sky130_fd_pr__res_high_po w=1.41 l=86
-XR24 r2d r2e 0 sky130_fd_pr__res_high_po w=1.41 l=86
-XR25 r2e r2f 0 sky130_fd_pr__res_high_po w=1.41 l=86
-XR26 r2f r2g 0 sky130_fd_pr__res_high_po w=1.41 l=86
-XR27 r2g r2h 0 sky130_fd_pr__res_high_po w=1.41 l=86
-XR28 r2h r2i 0 sky130_fd_pr__res_high_po w=1.41 l=86
-XR29 r2i r2j 0 sky130_fd_pr__res_high_po w=1.41 l=86
-XR210 r2j vg2 0 sky130_fd_pr__res_high_po w=1.41 l=86
+* DAC2 path: X held by fixture vg2 at VCM
+xdac2 vddq 0 d2n d2p vrefp vrefn vg2 dac2_fixture
 Vvg2 vg2 0 {vcm}
+* wire loads as in the top level (VG, X held; V2's on IN; the reset switch's tied off)
+xw 0 vg1 v1 vg2 in q d1n d1p d2n d2p vcm vrefp vrefn 0 0 tutsig_wires
 
 .save v(clk) v(q) v(d1n) v(d1p) v(d2n) v(d2p) i(Vvg1) i(Vvg2)
 .options method=gear reltol=1e-5 abstol=1e-14
