@@ -22,8 +22,8 @@ quant: quantizer and bias block - decisions, clock-to-DAC delay, preset, power-u
 * DAC switch pair (as in afe_core / the top level) with its R to a virtual ground held at VCM,
 * and 30 fF of wire on each gate line (MIM caps standing for the wire)
 .subckt tb_dac VDDA VSSA GN GP VREFP VREFN VGND
-XMsn dn GN VREFN VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ DAC switch to VREFN
-XMsp dn GP VREFP VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ DAC switch to VREFP
+XMsn dn GN VREFN VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ DAC switch to VREFN
+XMsp dn GP VREFP VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ DAC switch to VREFP
 XR1 dn VGND VSSA sky130_fd_pr__res_high_po w=1.41 l=86 $ 20 k unit (one of R2's eight: enough as a load)
 XCwn GN VSSA sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ ~30 fF wire
 XCwp GP VSSA sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ ~30 fF wire

@@ -69,7 +69,10 @@ XIG7a GSEL7 GB7 VDDA VSSA sw_inv
 XIG7b GB7 G7 VDDA VSSA sw_inv
 
 * DAC1 switches
-* Sized with the quantizer's drivers: under 1% of R2 and alike in both directions
-XMDN DN D1N VREFN VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDP DN D1P VREFP VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* They slew DN's capacitance (R2's body, about 2.4 times the narrow units') at each transition, and
+* the DAC state starts when they turn on: the charge per transition pair (DR-7) follows the difference.
+* A standard nfet to VREFN turns on late and weakly at ss (gate near 75% of 1.62 V): with a 7.5 um
+* pfet +1 lost 66 ps a pair against -1 there; with the 4 um pfet +1 gained 76 ps at tt.
+XMDN DN D1N VREFN VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt: on early and strong at ss; Vgs -0.4 V when off
+XMDP DN D1P VREFP VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 7.5 um: the lvt nfet's edges balanced over corners (4 um: +76 ps at tt; 9 um: -33)
 .ends afe_switches

@@ -163,14 +163,14 @@ Xol2 fps nc4 VDDA VSSA qz_inv wn=0.42 wp=0.84 $ load balance, as in the decision
 Xol3 fpx nc5 VDDA VSSA qz_inv wn=0.42 wp=0.84 $ load balance
 
 * ---- DAC drivers: gate + driver inverter, each loading one switch gate and wire
-Xg1n qd pkb d1na VDDA VSSA qz_nand2 wn=2 wp=2 $ drives Xv1n (~14 fF); series NMOS 2x
-Xg1p qd pk d1pa VDDA VSSA qz_nor2 wn=1 wp=4 $ drives Xv1p; series PMOS 4x
-Xg2n qdb pkb d2na VDDA VSSA qz_nand2 wn=2 wp=2 $ as Xg1n
-Xg2p qdb pk d2pa VDDA VSSA qz_nor2 wn=1 wp=4 $ as Xg1p
-* strong drivers: ~50 ps edges into ~40 fF, so that the switches' own thresholds (the VREFN NMOS needs
-* its gate near 75 % of VDD at ss, the VREFP PMOS near 35 %) cost few ps of asymmetry (DR-7)
-Xv1n d1na D1N VDDA VSSA qz_inv wn=3 wp=6 $ D1N: turns the VREFN switch on by its rise
-Xv1p d1pa D1P VDDA VSSA qz_inv wn=3 wp=6 $ D1P: turns the VREFP switch on by its fall
-Xv2n d2na D2N VDDA VSSA qz_inv wn=3 wp=6 $ D2N: as D1N
-Xv2p d2pa D2P VDDA VSSA qz_inv wn=3 wp=6 $ D2P: as D1P
+Xg1n qd pkb d1na VDDA VSSA qz_nand2 wn=3 wp=3 $ drives Xv1n (~25 fF); series NMOS 2x
+Xg1p qd pk d1pa VDDA VSSA qz_nor2 wn=1.5 wp=6 $ drives Xv1p; series PMOS 4x
+Xg2n qdb pkb d2na VDDA VSSA qz_nand2 wn=3 wp=3 $ as Xg1n
+Xg2p qdb pk d2pa VDDA VSSA qz_nor2 wn=1.5 wp=6 $ as Xg1p
+* strong drivers: ~50 ps edges into ~60 fF (40 fF of wire and the 7.5 um pfet switch), so that the
+* switches' own thresholds cost few ps of asymmetry (DR-7)
+Xv1n d1na D1N VDDA VSSA qz_inv wn=6 wp=12 $ D1N: turns the VREFN switch on by its rise
+Xv1p d1pa D1P VDDA VSSA qz_inv wn=6 wp=12 $ D1P: turns the VREFP switch on by its fall; twice the 4 um switch's driver
+Xv2n d2na D2N VDDA VSSA qz_inv wn=6 wp=12 $ D2N: as D1N
+Xv2p d2pa D2P VDDA VSSA qz_inv wn=6 wp=12 $ D2P: as D1P
 .ends quantizer
