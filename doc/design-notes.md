@@ -274,3 +274,15 @@ amp2_autozero and dr3_amp2_current show.
   the same netlist without it, against the 0.005% FS that a solver option must keep.
 - Kept: ngspice's default solver and tolerances. Paired frames half an LSB apart already scatter by
   0.005-0.01% FS after correction, so a solver change can hardly be shown to keep 0.005%.
+
+## DAC switches: DR-7 asymmetry of +76 ps at tt on the real DAC1 path (dac_skew, every corner)
+- Seen: the DAC asymmetry bench, which drove a stand-in R2 of 1.41/86 um units, read -17..+15 ps.
+  Driving the real afe (extracted core) and the top level's own DAC2 devices, DAC1's +1 state
+  outlasted its -1 state by 76 ps a pair at tt, about 68 at ff and 44 at ss.
+- Cause: R2's 2.2 um units put several times the stand-in's capacitance on DN, which the 4 um pfet
+  (1.37 k) slewed much more slowly than the 2 um nfet (0.58 k). Widening the pfet alone overshot at
+  ss (9 um: -33 ps at tt, -108 ps at ss), which fits the standard VREFN nfet's overdrive shrinking
+  with the supply; the sweeps support this, the switch edges were not measured one by one.
+- Fix: an lvt nfet for the VREFN switch, a 7.5 um pfet for the VREFP switch, drivers twice as wide,
+  and the same sizes in DAC2: DAC1 -10.2/+6.8/+2.4 ps and DAC2 +10.8/+8.3/+14.4 ps (ss/tt/ff),
+  quant_tau 6.8 ns worst, quant_power 36.0 uW at tt.
