@@ -1,0 +1,56 @@
+# Crossings of the specification's ranges
+
+The signed-off corners are typical, slow (1.62 V, -20 C, resistors and capacitors high) and fast
+(1.98 V, 85 C, resistors and capacitors low). The crossings below combine the same ranges the other
+way round: slow devices cold at the top of the supply range, fast devices hot at the bottom,
+passives against transistors, and typical devices at both ends of the temperature range. They are
+in `corners/crossings.toml`, which CI does not run; `make crossings` runs the whole configuration.
+
+| Crossing | Process | VDD | Temperature | Resistors, capacitors | IBIAS |
+|---|---|---|---|---|---|
+| ss_cold_hv | ss | 1.98 V | -20 C | typical | 8 uA |
+| ff_hot_lv | ff | 1.62 V | 85 C | low | 12 uA |
+| ss_rclow | ss | 1.62 V | -20 C | low | 8 uA |
+| ff_rchigh | ff | 1.98 V | 85 C | high | 12 uA |
+| tt_cold | tt | 1.8 V | -20 C | typical | 10 uA |
+| tt_hot | tt | 1.8 V | 85 C | typical | 10 uA |
+
+## Results
+
+Each block's shortest bench was run once at each crossing with `signoff sim corners/crossings.toml
+BENCH --corner CROSSING` (nominal, no mismatch samples) on the extracted afe_core, on 2026-12-22:
+switches, dc_gain, ota1_loop and amp2_loop on the tree of commit b0b7e5e, quant and dac_skew on the
+tree of commit 4db2365 (the DAC switch and driver sizes of the release). Each figure is held to the
+same limit as its row in `signoff/tutsig.toml`. The DAC asymmetry bench was not run at the two
+typical-process crossings (tt_cold, tt_hot) for lack of time.
+
+| Bench | Row | ss_cold_hv | ff_hot_lv | ss_rclow | ff_rchigh | tt_cold | tt_hot |
+|---|---|---|---|---|---|---|---|
+| switches | dr1_stest | 17.02 | 14.59 | 18.63 | 13.69 | 16.43 | 15.19 |
+| switches | dr2_gain_switch | 0.1294 | 0.2953 | 0.6715 | 0.09954 | 0.1652 | 0.1838 |
+| switches | body_leak | 0.002704 | 0.007418 | 0.01491 | 0.002686 | 0.002378 | 0.004479 |
+| dc_gain | gain_ratio_g7 | -0.1121 | -0.1604 | -0.2144 | -0.09482 | -0.121 | -0.1209 |
+| dc_gain | gain_ratio_g1 | -0.009915 | -0.007324 | -0.06784 | 0.004005 | -0.01793 | -0.003006 |
+| ota1_loop | ota1_pm | 74.64 | 68.93 | 65.65 | 80.13 | 79.84 | 73.39 |
+| ota1_loop | ota1_a0 | 89.09 | 80.16 | 81.36 | 85.96 | 91.09 | 85.7 |
+| ota1_loop | ota1_ugf | 25.79 | 26.04 | 24.16 | 39.46 | 36.14 | 23.02 |
+| ota1_loop | ota1_power | 119.9 | 148 | 97.45 | 182.5 | 136 | 136.7 |
+| amp2_loop | amp2_pm | 90.2 | 89.75 | 90.49 | 89.56 | 89.33 | 90.36 |
+| amp2_loop | dr3_amp2_gain | 46.6 | 44.64 | 46.06 | 45.4 | 46.01 | 45.5 |
+| amp2_loop | dr3_amp2_current | 1.012 | 1.007 | 0.998 | 1.024 | 1.004 | 1.011 |
+| amp2_loop | amp2_power | 36.05 | 44.02 | 29.21 | 54.37 | 40.7 | 40.9 |
+| amp2_loop | amp2_autozero | 0.0775 | 0.0449 | 0.0196 | 0.1311 | 0.0556 | 0.1023 |
+| quant | quant_tau | 4.545 | 3.38 | 4.525 | 5.003 | 4.563 | 4.339 |
+| quant | quant_resolve | 1 | 1 | 1 | 1 | 1 | 1 |
+| quant | quant_powerup | 1 | 1 | 1 | 1 | 1 | 1 |
+| quant | quant_preset | 1 | 1 | 1 | 1 | 1 | 1 |
+| dac_skew | dr7_dac1_asym | +70.87 (missed) | -48.03 (missed) | -14.59 | +5.52 | not run | not run |
+| dac_skew | dr7_dac2_asym | -15.71 | +35.62 (missed) | +19.59 | +9.93 | not run | not run |
+
+## Misses
+
+The DAC charge asymmetry (DR-7) misses its +-30 ps at two crossings: DAC1 reads +70.9 ps with slow
+devices at 1.98 V and -48.0 ps with fast devices at 1.62 V, where DAC2 reads +35.6 ps. The DAC
+switches and their drivers were balanced at the three signed-off corners, where the switches'
+overdrives move together with the supply; at these crossings they move apart. The miss is listed in
+`signoff/pending` (dr7_crossings) and is not mended yet. Every other row is met at every crossing.
