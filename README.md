@@ -33,10 +33,18 @@ is autozeroed on a capacitor, so its current follows IBIAS at every supply with 
 ## Results
 
 Every row of the specification and of the project's own configuration, as signoff judged it, with its
-worst value over the corners (and mismatch samples) and where it came from. Every figure so far comes
-from the schematic (the SPICE netlists of `ip/`, with junction areas and estimated wire loads): no block
-is drawn yet, and the model is not built. Rows still open stand in `signoff/pending` with their
-reasons; `make test` prints that list. Only `SIGNOFF PASS` is signed off, and this run is not.
+worst value over the corners (and mismatch samples) and where it came from. afe_core is drawn: every
+bench of `signoff/tutsig.toml` simulates its extracted netlist (capacitance only) with the other
+blocks as schematics (the SPICE netlists of `ip/`, with junction areas and estimated wire loads
+between blocks), and the From column says "extracted layout" where signoff reports it so. The model is
+not built. Rows still open stand in `signoff/pending` with their reasons; `make test` prints that
+list. Only `SIGNOFF PASS` is signed off, and this run is not.
+
+The drawn core's own configuration, `signoff/afe_core.toml`, checks its layout (DRC with KLayout's
+deck and Magic's full rules, LVS with Magic and Netgen, capacitance extraction) and holds its
+extracted gain ratios to +-1% over 30 mismatch samples at every corner.
+
+![afe_core as drawn](doc/afe_core.png)
 
 <!-- results -->
 From `signoff run signoff/tutsig.toml` of 2026-12-21 23:38 UTC, on the tree of commit b6d54a2 (verdict: SIGNOFF OPEN). Written by `python3 -m tutsig.report` from signoff's report.json and spec/values.csv; not edited by hand.

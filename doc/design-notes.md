@@ -286,3 +286,12 @@ amp2_autozero and dr3_amp2_current show.
 - Fix: an lvt nfet for the VREFN switch, a 7.5 um pfet for the VREFP switch, drivers twice as wide,
   and the same sizes in DAC2: DAC1 -10.2/+6.8/+2.4 ps and DAC2 +10.8/+8.3/+14.4 ps (ss/tt/ff),
   quant_tau 6.8 ns worst, quant_power 36.0 uW at tt.
+
+## DAC asymmetry at two crossings of supply and process (crossings, dac_skew) - open
+- Seen: DAC1 +70.9 ps a pair with slow devices at 1.98 V and -20 C, -48.0 ps with fast devices at
+  1.62 V and 85 C (DAC2 +35.6 ps there), against +-30 ps; within it at the three signed-off corners and
+  with passives low or high.
+- Cause, inferred from where it misses: the lvt VREFN switch and the VREFP pfet were balanced where
+  process and supply move together (slow at 1.62 V, fast at 1.98 V); at these crossings the two
+  switches' overdrives move apart.
+- Not mended yet; listed in the pending list (dr7_crossings).
