@@ -33,16 +33,17 @@ is autozeroed on a capacitor, so its current follows IBIAS at every supply with 
 ## Results
 
 Every row of the specification and of the project's own configuration, as signoff judged it, with its
-worst value over the corners (and mismatch samples) and where it came from. afe_core is drawn: every
-bench of `signoff/tutsig.toml` simulates its extracted netlist (capacitance only) with the other
-blocks as schematics (the SPICE netlists of `ip/`, with junction areas and estimated wire loads
-between blocks), and the From column says "extracted layout" where signoff reports it so. The model is
-not built. Rows still open stand in `signoff/pending` with their reasons; `make test` prints that
-list. Only `SIGNOFF PASS` is signed off, and this run is not.
+worst value over the corners (and mismatch samples) and where it came from. The benches of
+`signoff/tutsig.toml` simulate the schematic (the SPICE netlists of `ip/`, with junction areas and
+estimated wire loads between blocks), afe_core included: its extracted netlist made a frame too slow
+for CI (see the pending list). The model is not built. Rows still open stand in `signoff/pending`
+with their reasons; `make test` prints that list. Only `SIGNOFF PASS` is signed off, and this run is
+not.
 
-The drawn core's own configuration, `signoff/afe_core.toml`, checks its layout (DRC with KLayout's
-deck and Magic's full rules, LVS with Magic and Netgen, capacitance extraction) and holds its
-extracted gain ratios to +-1% over 30 mismatch samples at every corner.
+afe_core is drawn (`layout/afe_core.py`). Its own configuration, `signoff/afe_core.toml`, checks the
+layout (DRC with KLayout's deck and Magic's full rules, LVS with Magic and Netgen, capacitance
+extraction) and holds the extracted core's gain ratios to +-1% over 30 mismatch samples and OTA1's
+loop (unity-gain frequency and phase margin) at every corner.
 
 ![afe_core as drawn](doc/afe_core.png)
 
