@@ -1,21 +1,52 @@
 # Run times
 
-Measured on this machine (8 cores, ngspice 45, one thread an ngspice run, eight runs side by side)
-in the `signoff run signoff/tutsig.toml` of `.ci/run` on a clean clone of commit 3ad8f4a, started
-2026-12-21 22:04 UTC (its circuits and benches are those of b6d54a2); times from the run folders' deck
-and log files.
+CI runs `signoff run` on `signoff/afe_core.toml` and then `signoff/tutsig.toml`, eight ngspice runs
+side by side on this 8-core machine, one thread each. The CPU time of a run is the time from its
+deck (run.sp) to the end of its log (run.log); `python3 -m tutsig.timing` sums it by bench from a
+whole run's folders.
 
-| Bench | Frames a run | Runs | Time a run | Time a transistor frame |
+## The frame
+
+One transistor frame is 13.2 us of the whole modulator (128 conversion and 4 reset clocks, with the
+logic in d_cosim).
+
+| Netlist | Where measured | Time a frame |
+|---|---|---|
+| Before this work (424 MOS instances) | offset deck, tt, side by side with the one below on a loaded machine | 127-132 s (100-110 s in the previous whole run) |
+| Quantizer without its samplers, bias as m=8 units (326 instances) | same | 85-94 s (about 70 s unloaded, estimated from the ratio) |
+| Same, with the DAC switches and drivers of the release, under CI's own load of eight runs | the offset bench of a clean-clone run of commit a4ba1b4, 39 of its 60 runs (one frame after the power-up reset each, 1.08 frames) | 109-182 s a run, 138 s mean: about 128 s a frame |
+| Same, with the extracted afe_core in the modulator (169 MOS fingers, 505 capacitors) | the same bench of a clean-clone run of commit 1ccc18e, under the same load | 219-293 s a run |
+
+The plan's budget is 40 s a frame at tt with the extracted core in; it is not met.
+
+## The whole run
+
+The clean-clone run of commit a4ba1b4 (started 2026-12-22 06:08 UTC) was stopped after 20 minutes,
+with the offset bench two thirds done, to leave time in the session; no whole run of the release was
+completed here. The table is therefore an estimate from that run's offset figure (128 s a frame under
+CI's load) and from single-bench runs, not a count.
+
+| Configuration | Bench | Runs | Frames a run | Estimated CPU minutes |
 |---|---|---|---|---|
-| offset (one frame after the power-up reset) | 1 | 60 (20 samples x 3 corners) | 112-121 s | 103-111 s |
-| ramp | 11 | 3 | 1023-1117 s | 93-102 s |
-| overrange | 5 | 1 | 512 s | 102 s |
-| test_switch | 7 | 1 | 780 s | 111 s |
+| afe_core | drc, lvs, pex, dc_gain (90 runs), ota1_loop (3), the layout fault | | | 12 (a whole run of this configuration took 1 min 45 s on 8 cores) |
+| tutsig | offset | 60 | 1.08 | 138 |
+| tutsig | ramp | 3 | 10 | 64 |
+| tutsig | trim (with the corner's constants deck) | 3 | 13 | 86 |
+| tutsig | overrange | 1 | 4 | 9 |
+| tutsig | test_switch | 1 | 7 | 15 |
+| tutsig | power | 1 | 1 | 2 |
+| tutsig | dac_skew | 3 | | 24 (7-8.5 min a run) |
+| tutsig | dc_gain (90), ota1_vos (60), ota1_loop, amp2_loop, switches, quant | | | 12 |
+| tutsig | fault_circuit_a (switches at three corners) | 3 | | 1 |
+| all | | | | about 365 |
 
-One transistor frame (13.2 us: 128 conversion and 4 reset clocks of the whole modulator, about 430
-MOS devices, with the logic in d_cosim) takes about 100-110 s of ngspice time.
+About 365 CPU-minutes, against the 180 that CI must keep to land on a 2-core machine; on this 8-core
+machine the whole `.ci/run` takes about 50-60 minutes. Frames are 146 of the 365 minutes' worth
+(311 minutes), so the frame time is what must come down: the blocks outside the quantizer (the
+static gain-select buffers and body ties of afe_core and afe_switches) now carry most of the device
+evaluations.
 
-`make test` (the whole `.ci/run`: pytest, the logic's Icarus bench, `signoff run` whole, the pending
-list), with an empty HOME on a clean clone: 2692 s (44 min 52 s) for 3ad8f4a, and 2784 s (46 min 24 s)
-for b6d54a2, started 2026-12-21 22:51 UTC, while a `make` (the main job, 21.5 min) ran beside it in
-the work tree. About 290 CPU-minutes in all; on a 2-core machine this would exceed CI's 120 minutes.
+## Solver options
+
+`.option klu` made the ramp 8-12% faster but moved residue-corrected frames by up to 0.025% FS
+against the 0.005% a solver option must keep (design notes), so ngspice's defaults stay.
