@@ -82,7 +82,7 @@ a margin or bookkeeping fault.
      - medium
      - Both sides compare residue-corrected estimates.
      - The shared correction (tutsig/residue.py) and its tests; the agreement bench comes with the
-       model and stands in the pending list until then.
+       model and stands in the pending list until then (model_agree).
    * - DR-10
      - FS = 400/(8-G) mV scales every % FS figure by 8 the wrong way.
      - high
@@ -122,8 +122,8 @@ a margin or bookkeeping fault.
      - The corner's loop constants are measured on the netlist under test in the same bench run
        (a short auxiliary deck of the converting benches' post-processing) and used by the
        correction, and later by the model.
-     - tests of the correction at a2/(b1 c2) = 1.50 and 2.40; the constants printed by every
-       converting bench.
+     - tests of the correction at a2/(b1 c2) = 1.50 and 2.40 (tests/test_residue.py,
+       tests/test_corner.py); the constants printed by the trim bench at every corner.
    * - DR-12
      - Corrected with nominal constants, up to 0.06% FS a point is left at ff; V1 and V2 sampled
        mid-clock miss up to 0.039% FS.
@@ -137,13 +137,15 @@ a margin or bookkeeping fault.
      - high
      - The bow is held under 0.02% FS; a test of the tester procedure over a grid of offsets, gains
        and corner constants prints the worst quantization term.
-     - tests of the tester procedure on ideal-loop frames; rows dr8_bow_g0, dr8_bow_g7.
+     - tests/test_trim_grid.py (worst quantization term 0.12% FS); rows dr8_bow_g0, dr8_bow_g7
+       at 0.02% FS.
    * - DR-14
      - About 160 transistor frames at 50 s and the other work exceed CI's time on a 2-core machine.
      - high
      - One frame at most 40 s at tt with the extracted core; no frame that no figure needs; the whole
        CI at most 180 CPU-minutes.
-     - doc/timing.md, from the run folders of a whole run.
+     - doc/timing.md. Not met: about 70 s a frame unloaded, about 365 CPU-minutes estimated for the
+       whole run (pending as a project item of the next work).
    * - DR-15
      - A halved OTA1 gain moves no model figure enough to fail a row, so it cannot serve as the
        model's planted fault.
