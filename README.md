@@ -48,65 +48,34 @@ loop (unity-gain frequency and phase margin) at every corner.
 ![afe_core as drawn](doc/afe_core.png)
 
 <!-- results -->
-From `signoff run signoff/tutsig.toml` of 2026-12-21 23:38 UTC, on the tree of commit b6d54a2 (verdict: SIGNOFF OPEN). Written by `python3 -m tutsig.report` from signoff's report.json and spec/values.csv; not edited by hand.
+No whole `signoff run signoff/tutsig.toml` of this release was completed in the session that made it
+(the clean-clone run of commit a4ba1b4 was stopped after 20 minutes, doc/timing.md). The figures
+below come from the runs named beside them on 2026-12-22, each a `signoff sim` of one bench on the
+netlist of the commit named; `make results` replaces this table with signoff's own table after a whole
+run. Rows not listed here were last judged in the previous whole run (commit b6d54a2) on circuits that
+have changed since.
 
-| Row | What | Worst value | Limit | Worst at | Corners run | From | Status |
-|---|---|---|---|---|---|---|---|
-| function_tt | Untrimmed conversion error, five points at G=0, typical | 0.803375 % FS | <= 2 % FS | tt | tt | schematic | pass |
-| function | Untrimmed conversion error, five points at G=0 | 1.32217 % FS | <= 2 % FS | ff | ff, ss, tt | schematic | pass |
-| inl_g0 | INL over five points at G=0, extracted core in the modulator | 0.0724792 % FS | <= 0.2 % FS | ff | ff, ss, tt | schematic | pass |
-| inl_g7 | INL over five points at G=7, extracted core in the modulator | 0.225067 % FS | <= 0.2 % FS | ss | ff, ss, tt | schematic | open: 0.225% FS at ss (limit 0.2; 0.021 at tt, 0.033 at ff): the G=7 zero point reads 0.22% FS above the line through the others; cause not yet found (candidates: OTA1's virtual-ground glitch at each DAC edge, whose charge grows with 1/R1 + 1/R2, slower at ss) |
-| offset_g0 | Input-referred offset at G=0 before trim, mean +-3 sigma over mismatch | -7.124279 mV | >= -12 and <= 12 (3sigma, 20 samples) mV | ss, 3sigma of 20 samples | ff, ss, tt | schematic | pass |
-| gain_ratio_g1 | Gain ratio G=1 to G=0, error from 8/7, before trim, extracted core | -0.0816062 % | >= -1 and <= 1 (every sample, 30 samples) % | ss sample 20 | ff, ss, tt | schematic | pass |
-| gain_ratio_g2 | Gain ratio G=2 to G=0, error from 8/6, before trim, extracted core | 0.0832007 % | >= -1 and <= 1 (every sample, 30 samples) % | ss sample 9 | ff, ss, tt | schematic | pass |
-| gain_ratio_g3 | Gain ratio G=3 to G=0, error from 8/5, before trim, extracted core | -0.108254 % | >= -1 and <= 1 (every sample, 30 samples) % | ff sample 23 | ff, ss, tt | schematic | pass |
-| gain_ratio_g4 | Gain ratio G=4 to G=0, error from 8/4, before trim, extracted core | -0.112117 % | >= -1 and <= 1 (every sample, 30 samples) % | ff sample 12 | ff, ss, tt | schematic | pass |
-| gain_ratio_g5 | Gain ratio G=5 to G=0, error from 8/3, before trim, extracted core | -0.168675 % | >= -1 and <= 1 (every sample, 30 samples) % | ff sample 12 | ff, ss, tt | schematic | pass |
-| gain_ratio_g6 | Gain ratio G=6 to G=0, error from 8/2, before trim, extracted core | -0.257868 % | >= -1 and <= 1 (every sample, 30 samples) % | ff sample 12 | ff, ss, tt | schematic | pass |
-| gain_ratio_g7 | Gain ratio G=7 to G=0, error from 8/1, before trim, extracted core | -0.413936 % | >= -1 and <= 1 (every sample, 30 samples) % | ss sample 30 | ff, ss, tt | schematic | pass |
-| trim_g0 | Third-point (-75% FS) error after trim at G=0, transistors | 0.146457 % FS | >= -0.2 and <= 0.2 % FS | ff | ff, ss, tt | schematic | pass |
-| trim_g7 | Third-point (-75% FS) error after trim at G=7, transistors | 0.214843 % FS | >= -0.2 and <= 0.2 % FS | ss | ff, ss, tt | schematic | open: +0.215% FS at ss (limit +-0.2; -0.047 at tt, -0.037 at ff): the same G=7 bow at ss as inl_g7, counted twice by the third point |
-| trim_model | Third-point error after trim, worst of the eight ranges, model | - | >= -0.2 and <= 0.2 % FS | - | - | - | open: the real-number model is not built yet, so the eight-range trim on the model is not run: there is no [[bench]] named model yet |
-| power | Analog power while converting, transistors | 243.952 uW | <= 600 uW | tt | tt | schematic | pass |
-| sndr | SNDR, 10 kHz at -3 dBFS, 50 kHz band, OSR 100, G=0, model with noise from .noise | - | >= 62 dB | - | - | - | open: the real-number model, with the noise estimated from .noise, is not built yet: there is no [[bench]] named model yet |
-| sndr_stretch | SNDR at the typical corner, model (stretch) | - | >= 66 (stretch) dB | - | - | - | stretch: not measured |
-| dr_gain_stretch | Dynamic-range gain from G=0 to G=7, model (stretch) | - | >= 15 (stretch) dB | - | - | - | stretch: not measured |
-| ota1_pm | First-integrator OTA phase margin in the integrator | 66.5452 deg | >= 60 deg | ff | ff, ss, tt | schematic | pass |
-| amp2_pm | Second-integrator amplifier phase margin in the integrator | 94.2865 deg | >= 60 deg | ff | ff, ss, tt | schematic | pass |
-| model_agree | Model against transistors, five-point ramp at G=0, worst difference | - | <= 0.1 % FS | - | - | - | open: the real-number model and its agreement bench (design review DR-9: residue-corrected) are not built yet: there is no [[bench]] named agree yet |
-| logic_failures | Self-checking logic bench around the model: failures | - | <= 0  | - | - | - | open: the self-checking logic bench around the model needs the model and the decimator and trim RTL, not built yet: there is no [[bench]] named logic yet |
-| logic_unknowns | Reset test in Icarus: unknown outputs after reset | - | <= 0  | - | - | - | open: the reset test covers the whole logic (control, decimator, trim); only the control is built, and its own Icarus bench runs in make test: there is no [[bench]] named logic yet |
-| flow_violations | OpenROAD flow: routing violations | - | <= 0  | - | - | - | open: the logic's OpenROAD flow script is not written yet (the decimator and trim RTL are not built): there is no [[bench]] named flow yet |
-| flow_setup | OpenROAD flow: worst setup slack, slow and fast corners, 5% derate | - | >= 0 ns | - | - | - | open: the logic's OpenROAD flow script is not written yet: there is no [[bench]] named flow yet |
-| flow_hold | OpenROAD flow: worst hold slack, slow and fast corners, 5% derate | - | >= 0 ns | - | - | - | open: the logic's OpenROAD flow script is not written yet: there is no [[bench]] named flow yet |
-| dr1_stest | DR-1, DR-2: Stest on-resistance, worst over VIN 0.5-1.3 V | 18.6234 ohm | <= 25 ohm | ss | ff, ss, tt | schematic | pass |
-| dr2_gain_switch | DR-2: gain switch resistance as a share of its R1, worst range | 0.447231 % | <= 1 % | ss | ff, ss, tt | schematic | pass |
-| body_leak | Off gain switches and their body ties: error from leakage into VG at +-100% FS, G=0 | 0.0108203 % FS | <= 0.02 % FS | ss | ff, ss, tt | schematic | pass |
-| ota1_a0 | OTA1 open-loop gain, worst over V1 = VCM +-0.25 V | 82.6016 dB | >= 75 dB | ff | ff, ss, tt | schematic | pass |
-| ota1_ugf | OTA1 unity-gain frequency in the integrator | 21.5856 MHz | >= 20 MHz | ss | ff, ss, tt | schematic | pass |
-| ota1_power | OTA1 power | 189.537 uW | <= 200 uW | ff | ff, ss, tt | schematic | pass |
-| dr3_amp2_gain | DR-3: amp2 gain after autozero, IBIAS at its corner value | 45.1682 dB | >= 40 dB | ff | ff, ss, tt | schematic | pass |
-| dr3_amp2_current | DR-3: amp2 quiescent current over its design share of IBIAS | 0.995903 | >= 0.8 and <= 1.25  | ss | ff, ss, tt | schematic | pass |
-| amp2_power | amp2 power | 54.2645 uW | <= 60 uW | ff | ff, ss, tt | schematic | pass |
-| amp2_autozero | amp2 autozero settling error at the end of the autozero clocks | 0.1575 mV | <= 1 mV | ss | ff, ss, tt | schematic | pass |
-| dr7_dac1_asym | DR-7: DAC1 net charge per transition pair, in ps of full DAC current | -17.4766 ps | >= -30 and <= 30 ps | ss | ff, ss, tt | schematic | pass |
-| dr7_dac2_asym | DR-7: DAC2 net charge per transition pair, in ps of full DAC current | -21.682 ps | >= -30 and <= 30 ps | tt | ff, ss, tt | schematic | pass |
-| quant_tau | Quantizer: clock edge to DAC switch gate edge, worst | 6.989 ns | <= 10 ns | ss | ff, ss, tt | schematic | pass |
-| quant_resolve | Quantizer resolves +-1 mV after autozero (1 = every decision right) | 1 | >= 1  | tt | ff, ss, tt | schematic | pass |
-| quant_power | Quantizer power with the clock running | 34.8439 uW | <= 50 uW | tt | tt | schematic | pass |
-| bias_power | Bias block power, IBIAS branch included | 38.8709 uW | <= 40 uW | tt | tt | schematic | pass |
-| quant_powerup | Quantizer defined at power-up: Q = 0, DACs parked (1 = yes) | 1 | >= 1  | tt | ff, ss, tt | schematic | pass |
-| quant_preset | Quantizer decision preset to y = -1 while RSTI is high, whatever V2 (1 = yes) | 1 | >= 1  | tt | ff, ss, tt | schematic | pass |
-| dac_skew_patterns | The DAC asymmetry bench's decisions followed both of its patterns (1 = yes) | 1 | >= 1  | tt | ff, ss, tt | schematic | pass |
-| dr4_vcm | DR-4: VCM's mean deviation over a converting frame | 0.0276656 uV | <= 10 uV | ff | ff, ss, tt | schematic | pass |
-| dr4_vcm_test | DR-4: VCM's mean deviation over test-mode frames | 0.27039 uV | <= 10 uV | ss | ff, ss, tt | schematic | pass |
-| dr4_first_frame | DR-4: first frame after a TEST change against the next, same input | 0 LSB | <= 0.25 LSB | tt | tt | schematic | pass |
-| dr8_bow_g0 | DR-8: even-order bow at G=0, (e(+75) + e(-75) - 2 e(0))/2 | 0.0724793 % FS | <= 0.05 % FS | ff | ff, ss, tt | schematic | open: 0.072% FS at ff (limit 0.05; 0.008 at tt, 0.023 at ss): within what one or two frames a point resolve (the decode residue, up to 0.063% FS a frame); more tester steps a point are needed to tell a bow of 0.05% from it |
-| dr8_bow_g7 | DR-8: even-order bow at G=7 | 0.0629425 % FS | <= 0.05 % FS | ss | ff, ss, tt | schematic | open: 0.063% FS at ss (limit 0.05; 0.008 at tt, 0.018 at ff): the same G=7 effect at ss; each point is one or two frames, so the figure also carries the decode residue (up to 0.063% FS a frame) |
-| overrange_clamp | +-150% FS give the clamped code with OVR; the frames after read in range (1 = yes) | 1 | >= 1  | tt | tt | schematic | pass |
-| overrange_next | Untrimmed error of the +37.5% FS frame after an overranged frame (the function row's limit) | 4.11072 % FS | <= 2 % FS | tt | tt | schematic | open: 4.11% FS at tt after the -150% FS frame (limit 2.0; -0.08% after +150%): amp2 saturates (V2 at 0 V, X pulled to 1.44 V) and its 3-clock autozero does not bring V2 back from 0 V (it stood at 0.39 V at the end of the autozero), so X stands 80-160 mV from V1 in the next frame; a pre-reset of C2 in the first reset clock, or a clamp on V2, is the planned fix |
-| last_bit | The same input after frames that end in either decision: difference | 4.19235 % FS | <= 0.05 % FS | tt | tt | schematic | open: 4.19% FS at tt (limit 0.05): the two +37.5% FS frames differ by the -150% frame's unfinished recovery (overrange_next), not by the last decision; the preset and the retimed park make the decision history itself reset |
-| last_bit_cases | The frames before the two equal inputs ended in both decisions (2 = both seen) | 2 | >= 2  | tt | tt | schematic | pass |
+| Row | Worst value | Limit | Corners | Run | From |
+|---|---|---|---|---|---|
+| gain_ratio (afe_core.toml) | -0.417% (ff, sample 11) | +-1% every sample, 30 samples | tt, ss, ff | `signoff run signoff/afe_core.toml`, a4ba1b4: SIGNOFF PASS | extracted layout |
+| ota1_ugf (afe_core.toml) | 26.8 MHz (ff) | >= 20 MHz | tt, ss, ff | same | extracted layout |
+| ota1_pm (afe_core.toml) | 69.6 deg (ff) | >= 60 deg | tt, ss, ff | same | extracted layout |
+| fault_layout (afe_core.toml) | caught by ota1_ugf | | tt, ss, ff | same | extracted layout |
+| overrange_clamp, overrange_next | 1; 0.113% FS | >= 1; <= 2% FS | tt | overrange, a4ba1b4 | schematic |
+| last_bit | 0.042% FS | <= 0.05% FS | tt | overrange, a4ba1b4 | schematic |
+| dr4_first_frame | 0.62 LSB (open) | <= 0.25 LSB | tt | test_switch, a4ba1b4 | schematic |
+| ota1_vos | 1.332 mV sigma (ss, open) | <= 1.2 mV | tt, ss, ff | ota1_vos, a4ba1b4 | schematic |
+| inl_g7 | 0.012% FS (ss) | <= 0.2% FS | ss | ramp, commit 96a3652 | schematic |
+| inl_g0 | 0.021% FS (ss) | <= 0.2% FS | ss | same | schematic |
+| dr7_dac1_asym | -10.2 ps (ss) | +-30 ps | tt, ss, ff | dac_skew on the real DAC paths, 7f65051 | schematic, extracted afe_core |
+| dr7_dac2_asym | +14.4 ps (ff) | +-30 ps | tt, ss, ff | same | schematic, extracted afe_core |
+| quant_tau | 6.8 ns (ss) | <= 10 ns | tt, ss, ff | quant, 7f65051 | schematic |
+| quant_power | 36.0 uW | <= 50 uW | tt | same | schematic |
+| power | 236 uW | <= 600 uW | tt | power, 4db2365 | schematic |
+| dr1_stest, dr2_gain_switch, body_leak | 18.6 ohm; 0.45%; 0.011% FS (ss) | 25 ohm; 1%; 0.02% FS | tt, ss, ff | switches, c19aa71 and later | schematic |
+| amp2 rows | 89.8 deg, 45.8 dB, 1.007, 40.8 uW, 0.082 mV (tt) | | tt, ss | amp2_loop, with CLR | schematic |
+
+The crossings are in `doc/crossings.md`.
 <!-- /results -->
 
 ## Commands
