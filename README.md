@@ -65,7 +65,7 @@ have changed since.
 | last_bit | 0.042% FS | <= 0.05% FS | tt | overrange, a4ba1b4 | schematic |
 | dr4_first_frame | 0.62 LSB (open) | <= 0.25 LSB | tt | test_switch, a4ba1b4 | schematic |
 | ota1_vos | 1.332 mV sigma (ss, open) | <= 1.2 mV | tt, ss, ff | ota1_vos, a4ba1b4 | schematic |
-| inl_g7 | 0.012% FS (ss) | <= 0.2% FS | ss | ramp, commit 96a3652 | schematic |
+| inl_g7 | 0.012% FS (ss) | <= 0.2% FS | ss | ramp, commit 731f92e (before the quantizer and DAC changes) | schematic |
 | inl_g0 | 0.021% FS (ss) | <= 0.2% FS | ss | same | schematic |
 | dr7_dac1_asym | -10.2 ps (ss) | +-30 ps | tt, ss, ff | dac_skew on the real DAC paths, 7f65051 | schematic, extracted afe_core |
 | dr7_dac2_asym | +14.4 ps (ff) | +-30 ps | tt, ss, ff | same | schematic, extracted afe_core |
