@@ -61,6 +61,10 @@ have changed since.
 | ota1_ugf (afe_core.toml) | 26.8 MHz (ff) | >= 20 MHz | tt, ss, ff | same | extracted layout |
 | ota1_pm (afe_core.toml) | 69.6 deg (ff) | >= 60 deg | tt, ss, ff | same | extracted layout |
 | fault_layout (afe_core.toml) | caught by ota1_ugf | | tt, ss, ff | same | extracted layout |
+| trim_g0 | -0.067% FS (ss) | +-0.2% FS | tt, ss, ff | trim, a4ba1b4 | schematic |
+| trim_g7 | +0.197% FS (ss) | +-0.2% FS | tt, ss, ff | same | schematic |
+| dr8_bow_g0, dr8_bow_g7 (residue-corrected) | 0.0070% FS (G=0, ss); 0.0019% (G=7, ff) | <= 0.02% FS | tt, ss, ff | same | schematic |
+| dr4_vcm_test | 0.74 uV (ss) | <= 10 uV | tt, ss, ff | same | schematic |
 | overrange_clamp, overrange_next | 1; 0.113% FS | >= 1; <= 2% FS | tt | overrange, a4ba1b4 | schematic |
 | last_bit | 0.042% FS | <= 0.05% FS | tt | overrange, a4ba1b4 | schematic |
 | dr4_first_frame | 0.62 LSB (open) | <= 0.25 LSB | tt | test_switch, a4ba1b4 | schematic |
