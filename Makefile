@@ -7,6 +7,8 @@
 #   make decks    rewrite the converting benches from their frame plans (tutsig/plans.py)
 #   make rtl      compile the control logic for ngspice's d_cosim
 #   make layout   draw afe_core from its klayout.db script into build/gds/afe_core.gds
+#   make extracted  extract afe_core (signoff extract) and merge its parallel fingers into
+#                 build/extracted/afe_core.merged.spice, the netlist that the modulator benches simulate
 #   make picture  render the drawn core into doc/afe_core.png
 #   make crossings  each block's shortest bench at the crossings of the specification's ranges
 #                 (corners/crossings.toml, outside CI)
@@ -18,8 +20,9 @@ CONFIG := signoff/tutsig.toml
 VVP := build/rtl/tutsig_ctrl.vvp
 TB := build/rtl/tb_tutsig_ctrl.vvp
 GDS := build/gds/afe_core.gds
+MERGED := build/extracted/afe_core.merged.spice
 
-.PHONY: all main rtl layout picture decks pytest logic-test signoff pending test results crossings clean
+.PHONY: all main rtl layout extracted picture decks pytest logic-test signoff pending test results crossings clean
 
 all: main
 
@@ -36,6 +39,10 @@ rtl: $(VVP)
 layout:
 	@mkdir -p $(dir $(GDS))
 	$(KLAYOUT_PYTHON) layout/afe_core.py $(GDS)
+
+extracted: layout
+	signoff extract signoff/afe_core.toml afe_core
+	$(PYTHON) -m tutsig.merge_extracted build/extracted/afe_core.spice $(MERGED)
 
 picture: layout
 	$(KLAYOUT_PYTHON) layout/render.py $(GDS) doc/afe_core.png

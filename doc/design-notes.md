@@ -295,3 +295,14 @@ amp2_autozero and dr3_amp2_current show.
   process and supply move together (slow at 1.62 V, fast at 1.98 V); at these crossings the two
   switches' overdrives move apart.
 - Not mended yet; listed in the pending list (dr7_crossings).
+
+## The extracted core in the modulator, fingers merged (attempt 2)
+- Failure: with Magic's extracted afe_core (169 fingers) a frame took about 230 s under CI's load.
+- Fix tried: `make extracted` writes build/extracted/afe_core.merged.spice (tutsig/merge_extracted.py),
+  parallel fingers as one instance with m and mult (the kit's mismatch term scales as 1/sqrt(l w mult)).
+  A frame then costs 7% over the schematic (power bench at tt, 98.5 s against 92 s side by side).
+- Still open: with it, trim_g7 read 0.230% FS at tt (limit 0.2; 0.137 on the schematic) and power
+  245.5 uW against 236.2 (signoff sim at tt, 2026-12-22, configuration not committed). The drawn OTA1
+  (fingers of w = 6 against one w = 48 device) is the first suspect; not yet shown.
+- Profile of one frame (power deck, ngspice rusage, 2026-12-22): 16,611 accepted and 5,696 rejected
+  time points, 4.7 Newton iterations a point, 65% of the time in device load.
