@@ -50,7 +50,7 @@ picture: layout
 decks:
 	$(PYTHON) benches/gen_decks.py
 
-main: $(VVP) layout
+main: $(VVP) extracted
 	signoff sim $(CONFIG) ramp --corner tt
 	@echo "Conversions (from the ramp bench's post-processing, typical corner, transistors):"
 	@grep -E '^frame|= ' build/signoff/tutsig.sim.ramp/spec/ramp/tt/post.log
@@ -61,7 +61,7 @@ pytest:
 logic-test: $(TB)
 	vvp -n $(TB)
 
-signoff: $(VVP) layout
+signoff: $(VVP) extracted
 	signoff run signoff/afe_core.toml
 	signoff run $(CONFIG)
 

@@ -6,20 +6,20 @@ dac_skew: net DAC charge per transition pair of the quantizer's DAC drivers and 
 * sets nothing the measurement sees, and its output V1 runs to a rail. VIN = VCM, so the ladder and
 * Stest carry no current; G = 0, test mode off. The references arrive through 100 ohm each onto
 * their on-chip decoupling and wire loads, as in the converter.
-* IN makes Q follow, for 64 clocks each after the AZ/park release,
-*   A = +1,-1,+1,-1,...        (1/2 transition pair a clock, 32 pairs in its window)
-*   B = +1,+1,+1,+1,-1,-1,-1,-1 (1/8 pair a clock, 8 pairs in its window)
+* IN makes Q follow, for 24 and 32 clocks after the AZ/park release,
+*   A = +1,-1,+1,-1,...        (1/2 transition pair a clock, 8 pairs in its window)
+*   B = +1,+1,+1,+1,-1,-1,-1,-1 (1/8 pair a clock, 2 pairs in its window)
 * Both have density 1/2, so their mean DAC currents differ only by the charge the transitions add:
 *   mean = I0 + (pairs per clock) q / T   =>   q = (I_A - I_B) T / (1/2 - 1/8)
 * asym_ps = q / (2 x 3.125 uA) (DAC1: 0.5 V / 160 k), dac2_asym_ps = q2 / (2 x 2.5 uA) (DAC2:
 * 0.5 V / 200 k), in ps: the time by which the y = +1 state outlasts its ideal length per pair,
 * signed (positive: +1 longer). dac1_level_ua, dac2_level_ua: half the +1 to -1 current step, in uA.
-* Each window spans 64 whole clocks between mid-clock points in like states of its pattern.
+* Each window spans 16 whole clocks between mid-clock points in like states of its pattern.
 * Tolerances: reltol 1e-5 and a 0.25 ns step limit (reltol 1e-4 moved asym_ps by ~5 ps).
 * Edge k: CLK rises (50 %) at 10.5 ns + k * 100 ns. Reset as at a frame's end: AZ high for edges 1..3,
-* PARK until edge 4.5 (the falling edge), RSTI until edge 5 (frame clock 0, the preset -1); A is decided at edges 6..73,
-* B at 74..145. Windows: A from edge 8 + 50 ns to edge 72 + 50 ns, B from edge 76 + 50 ns to edge
-* 140 + 50 ns.
+* PARK until edge 4.5 (the falling edge), RSTI until edge 5 (frame clock 0, the preset -1); A is decided at edges 6..29,
+* B at 30..61. Windows: A from edge 8 + 50 ns to edge 24 + 50 ns, B from edge 32 + 50 ns to edge
+* 48 + 50 ns.
 .param vdd=1.8 vcm=0.9 vrefp=1.4 vrefn=0.4 ibias=10u
 .csparam vdd={vdd}
 .include ../ip/afe.sp
@@ -76,9 +76,9 @@ Vts tsel 0 0
 * IN: V2 through 60 kohm (amp2's output), +-50 mV about VCM, set 60 ns after the edge before its
 * decision: VCM + Voff (-50 mV during the patterns) + Vpa (A: +100 mV every other clock) + Vpb (B)
 Vinc ins0 0 {vcm}
-Voff ins1 ins0 PWL(0 0 570.5n 0 571n -0.05 14570n -0.05 14570.5n 0)
-Vpa ins2 ins1 PULSE(0 0.1 570.5n 0.5n 0.5n 99.5n 200n 34)
-Vpb ins ins2 PULSE(0 0.1 7370.5n 0.5n 0.5n 399.5n 800n 9)
+Voff ins1 ins0 PWL(0 0 570.5n 0 571n -0.05 6170n -0.05 6170.5n 0)
+Vpa ins2 ins1 PULSE(0 0.1 570.5n 0.5n 0.5n 99.5n 200n 12)
+Vpb ins ins2 PULSE(0 0.1 2970.5n 0.5n 0.5n 399.5n 800n 4)
 Rin ins in 60k
 * VIN at VCM through 20 ohm
 Vvin vins 0 {vcm}
@@ -99,7 +99,7 @@ xw 0 vg1 v1 vg2 in q d1n d1p d2n d2p vcm vrefp vrefn 0 0 tutsig_wires
 
 .save v(clk) v(q) v(d1n) v(d1p) v(d2n) v(d2p) i(Vvg1) i(Vvg2)
 .options method=gear reltol=1e-5 abstol=1e-14
-.tran 0.05n 14620n 0 0.25n
+.tran 0.05n 6220n 0 0.25n
 
 .control
 set num_threads=1
@@ -108,15 +108,15 @@ let hv = vdd/2
 * y = +1 current: DAC1 draws from its virtual ground (to VREFN), DAC2 feeds it (from VREFP)
 let ip1 = -i(Vvg1)
 let ip2 = i(Vvg2)
-meas tran ia1 avg ip1 from=860.5n to=7260.5n
-meas tran ib1 avg ip1 from=7660.5n to=14060.5n
-meas tran ia2 avg ip2 from=860.5n to=7260.5n
-meas tran ib2 avg ip2 from=7660.5n to=14060.5n
-* DAC levels from B's runs (3 clocks of +1 from edge 74 + 50 ns, 3 of -1 from edge 78 + 50 ns)
-meas tran h1 avg ip1 from=7460.5n to=7760.5n
-meas tran l1 avg ip1 from=7860.5n to=8160.5n
-meas tran h2 avg ip2 from=7460.5n to=7760.5n
-meas tran l2 avg ip2 from=7860.5n to=8160.5n
+meas tran ia1 avg ip1 from=860.5n to=2460.5n
+meas tran ib1 avg ip1 from=3260.5n to=4860.5n
+meas tran ia2 avg ip2 from=860.5n to=2460.5n
+meas tran ib2 avg ip2 from=3260.5n to=4860.5n
+* DAC levels from B's runs (3 clocks of +1 from edge 30 + 50 ns, 3 of -1 from edge 34 + 50 ns)
+meas tran h1 avg ip1 from=3060.5n to=3360.5n
+meas tran l1 avg ip1 from=3460.5n to=3760.5n
+meas tran h2 avg ip2 from=3060.5n to=3360.5n
+meas tran l2 avg ip2 from=3460.5n to=3760.5n
 let q1 = (ia1 - ib1) * 100e-9 / (0.5 - 0.125)
 let q2 = (ia2 - ib2) * 100e-9 / (0.5 - 0.125)
 let a1 = q1 / (2 * 3.125e-6) * 1e12
@@ -127,19 +127,19 @@ echo "asym_ps = $&a1"
 echo "dac2_asym_ps = $&a2"
 echo "dac1_level_ua = $&lev1"
 echo "dac2_level_ua = $&lev2"
-* pattern check: Q 60 ns after each edge 6..145 is A's, then B's y (1 = +1); pattern_ok = 1 if all are
+* pattern check: Q 60 ns after each edge 6..61 is A's, then B's y (1 = +1); pattern_ok = 1 if all are
 let pok = 1
 let k = 6
-while k < 146
+while k < 62
   let tchk = k * 100e-9 + 10.5e-9 + 60e-9
   meas tran qv find v(q) at=$&tchk
   let want = 0
-  if k < 74
+  if k < 30
     if k - 2 * floor(k / 2) = 0
       let want = 1
     end
   else
-    let m = k - 74
+    let m = k - 30
     if m - 8 * floor(m / 8) < 4
       let want = 1
     end

@@ -11,7 +11,9 @@ sample 49.5 ns after each clock edge) and written to frames.txt for tutsig.post.
 
 For the residue correction each deck also writes ends.txt: V1 and V2 of every frame 0.2 ns before its
 edge 0 (the levels the frame starts from) and 0.2 ns before its edge 128 (the end state; from edge 128
-amp2 and C1 are in reset), and the reference span VREFP - VREFN over the converting frames.
+amp2 and C1 are in reset), and the reference span VREFP - VREFN over the converting frames. A bench
+that stops its last frame early (tutsig.plans.CLOCKS) reads that frame's end state before its last
+edge instead.
 """
 
 import sys
@@ -20,12 +22,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from tutsig.decim import fs_v  # noqa: E402
-from tutsig.plans import PLANS, SETTLING, T_CLK, frame_start  # noqa: E402
+from tutsig.plans import CLOCKS, EARLY_LEAD, PLANS, SETTLING, T_CLK, frame_start  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 TITLES = {
     "ramp": "five points across full scale at G=0 and G=7, untrimmed error and INL",
-    "offset": "one conversion of VCM at G=0: input-referred offset before trim",
+    "offset": "VCM at G=0, read at edge 64 with its residue: input-referred offset before trim",
     "trim": "the tester's trim procedure at G=0 and G=7 on transistors",
     "overrange": "+-150% FS frames, each followed by a frame at +37.5% FS",
     "test_switch": "into and out of test mode: the first frame after each change",
@@ -48,12 +50,15 @@ def _steps(values, change_times, edge=1e-9):
     return _pwl(points)
 
 
-def _ends(plan, first, stop):
+def _ends(plan, first, stop, clocks):
     """Control lines that read each frame's start and end levels of V1 and V2 into ends.txt. The
     measures' own output goes to /dev/null, so they print no figures."""
-    lines, names = ["* Residue: V1, V2 0.2 ns before edges 0 and 128 of each frame, and the reference span"], []
+    read = "" if clocks == 128 else f" (the last {EARLY_LEAD * 1e9:g} ns before its edge {clocks})"
+    lines, names = [f"* Residue: V1, V2 0.2 ns before edges 0 and 128 of each frame{read}, and the reference span"], []
     for m in range(len(plan)):
-        for edge, when in (("start", frame_start(m) - LEAD), ("end", frame_start(m) + 128 * T_CLK - LEAD)):
+        early = m == len(plan) - 1 and clocks < 128
+        end = frame_start(m) + (clocks * T_CLK - EARLY_LEAD if early else 128 * T_CLK - LEAD)
+        for edge, when in (("start", frame_start(m) - LEAD), ("end", end)):
             for node in ("v1", "v2"):
                 names.append(f"{node}_{edge}_{m}")
                 lines.append(f"meas tran {names[-1]} find v(xtop.{node}) at={when * 1e9:.4f}n > /dev/null")
@@ -70,7 +75,10 @@ def deck(name):
     vins = [f"{{vcm{(0.0 if test else x) * fs_v(g):+.9f}}}" for g, test, x in plan]
     bits = {f"g{b}": [f"{{vdd*{(g >> b) & 1}}}" for g, _, _ in plan] for b in range(3)}
     tests = [f"{{vdd*{int(test)}}}" for _, test, _ in plan]
-    stop = frame_start(len(plan) - 1) + 131 * T_CLK
+    clocks = CLOCKS[name]
+    # Stop 3 clocks into the last frame's reset, or just after its end state when it is read early
+    last = frame_start(len(plan) - 1)
+    stop = last + 131 * T_CLK if clocks == 128 else last + clocks * T_CLK - EARLY_LEAD + 0.5e-9
     first = frame_start(SETTLING[name])  # the first frame that a figure uses
     lines = [
         f"Tutsig {name} bench: {TITLES[name]}",
@@ -115,7 +123,7 @@ def deck(name):
         "set wr_vecnames",
         "option numdgt=9",
         "run",
-        *_ends(plan, first, stop),
+        *_ends(plan, first, stop, clocks),
         "* linearize makes a new plot of the listed vectors: measures on the transient come first",
         "linearize " + " ".join(f"v({node})" for node in SAVED),
         "wrdata frames.txt " + " ".join(f"v({node})" for node in SAVED),

@@ -3,8 +3,9 @@ missing or garbled records."""
 
 import pytest
 
+import gen_idealloop
 from tutsig import frames as framing
-from tutsig import post
+from tutsig import post, residue
 from tutsig.decim import DecodeError, N, fs_v
 from test_decim import ideal_cases
 
@@ -17,9 +18,10 @@ def ideal_bits(u):
     return min(ideal_cases(), key=lambda row: abs(row[0] - u))[2]
 
 
-def record(path, plan, reset=4, vdd=VDD):
+def record(path, plan, reset=4, vdd=VDD, tail=True):
     """Write a wrdata-style record: for each (g, test, applied fraction of FS, bits) one frame of N
-    samples with RSTI low after `reset` samples with RSTI high."""
+    samples with RSTI low after `reset` samples with RSTI high; then, unless the record stops inside
+    its last frame (tail False), `reset` more."""
     names = ["time", "v(q)", "v(rsti)", "v(tsel)"] + [f"v(gsel{k})" for k in range(8)] + ["v(vin_src)", "v(vcm_src)", "v(vcm)"]
     rows, t = [], 0.0
 
@@ -34,10 +36,18 @@ def record(path, plan, reset=4, vdd=VDD):
             sample(0, 1, g, test, vin)
         for bit in bits:
             sample(bit, 0, g, test, vin)
-    for _ in range(reset):
+    for _ in range(reset if tail else 0):
         sample(0, 1, plan[-1][0], plan[-1][1], VCM)
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.9g}" for v in row) for row in rows) + "\n")
     return path
+
+
+def offset_ends(x1, x2, span=1.0):
+    """ends.txt of a frame read to its edge 64 with normalised end states x1, x2 (nominal loop)."""
+    v1, v2 = 0.903, 0.712
+    b1, b1c2 = residue.NOMINAL.b1(span), residue.NOMINAL.b1c2(span)
+    return (f"vref_span = {span}\nv1_start_0 = {v1}\nv2_start_0 = {v2}\n"
+            f"v1_end_0 = {v1 - b1 * x1:.12f}\nv2_end_0 = {v2 + b1c2 * x2:.12f}\n")
 
 
 def frame_plan(g, applied_list, test=False):
@@ -88,10 +98,18 @@ def test_overrange_known_answer(tmp_path):
 @pytest.mark.parametrize("first", [2, 4])
 def test_test_switch_picks_the_worst_change(tmp_path, first):
     plan = frame_plan(0, [0.0]) + frame_plan(0, [0.375, 0.375]) + frame_plan(0, [0.0, 0.0], test=True) + frame_plan(0, [0.375, 0.375])
-    g, test, applied, bits = plan[1 + first]
-    plan[1 + first] = (g, test, applied, ideal_bits(0.8 * applied + 0.05))  # the first frame after a change is off
-    figures = post.test_switch(framing.split(framing.read(record(tmp_path / "r.txt", plan)), VDD))
-    assert figures["first_lsb"] == pytest.approx(0.0625 * 2047, abs=2)
+    found = framing.split(framing.read(record(tmp_path / "r.txt", plan)), VDD)
+    # Corrected estimates: the first frame after each change is off, this one by 0.001 of the DAC
+    # level (2.56 LSB), the other by half that.
+    corrected = [0.8 * frame.applied for frame in found]
+    corrected[1 + first] += 0.001
+    corrected[1 + (6 - first)] -= 0.0005
+    figures = post.test_switch(found, corrected)
+    assert figures["first_lsb"] == pytest.approx(0.001 / 0.8 * 2047, abs=1e-6)
+    with pytest.raises(DecodeError):
+        post.test_switch(found)
+    with pytest.raises(DecodeError):
+        post.test_switch(found, corrected[:-1])
 
 
 def test_missing_record_fails(tmp_path):
@@ -151,8 +169,39 @@ def test_post_main_exit_codes(tmp_path, monkeypatch, capsys):
     assert post.main(["offset"]) == 1
     single = tmp_path / "single"
     single.mkdir()
-    assert post.main(["offset", str(record(single / "frames.txt", frame_plan(0, [0.0])))]) == 0
-    assert "offset_mv = " in capsys.readouterr().out
+    # A whole frame is not the offset deck's read, and a read without its end state fails.
+    assert post.main(["offset", str(record(single / "frames.txt", frame_plan(0, [0.0])))]) == 1
+    bits, _, (x1, x2) = gen_idealloop.frame(0.0123, n=64, lead=0.02)
+    path = record(single / "frames.txt", [(0, False, 0.0, bits)], tail=False)
+    assert post.main(["offset", str(path)]) == 1
+    capsys.readouterr()
+    # Known answer: u = 0.0123 of the DAC level is 0.0123/0.8 of 400 mV, 6.15 mV.
+    (single / "ends.txt").write_text(offset_ends(x1, x2))
+    assert post.main(["offset", str(path)]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "read at edge 64" in out
+    figure = float(next(line for line in out.splitlines() if line.startswith("offset_mv = ")).split("=")[1])
+    assert figure == pytest.approx(6.15, abs=0.002)
     assert post.main(["nobench"]) == 2
     monkeypatch.delenv("SIGNOFF_VDD")
     assert post.main(["ramp"]) == 1
+
+
+def test_last_frame_read_to_an_edge(tmp_path):
+    bits = ideal_bits(0.0)
+    early = frame_plan(0, [0.5]) + [(0, False, 0.0, bits[:64])]
+    path = record(tmp_path / "r.txt", early, tail=False)
+    found = framing.split(framing.read(path), VDD, 64)
+    assert [len(frame.bits) for frame in found] == [N, 64]
+    # The same record read as whole frames, or to another edge, fails; so does an early frame that
+    # is not the last.
+    for clocks in (N, 63, 65):
+        with pytest.raises(DecodeError):
+            framing.split(framing.read(path), VDD, clocks)
+    inside = record(tmp_path / "inside.txt", [(0, False, 0.0, bits[:64])] + frame_plan(0, [0.5]))
+    with pytest.raises(DecodeError):
+        framing.split(framing.read(inside), VDD, 64)
+    for clocks in (0, N + 1, 64.0, True):
+        with pytest.raises(DecodeError):
+            framing.split(framing.read(path), VDD, clocks)

@@ -28,13 +28,20 @@ def test_committed_deck_is_generated(name):
 
 @pytest.mark.parametrize("name", sorted(set(PLANS) - {"power"}))
 def test_plan_goes_through_post(tmp_path, name):
-    # Each frame's bits are the ideal loop's for its input (clamped inside the loop's range).
+    # Each frame's bits are the ideal loop's for its input (clamped inside the loop's range); a bench
+    # that reads its last frame early gets the first decisions of it.
+    from tutsig.plans import CLOCKS
+
     plan = [(g, test, 0.0 if test else x, ideal_bits(max(-0.9, min(0.9, 0.8 * (0.0 if test else x)))))
             for g, test, x in PLANS[name]]
-    found = framing.split(framing.read(record(tmp_path / "r.txt", plan)), VDD)
+    early = CLOCKS[name] < 128
+    if early:
+        g, test, x, bits = plan[-1]
+        plan[-1] = (g, test, x, bits[:CLOCKS[name]])
+    found = framing.split(framing.read(record(tmp_path / "r.txt", plan, tail=not early)), VDD, CLOCKS[name])
     assert len(found) == len(PLANS[name]) and SETTLING[name] in (0, 1)
-    # The ideal frames' own results stand for the residue-corrected estimates.
-    figures = post.BENCHES[name](found, [frame.conversion().res for frame in found])
+    # The inputs stand for the residue-corrected estimates.
+    figures = post.BENCHES[name](found, [0.8 * frame.applied for frame in found])
     assert figures and all(value == value for value in figures.values())
 
 
@@ -60,15 +67,33 @@ def test_post_without_end_states_fails(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("name", sorted(PLANS))
 def test_deck_reads_each_frames_end_state(name):
-    # V1 and V2 0.2 ns before edge 0 and edge 128 of every frame, and all of them printed to ends.txt.
-    from tutsig.plans import T_CLK, frame_start
+    # V1 and V2 0.2 ns before edge 0 and edge 128 of every frame (of the last, the edge that the bench
+    # reads it to), and all of them printed to ends.txt.
+    from tutsig.plans import CLOCKS, EARLY_LEAD, T_CLK, frame_start
 
     text = (ROOT / "benches" / f"{name}.sp").read_text()
     for m in range(len(PLANS[name])):
+        early = m == len(PLANS[name]) - 1 and CLOCKS[name] < 128
+        read = frame_start(m) + (CLOCKS[name] * T_CLK - EARLY_LEAD if early else 128 * T_CLK - 0.2e-9)
         for node in ("v1", "v2"):
             start = f"meas tran {node}_start_{m} find v(xtop.{node}) at={(frame_start(m) - 0.2e-9) * 1e9:.4f}n"
-            end = f"meas tran {node}_end_{m} find v(xtop.{node}) at={(frame_start(m) + 128 * T_CLK - 0.2e-9) * 1e9:.4f}n"
+            end = f"meas tran {node}_end_{m} find v(xtop.{node}) at={read * 1e9:.4f}n"
             assert start in text and end in text
     printed = next(line for line in text.splitlines() if line.startswith("print vref_span"))
     assert printed.endswith("> ends.txt") and len(printed.split()) == 2 + 4 * len(PLANS[name]) + 2
     assert text.index("> ends.txt") < text.index("\nlinearize")
+
+
+def test_offset_deck_stops_after_edge_64():
+    # The transient ends after the end state is read and before edge 64 + 50 ns, so that the last
+    # sample of linearize's grid (ngspice takes (stop - start)/step + 1.5 points, rounded down) is
+    # decision 63.
+    from tutsig.plans import CLOCKS, EARLY_LEAD, T_CLK, frame_start
+
+    assert CLOCKS["offset"] == 64 and all(CLOCKS[name] == 128 for name in PLANS if name != "offset")
+    text = (ROOT / "benches" / "offset.sp").read_text()
+    read = frame_start(0) + 64 * T_CLK - EARLY_LEAD
+    stop = read + 0.5e-9
+    assert f".tran 100n {stop * 1e6:.4f}u 0 20n" in text and f"at={read * 1e9:.4f}n" in text
+    samples = int(stop / T_CLK + 1.5)
+    assert (samples - 1) * T_CLK == pytest.approx(frame_start(0) + 63 * T_CLK + 49.5e-9)

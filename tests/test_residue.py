@@ -150,7 +150,11 @@ BITS = "0" + "10" * 63 + "1"
     lambda: residue.EndState(0.9, 0.7, 0.9, "x", 1.0),
     lambda: residue.EndState(0.9, 0.7, 0.9, 0.7, 0.0),
     lambda: residue.EndState(0.9, 0.7, 0.9, 0.7, 1.0, -1e-9),
-    lambda: residue.estimate(BITS[:-1], 0.0, 0.0, 1.92, 0.045),
+    lambda: residue.estimate(BITS[:residue.MIN_CLOCKS - 1], 0.0, 0.0, 1.92, 0.045),
+    lambda: residue.estimate(BITS + "0", 0.0, 0.0, 1.92, 0.045),
+    lambda: residue.estimate(None, 0.0, 0.0, 1.92, 0.045),
+    lambda: residue.estimate(BITS[:64] + "x", 0.0, 0.0, 1.92, 0.045),
+    lambda: residue.estimate("1" + BITS[1:64], 0.0, 0.0, 1.92, 0.045),
     lambda: residue.estimate(BITS[:-1] + "2", 0.0, 0.0, 1.92, 0.045),
     lambda: residue.estimate("1" + BITS[1:], 0.0, 0.0, 1.92, 0.045),
     lambda: residue.estimate(BITS, math.nan, 0.0, 1.92, 0.045),
@@ -183,3 +187,33 @@ def test_read_ends(tmp_path):
 
 def test_frame_length():
     assert len(BITS) == N
+
+
+PARTIAL = Path(__file__).parent / "cases" / "idealloop_partial.txt"
+
+
+def partial_cases():
+    rows = []
+    for line in PARTIAL.read_text().splitlines():
+        if line and not line.startswith("#"):
+            a, tau, u, x1, x2, x2_end, bits = line.split()
+            rows.append((float(a), float(tau), float(u), float(x1), float(x2), float(x2_end), bits))
+    assert len(rows) == 4 * 23 and all(len(row[-1]) == 64 for row in rows)
+    return rows
+
+
+def test_frame_read_to_edge_64_gives_the_input():
+    errors = errors_pct(constants_for, partial_cases())
+    print(f"read to edge 64, the loop's own constants: worst {max(map(abs, errors)):.2e} % FS")
+    assert max(map(abs, errors)) < BOUND
+
+
+def test_read_to_edge_64_with_nominal_constants_near_zero():
+    # The offset bench's case: small inputs, the nominal constants at a corner's loop. The error is a
+    # gain error of 2 (w - w0) u / n, at most 1.3% of the input at these corners, plus the residue's.
+    rows = [row for row in partial_cases() if abs(row[2]) <= 0.1]
+    errors = errors_pct(lambda a, tau: residue.NOMINAL, rows)
+    for (a, tau, u, *_), error in zip(rows, errors):
+        print(f"a {a} tau {tau} u {u:+.4f}: error {error:+.4f} % FS")
+        assert abs(error) <= 0.02 * abs(u / U_FS * 100) + 0.01
+    assert max(map(abs, errors)) > 0.1  # the gain error shows at u = 0.1: the read is not a copy of u

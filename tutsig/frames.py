@@ -4,7 +4,9 @@ A converting deck runs its transient with a 100 ns step, linearizes the saved ve
 (one sample 49.5 ns after each clock edge, when the decision Q of that edge has settled), and writes
 them with wrdata (single time scale, vector names in the header). Each frame is a run of exactly 128
 samples with RSTI low: decisions y_0 (the preset) to y_127. Its gain range comes from the one-hot GSEL
-lines, its mode from TSEL, and its input from the sources behind the input and VCM impedances.
+lines, its mode from TSEL, and its input from the sources behind the input and VCM impedances. A deck
+may stop its last frame early, at edge n: that frame then has n decisions and only a residue-corrected
+result (tutsig.residue).
 """
 
 import dataclasses
@@ -80,8 +82,11 @@ def _name(word):
     return word
 
 
-def split(columns, vdd):
-    """The whole frames in the record, in order. A frame that is cut short or has no one range fails."""
+def split(columns, vdd, clocks=N):
+    """The frames in the record, in order: whole frames, and last one read to edge `clocks` when that is
+    under N. A frame that is cut short otherwise or has no one range fails."""
+    if isinstance(clocks, bool) or not isinstance(clocks, int) or not 0 < clocks <= N:
+        raise DecodeError(f"a frame is read to an edge 1..{N}, not {clocks!r}")
     half = vdd / 2
     level = {name: [value > half for value in columns[name]] for name in DIGITAL}
     for name in DIGITAL:
@@ -98,16 +103,16 @@ def split(columns, vdd):
             k += 1
         if start == count:
             break
-        if k == count:
+        if k == count and not (clocks < N and k - start == clocks):
             raise DecodeError(f"the record ends inside a frame, {k - start} decisions after its start")
-        if k - start != N:
+        if k < count and k - start != N:
             raise DecodeError(f"a frame at {columns['time'][start] * 1e6:.2f} us has {k - start} decisions, not {N}")
         selected = {g for g in range(8) for j in range(start, k) if level[f"gsel{g}"][j]}
         whole = all(sum(level[f"gsel{g}"][j] for g in range(8)) == 1 for j in range(start, k))
         tests = {level["tsel"][j] for j in range(start, k)}
         if len(selected) != 1 or not whole or len(tests) != 1:
             raise DecodeError(f"the frame at {columns['time'][start] * 1e6:.2f} us has no single gain range and mode")
-        mean = {name: sum(columns[name][start:k]) / N for name in ANALOG}
+        mean = {name: sum(columns[name][start:k]) / (k - start) for name in ANALOG}
         frames.append(Frame(len(frames), columns["time"][start], tuple(int(b) for b in level["q"][start:k]), selected.pop(),
                             tests.pop(), mean["vin_src"], mean["vcm_src"], mean["vcm"]))
     if not frames:

@@ -5,7 +5,7 @@ settling frames from power-up (SETTLING), which no figure uses; the offset bench
 mismatch sample at every corner, converts its one frame straight after the power-up reset clocks.
 """
 
-from .decim import DOUT_MAX
+from .decim import DOUT_MAX, N
 
 # Frame timing of the logic (tutsig_ctrl) under the decks' stimulus: CLK rises at 50.5 ns + k 100 ns,
 # RST_N is released at 120 ns, and the first frame's count 0 falls on the clock edge at 1150.5 ns.
@@ -51,6 +51,15 @@ PLANS = {
 # the first frame after power-up read 0.03% FS (G=0) to 0.12% FS (G=7) off the next ones at ss, so the
 # trim bench and the mode-change bench keep one; the others use their first frame.
 SETTLING = {name: 1 if name in ("trim", "test_switch") else 0 for name in PLANS}
+
+
+# Edge at which a bench stops its last frame. The offset bench, 60 runs a CI pass, reads its frame at
+# edge 64 with the residue (tutsig.residue): half the run, and a gain error of at most 2 (w - 19/8)/64,
+# about 1% of the offset itself, from the nominal loop constants at a corner's own.
+CLOCKS = {name: 64 if name == "offset" else N for name in PLANS}
+# Such a frame's end state is read 2 ns before that edge and the transient stops 0.5 ns later, short of
+# 50 ns past the edge: linearize's 100 ns grid then ends with the frame's last decision.
+EARLY_LEAD = 2e-9
 
 
 def frame_start(index):

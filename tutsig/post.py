@@ -11,10 +11,13 @@ exits non-zero.
 Except on the offset bench, each frame's residue-corrected estimate is printed beside the raw one:
 the loop constants are measured on the run's own netlist (tutsig.corner, in the record's folder) and
 the frames' end states read from the deck's ends.txt. The trim bench's bow figures come from the
-corrected estimates. Every other figure is the decimator's raw result, as the product gives it. The
-offset bench, run 20 times a corner, is left raw to save the constants run's 50 s each time.
+corrected estimates. Every other figure is the decimator's raw result, as the product gives it, except
+the offset. The offset bench, run 20 times a corner, stops its frame at edge 64 and reads it with its
+residue and the nominal loop constants (tutsig.plans.CLOCKS), which saves both the second half of the
+frame and the constants run's 50 s.
 """
 
+import dataclasses
 import os
 import statistics
 import sys
@@ -23,8 +26,8 @@ from pathlib import Path
 from . import corner
 from . import frames as framing
 from . import residue, trim
-from .decim import DOUT_MAX, U_FS, DecodeError
-from .plans import PLANS, SETTLING
+from .decim import DOUT_MAX, N, U_FS, DecodeError, fs_v
+from .plans import CLOCKS, EARLY_LEAD, PLANS, SETTLING
 
 
 def _used(frames, count, bench):
@@ -35,6 +38,10 @@ def _used(frames, count, bench):
 
 
 def _line(frame, corrected=None):
+    if len(frame.bits) < N:
+        return (f"frame {frame.index:2d} G={frame.g} {'test' if frame.test else 'norm'} in {frame.applied * 100:+8.3f} %FS "
+                f"({(frame.vin - frame.vcm_src) * 1e3:+9.4f} mV) read at edge {len(frame.bits)} | corrected "
+                f"{corrected / U_FS * 100:+9.4f} %FS (error {(corrected / U_FS - frame.applied) * 100:+.4f})")
     conversion = frame.conversion()
     mode = "test" if frame.test else "norm"
     line = (f"frame {frame.index:2d} G={frame.g} {mode} in {frame.applied * 100:+8.3f} %FS "
@@ -73,8 +80,11 @@ def offset(frames, corrected=None):
     (frame,) = _used(frames, 1, "offset")
     if frame.g != 0 or frame.test:
         raise DecodeError("offset: the frame is not a normal conversion at G=0")
-    conversion = frame.conversion()
-    return {"offset_mv": (conversion.volts(0) - (frame.vin - frame.vcm_src)) * 1e3,
+    if len(frame.bits) != CLOCKS["offset"]:
+        raise DecodeError(f"offset: the frame has {len(frame.bits)} decisions, not the {CLOCKS['offset']} that the deck reads")
+    if corrected is None or len(corrected) != 1:
+        raise DecodeError("offset: the frame has no residue-corrected result")
+    return {"offset_mv": (corrected[0] / U_FS * fs_v(0) - (frame.vin - frame.vcm_src)) * 1e3,
             "vcm_dev_uv": abs(frame.vcm - frame.vcm_src) * 1e6}
 
 
@@ -141,9 +151,13 @@ def test_switch(frames, corrected=None):
     modes = [frame.test for frame in used]
     if modes != [False, False, True, True, False, False]:
         raise DecodeError(f"test_switch: the modes are {modes}, not two normal, two test, two normal frames")
+    if corrected is None or len(corrected) != len(frames):
+        raise DecodeError("test_switch: the comparison needs every frame's residue-corrected estimate")
+    estimate = dict(zip((frame.index for frame in frames), corrected))
 
+    # Compare residue-corrected results: one frame's residue alone can move a code by a whole LSB.
     def lsb_apart(first, steady):
-        return abs(trim.lsb(first.conversion().res) - trim.lsb(steady.conversion().res))
+        return abs(trim.lsb(estimate[first.index]) - trim.lsb(estimate[steady.index]))
 
     return {"first_lsb": max(lsb_apart(used[2], used[3]), lsb_apart(used[4], used[5])),
             "vcm_dev_test_uv": abs(statistics.fmean(frame.vcm - frame.vcm_src for frame in used[2:4])) * 1e6}
@@ -151,8 +165,10 @@ def test_switch(frames, corrected=None):
 
 BENCHES = {"ramp": ramp, "offset": offset, "trim": trim_figures, "overrange": overrange, "test_switch": test_switch}
 # Benches whose figures need the corrected values. The others print raw values only: each correction
-# runs the corner's constants deck, about a CPU-minute.
-CORRECTED = {"trim"}
+# runs the corner's constants deck, about a CPU-minute. The offset bench's read uses the nominal
+# constants instead (tutsig.plans.CLOCKS).
+CORRECTED = {"trim", "test_switch"}
+NOMINAL_CONSTANTS = {"offset"}
 
 
 def main(argv):
@@ -165,8 +181,13 @@ def main(argv):
             raise DecodeError("SIGNOFF_VDD is not set: the logic threshold is unknown")
         folder = os.environ.get("SIGNOFF_DIR", "")
         record = Path(argv[1]) if len(argv) > 1 else Path(folder or ".", "frames.txt")
-        found = framing.split(framing.read(record), vdd)
+        found = framing.split(framing.read(record), vdd, CLOCKS[argv[0]])
         corrected = None
+        if argv[0] in NOMINAL_CONSTANTS:
+            states = residue.read_ends(record.parent / "ends.txt", len(found))
+            if CLOCKS[argv[0]] < N:
+                states[-1] = dataclasses.replace(states[-1], lead=EARLY_LEAD)
+            corrected = [residue.correct(frame.bits, state, residue.NOMINAL).corrected for frame, state in zip(found, states)]
         if argv[0] in CORRECTED:
             states = residue.read_ends(record.parent / "ends.txt", len(found))
             measured = corner.measure(record.parent)

@@ -43,7 +43,9 @@ The last term is below 1e-6 of the DAC level at L = 0.002 T and is left out.
 import dataclasses
 import math
 
-from .decim import N, K, U_FS, DecodeError, decode
+from .decim import K, N, PRESET, U_FS, W, DecodeError, decode
+
+MIN_CLOCKS = 16  # the shortest read that the correction takes
 
 
 class ResidueError(DecodeError):
@@ -141,13 +143,36 @@ class Corrected:
         return self.corrected / U_FS * 100
 
 
-def estimate(bits, x1_lead, x2_lead, a, tau_t, lead_t=0.0):
-    """The identity's u from the N decisions Q (first the preset) and the normalised states x1, x2
-    read lead_t clock periods before edge N, for a loop of constants a and tau_t."""
+def _sums(bits):
+    """S1, S2 and K = n^2/2 of the n decisions of a frame, whole (n = N) or read to edge n."""
+    if bits is not None and len(bits) == N:
+        try:
+            conversion = decode(bits)
+        except DecodeError as error:
+            raise ResidueError(str(error)) from None
+        return conversion.s1, conversion.s2, K
     try:
-        conversion = decode(bits)
-    except DecodeError as error:
-        raise ResidueError(str(error)) from None
+        values = [int(bit) if float(bit) == int(bit) else None for bit in bits]
+    except (TypeError, ValueError) as error:
+        raise ResidueError(f"bitstream is garbled: {error}") from None
+    if not MIN_CLOCKS <= len(values) < N:
+        raise ResidueError(f"a frame read to edge n has {MIN_CLOCKS} to {N - 1} decisions, this one {len(values)}")
+    if any(bit not in (0, 1) for bit in values):
+        raise ResidueError("bitstream is garbled: a decision is not 0 or 1")
+    if values[0] != PRESET:
+        raise ResidueError(f"the first decision is {values[0]}, not the preset {PRESET}: the frame is misaligned")
+    n = len(values)
+    y = [2 * bit - 1 for bit in values]
+    return sum(y), sum(value * (n - 1 - k) for k, value in enumerate(y)), n * n / 2
+
+
+def estimate(bits, x1_lead, x2_lead, a, tau_t, lead_t=0.0):
+    """The identity's u from the n decisions Q (first the preset) and the normalised states x1, x2
+    read lead_t clock periods before edge n, for a loop of constants a and tau_t. A whole frame has
+    n = N; a frame read only to edge n (MIN_CLOCKS <= n < N) gives the same u with its own K."""
+    if bits is None:
+        raise ResidueError("no bitstream")
+    s1, s2, k = _sums(bits)
     x1_lead, x2_lead = _finite("x1", x1_lead), _finite("x2", x2_lead)
     a, tau_t, lead_t = _finite("a", a, positive=True), _finite("tau/T", tau_t, positive=True), _finite("lead", lead_t)
     if not 0 <= lead_t < 1 - tau_t:
@@ -155,8 +180,8 @@ def estimate(bits, x1_lead, x2_lead, a, tau_t, lead_t=0.0):
     last = 2 * int(bits[-1]) - 1
     x2 = x2_lead + lead_t * x1_lead - a * lead_t * last
     w = a + 0.5 - tau_t
-    u = (conversion.s2 + w * conversion.s1 + x2 + tau_t * (tau_t / 2 - a) * last) / K
-    return Corrected(conversion.res, u, x1_lead, x2)
+    u = (s2 + w * s1 + x2 + tau_t * (tau_t / 2 - a) * last) / k
+    return Corrected(float((s2 + W * s1) / k), u, x1_lead, x2)
 
 
 def correct(bits, state, constants):
