@@ -130,7 +130,9 @@ a margin or bookkeeping fault.
      - medium
      - One correction function with the corner's constants, V1 and V2 read 0.2 ns before edge 128.
      - Ideal-loop cases at tau/T = 0.04 and 0.07, and a case that must fail with nominal constants
-       (tests/test_residue.py).
+       (tests/test_residue.py). The offset bench reads its frame at edge 64 with the nominal
+       constants, where the inputs are near zero and the error is about 1% of the offset (ideal-loop
+       cases read to edge 64, the same tests).
    * - DR-13
      - The test-mode zero can't be dithered and counts twice: about 0.11% FS of quantization plus
        twice a 0.05% bow is 0.21% against 0.2%.
@@ -144,8 +146,8 @@ a margin or bookkeeping fault.
      - high
      - One frame at most 40 s at tt with the extracted core; no frame that no figure needs; the whole
        CI at most 180 CPU-minutes.
-     - doc/timing.md. Not met: about 70 s a frame unloaded, about 365 CPU-minutes estimated for the
-       whole run (pending as a project item of the next work).
+     - doc/timing.md. Not met: about 170 s a frame alone on the machine of the last whole run, and
+       507 CPU-minutes for that clean-clone run of commit a702b06 (pending: frame_time).
    * - DR-15
      - A halved OTA1 gain moves no model figure enough to fail a row, so it cannot serve as the
        model's planted fault.

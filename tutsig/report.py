@@ -51,10 +51,34 @@ def _limit(row):
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
-def _source(row, netlist):
+def drawn_cells(config=ROOT / "signoff/tutsig.toml"):
+    """{cell: first device line of its extracted netlist} for each cell that the configuration
+    simulates from its layout. signoff's values.csv labels those runs by the configuration's kind, so
+    the run folders' netlists tell which rows came from the extracted cell."""
+    found = {}
+    for cell in tomllib.loads(Path(config).read_text()).get("cell", []):
+        if "layout" not in cell:
+            continue
+        path = ROOT / Path(cell.get("extracted", f"build/extracted/{cell['name']}.spice"))
+        if not path.is_file():
+            raise SystemExit(f"Error: no extracted netlist {path} for {cell['name']}")
+        lines = path.read_text().splitlines()
+        try:
+            start = next(k for k, line in enumerate(lines) if line.lower().startswith(f".subckt {cell['name'].lower()} "))
+            found[cell["name"]] = next(line for line in lines[start + 1:] if line[:1] in "xXmM")
+        except StopIteration:
+            raise SystemExit(f"Error: {path} holds no device of subcircuit {cell['name']}") from None
+    return found
+
+
+def _source(row, netlist, folder=None, drawn=None):
     if row["figure"].startswith(("model.", "agree.")):
         return "model"
-    return {"schematic": "schematic", "configured": "schematic", "layout": "extracted layout"}.get(netlist, netlist)
+    source = {"schematic": "schematic", "configured": "schematic", "layout": "extracted layout"}.get(netlist, netlist)
+    bench = row["figure"].split(".")[0]
+    runs = sorted(Path(folder).glob(f"spec/{bench}/*/cells.spice")) if folder else []
+    used = [name for name, marker in (drawn or {}).items() if runs and marker in runs[0].read_text()]
+    return f"{source}, extracted {', '.join(used)}" if used and source == "schematic" else source
 
 
 def table(folder):
@@ -65,6 +89,7 @@ def table(folder):
         for entry in csv.DictReader(stream):
             values.setdefault(entry["row"], []).append(entry)
     items = {item["name"]: item for item in report["checks"].get("spec", {}).get("items", [])}
+    drawn = drawn_cells()
     lines = ["| Row | What | Worst value | Limit | Worst at | Corners run | From | Status |", "|---|---|---|---|---|---|---|---|"]
     for row in rows():
         name, item = row["name"], items.get(row["name"], {})
@@ -77,7 +102,7 @@ def table(folder):
             at = re.search(r"\) at ([^;]+)", text)
             where = sorted({entry["where"].split(",")[0].split(" sample")[0] for entry in found})
             lines.append(f"| {name} | {row.get('about', '')} | {worst} | {_limit(row)} {row.get('unit', '')} | "
-                         f"{at[1] if at else '-'} | {', '.join(where)} | {_source(row, found[0]['netlist'])} | {status or 'stretch'} |")
+                         f"{at[1] if at else '-'} | {', '.join(where)} | {_source(row, found[0]['netlist'], folder, drawn)} | {status or 'stretch'} |")
         else:
             reason = item.get("text", "not measured")
             lines.append(f"| {name} | {row.get('about', '')} | - | {_limit(row)} {row.get('unit', '')} | - | - | - | "

@@ -34,11 +34,12 @@ is autozeroed on a capacitor, so its current follows IBIAS at every supply with 
 
 Every row of the specification and of the project's own configuration, as signoff judged it, with its
 worst value over the corners (and mismatch samples) and where it came from. The benches of
-`signoff/tutsig.toml` simulate the schematic (the SPICE netlists of `ip/`, with junction areas and
-estimated wire loads between blocks), afe_core included: its extracted netlist made a frame too slow
-for CI (see the pending list). The model is not built. Rows still open stand in `signoff/pending`
-with their reasons; `make test` prints that list. Only `SIGNOFF PASS` is signed off, and this run is
-not.
+`signoff/tutsig.toml` simulate the drawn afe_core from its extracted netlist (capacitance only, its
+parallel fingers merged by `make extracted`) and the other blocks from their SPICE netlists in `ip/`,
+with junction areas and estimated wire loads between blocks. The model is not built. Rows still open
+stand in `signoff/pending` with their reasons; `make test` prints that list. Only `SIGNOFF PASS` is
+signed off. The run below predates two edits of that list (ota1_vos and dr4_first_frame were met, so
+their rows left it, and trim_g7 went on it), which is why its verdict is FAIL.
 
 afe_core is drawn (`layout/afe_core.py`). Its own configuration, `signoff/afe_core.toml`, checks the
 layout (DRC with KLayout's deck and Magic's full rules, LVS with Magic and Netgen, capacitance
@@ -48,38 +49,66 @@ loop (unity-gain frequency and phase margin) at every corner.
 ![afe_core as drawn](doc/afe_core.png)
 
 <!-- results -->
-No whole `signoff run signoff/tutsig.toml` of this release was completed in the session that made it
-(the clean-clone run of commit a4ba1b4 was stopped after 20 minutes, doc/timing.md). The figures
-below come from the runs named beside them on 2026-12-22, each a `signoff sim` of one bench on the
-netlist of the commit named; `make results` replaces this table with signoff's own table after a whole
-run. Rows not listed here were last judged in the previous whole run (commit b6d54a2) on circuits that
-have changed since.
+From `signoff run signoff/tutsig.toml` of 2026-12-22 18:38 UTC, on the tree of commit a702b06 (verdict: SIGNOFF FAIL). Written by `python3 -m tutsig.report` from signoff's report.json and spec/values.csv; not edited by hand.
 
-| Row | Worst value | Limit | Corners | Run | From |
-|---|---|---|---|---|---|
-| gain_ratio (afe_core.toml) | -0.417% (ff, sample 11) | +-1% every sample, 30 samples | tt, ss, ff | `signoff run signoff/afe_core.toml`, a4ba1b4: SIGNOFF PASS | extracted layout |
-| ota1_ugf (afe_core.toml) | 26.8 MHz (ff) | >= 20 MHz | tt, ss, ff | same | extracted layout |
-| ota1_pm (afe_core.toml) | 69.6 deg (ff) | >= 60 deg | tt, ss, ff | same | extracted layout |
-| fault_layout (afe_core.toml) | caught by ota1_ugf | | tt, ss, ff | same | extracted layout |
-| trim_g0 | -0.067% FS (ss) | +-0.2% FS | tt, ss, ff | trim, a4ba1b4 | schematic |
-| trim_g7 | +0.197% FS (ss) | +-0.2% FS | tt, ss, ff | same | schematic |
-| dr8_bow_g0, dr8_bow_g7 (residue-corrected) | 0.0070% FS (G=0, ss); 0.0019% (G=7, ff) | <= 0.02% FS | tt, ss, ff | same | schematic |
-| dr4_vcm_test | 0.74 uV (ss) | <= 10 uV | tt, ss, ff | same | schematic |
-| overrange_clamp, overrange_next | 1; 0.113% FS | >= 1; <= 2% FS | tt | overrange, a4ba1b4 | schematic |
-| last_bit | 0.042% FS | <= 0.05% FS | tt | overrange, a4ba1b4 | schematic |
-| dr4_first_frame | 0.62 LSB (open) | <= 0.25 LSB | tt | test_switch, a4ba1b4 | schematic |
-| ota1_vos | 1.332 mV sigma (ss, open) | <= 1.2 mV | tt, ss, ff | ota1_vos, a4ba1b4 | schematic |
-| inl_g7 | 0.012% FS (ss) | <= 0.2% FS | ss | ramp, commit 731f92e (before the quantizer and DAC changes) | schematic |
-| inl_g0 | 0.021% FS (ss) | <= 0.2% FS | ss | same | schematic |
-| dr7_dac1_asym | -10.2 ps (ss) | +-30 ps | tt, ss, ff | dac_skew on the real DAC paths, 7f65051 | schematic, extracted afe_core |
-| dr7_dac2_asym | +14.4 ps (ff) | +-30 ps | tt, ss, ff | same | schematic, extracted afe_core |
-| quant_tau | 6.8 ns (ss) | <= 10 ns | tt, ss, ff | quant, 7f65051 | schematic |
-| quant_power | 36.0 uW | <= 50 uW | tt | same | schematic |
-| power | 236 uW | <= 600 uW | tt | power, 4db2365 | schematic |
-| dr1_stest, dr2_gain_switch, body_leak | 18.6 ohm; 0.45%; 0.011% FS (ss) | 25 ohm; 1%; 0.02% FS | tt, ss, ff | switches, c19aa71 and later | schematic |
-| amp2 rows | 89.8 deg, 45.8 dB, 1.007, 40.8 uW, 0.082 mV (tt) | | tt, ss | amp2_loop, with CLR | schematic |
-
-The crossings are in `doc/crossings.md`.
+| Row | What | Worst value | Limit | Worst at | Corners run | From | Status |
+|---|---|---|---|---|---|---|---|
+| function_tt | Untrimmed conversion error, five points at G=0, typical | 0.376129 % FS | <= 2 % FS | tt | tt | schematic, extracted afe_core | pass |
+| function | Untrimmed conversion error, five points at G=0 | 0.925446 % FS | <= 2 % FS | ff | ff, ss, tt | schematic, extracted afe_core | pass |
+| inl_g0 | INL over five points at G=0, extracted core in the modulator | 0.0289917 % FS | <= 0.2 % FS | tt | ff, ss, tt | schematic, extracted afe_core | pass |
+| inl_g7 | INL over five points at G=7, extracted core in the modulator | 0.0595093 % FS | <= 0.2 % FS | tt | ff, ss, tt | schematic, extracted afe_core | pass |
+| offset_g0 | Input-referred offset at G=0 before trim, mean +-3 sigma over mismatch | 5.301475 mV | >= -12 and <= 12 (3sigma, 20 samples) mV | ff, 3sigma of 20 samples | ff, ss, tt | schematic, extracted afe_core | pass |
+| gain_ratio_g1 | Gain ratio G=1 to G=0, error from 8/7, before trim, extracted core | -0.106005 % | >= -1 and <= 1 (every sample, 30 samples) % | ss sample 27 | ff, ss, tt | schematic, extracted afe_core | pass |
+| gain_ratio_g2 | Gain ratio G=2 to G=0, error from 8/6, before trim, extracted core | -0.120059 % | >= -1 and <= 1 (every sample, 30 samples) % | ss sample 27 | ff, ss, tt | schematic, extracted afe_core | pass |
+| gain_ratio_g3 | Gain ratio G=3 to G=0, error from 8/5, before trim, extracted core | -0.15168 % | >= -1 and <= 1 (every sample, 30 samples) % | ss sample 27 | ff, ss, tt | schematic, extracted afe_core | pass |
+| gain_ratio_g4 | Gain ratio G=4 to G=0, error from 8/4, before trim, extracted core | -0.175069 % | >= -1 and <= 1 (every sample, 30 samples) % | ss sample 27 | ff, ss, tt | schematic, extracted afe_core | pass |
+| gain_ratio_g5 | Gain ratio G=5 to G=0, error from 8/3, before trim, extracted core | -0.211296 % | >= -1 and <= 1 (every sample, 30 samples) % | ss sample 21 | ff, ss, tt | schematic, extracted afe_core | pass |
+| gain_ratio_g6 | Gain ratio G=6 to G=0, error from 8/2, before trim, extracted core | -0.262535 % | >= -1 and <= 1 (every sample, 30 samples) % | ss sample 21 | ff, ss, tt | schematic, extracted afe_core | pass |
+| gain_ratio_g7 | Gain ratio G=7 to G=0, error from 8/1, before trim, extracted core | -0.462177 % | >= -1 and <= 1 (every sample, 30 samples) % | ss sample 12 | ff, ss, tt | schematic, extracted afe_core | pass |
+| trim_g0 | Third-point (-75% FS) error after trim at G=0, transistors | 0.032623 % FS | >= -0.2 and <= 0.2 % FS | tt | ff, ss, tt | schematic, extracted afe_core | pass |
+| trim_g7 | Third-point (-75% FS) error after trim at G=7, transistors | 0.230366 % FS | >= -0.2 and <= 0.2 % FS | tt | ff, ss, tt | schematic, extracted afe_core | fail |
+| trim_model | Third-point error after trim, worst of the eight ranges, model | - | >= -0.2 and <= 0.2 % FS | - | - | - | open: the real-number model is not built yet, so the eight-range trim on the model is not run: there is no [[bench]] named model yet |
+| power | Analog power while converting, transistors | 236.214 uW | <= 600 uW | tt | tt | schematic, extracted afe_core | pass |
+| sndr | SNDR, 10 kHz at -3 dBFS, 50 kHz band, OSR 100, G=0, model with noise from .noise | - | >= 62 dB | - | - | - | open: the real-number model, with the noise estimated from .noise, is not built yet: there is no [[bench]] named model yet |
+| sndr_stretch | SNDR at the typical corner, model (stretch) | - | >= 66 (stretch) dB | - | - | - | stretch: not measured |
+| dr_gain_stretch | Dynamic-range gain from G=0 to G=7, model (stretch) | - | >= 15 (stretch) dB | - | - | - | stretch: not measured |
+| ota1_pm | First-integrator OTA phase margin in the integrator | 69.5641 deg | >= 60 deg | ff | ff, ss, tt | schematic, extracted afe_core | pass |
+| amp2_pm | Second-integrator amplifier phase margin in the integrator | 89.667 deg | >= 60 deg | ff | ff, ss, tt | schematic | pass |
+| model_agree | Model against transistors, five-point ramp at G=0, worst difference | - | <= 0.1 % FS | - | - | - | open: the real-number model and its agreement bench (design review DR-9: residue-corrected) are not built yet: there is no [[bench]] named agree yet |
+| logic_failures | Self-checking logic bench around the model: failures | - | <= 0  | - | - | - | open: the self-checking logic bench around the model needs the model and the decimator and trim RTL, not built yet: there is no [[bench]] named logic yet |
+| logic_unknowns | Reset test in Icarus: unknown outputs after reset | - | <= 0  | - | - | - | open: the reset test covers the whole logic (control, decimator, trim); only the control is built, and its own Icarus bench runs in make test: there is no [[bench]] named logic yet |
+| flow_violations | OpenROAD flow: routing violations | - | <= 0  | - | - | - | open: the logic's OpenROAD flow script is not written yet (the decimator and trim RTL are not built): there is no [[bench]] named flow yet |
+| flow_setup | OpenROAD flow: worst setup slack, slow and fast corners, 5% derate | - | >= 0 ns | - | - | - | open: the logic's OpenROAD flow script is not written yet: there is no [[bench]] named flow yet |
+| flow_hold | OpenROAD flow: worst hold slack, slow and fast corners, 5% derate | - | >= 0 ns | - | - | - | open: the logic's OpenROAD flow script is not written yet: there is no [[bench]] named flow yet |
+| dr1_stest | DR-1, DR-2: Stest on-resistance, worst over VIN 0.5-1.3 V | 18.6176 ohm | <= 25 ohm | ss | ff, ss, tt | schematic, extracted afe_core | pass |
+| dr2_gain_switch | DR-2: gain switch resistance as a share of its R1, worst range | 0.503036 % | <= 1 % | ss | ff, ss, tt | schematic, extracted afe_core | pass |
+| body_leak | Off gain switches and their body ties: error from leakage into VG at +-100% FS, G=0 | 0.0101314 % FS | <= 0.02 % FS | ss | ff, ss, tt | schematic, extracted afe_core | pass |
+| ota1_a0 | OTA1 open-loop gain, worst over V1 = VCM +-0.25 V | 82.6411 dB | >= 75 dB | ff | ff, ss, tt | schematic, extracted afe_core | pass |
+| ota1_ugf | OTA1 unity-gain frequency in the integrator | 26.8183 MHz | >= 20 MHz | ff | ff, ss, tt | schematic, extracted afe_core | pass |
+| ota1_vos | OTA1 input offset, sigma over mismatch (the offset budget's share) | 0.7878582 mV | <= 1.2 (sigma, 20 samples) mV | tt, sigma of 20 samples | tt | schematic, extracted afe_core | pass |
+| ota1_power | OTA1 power | 182.49 uW | <= 200 uW | ff | ff, ss, tt | schematic, extracted afe_core | pass |
+| dr3_amp2_gain | DR-3: amp2 gain after autozero, IBIAS at its corner value | 45.1674 dB | >= 40 dB | ff | ff, ss, tt | schematic | pass |
+| dr3_amp2_current | DR-3: amp2 quiescent current over its design share of IBIAS | 0.995811 | >= 0.8 and <= 1.25  | ss | ff, ss, tt | schematic | pass |
+| amp2_power | amp2 power | 54.3603 uW | <= 60 uW | ff | ff, ss, tt | schematic | pass |
+| amp2_autozero | amp2 autozero settling error at the end of the autozero clocks | 0.1613 mV | <= 1 mV | ss | ff, ss, tt | schematic | pass |
+| dr7_dac1_asym | DR-7: DAC1 net charge per transition pair, in ps of full DAC current | -9.383 ps | >= -30 and <= 30 ps | ss | ff, ss, tt | schematic, extracted afe_core | pass |
+| dr7_dac2_asym | DR-7: DAC2 net charge per transition pair, in ps of full DAC current | 13.5245 ps | >= -30 and <= 30 ps | ff | ff, ss, tt | schematic, extracted afe_core | pass |
+| quant_tau | Quantizer: clock edge to DAC switch gate edge, worst | 6.797 ns | <= 10 ns | ss | ff, ss, tt | schematic | pass |
+| quant_resolve | Quantizer resolves +-1 mV after autozero (1 = every decision right) | 1 | >= 1  | tt | ff, ss, tt | schematic | pass |
+| quant_power | Quantizer power with the clock running | 36.0278 uW | <= 50 uW | tt | tt | schematic | pass |
+| bias_power | Bias block power, IBIAS branch included | 38.8709 uW | <= 40 uW | tt | tt | schematic | pass |
+| quant_powerup | Quantizer defined at power-up: Q = 0, DACs parked (1 = yes) | 1 | >= 1  | tt | ff, ss, tt | schematic | pass |
+| quant_preset | Quantizer decision preset to y = -1 at the first edge of every frame, whatever V2 (1 = yes) | 1 | >= 1  | tt | ff, ss, tt | schematic | pass |
+| dac_skew_patterns | The DAC asymmetry bench's decisions followed both of its patterns (1 = yes) | 1 | >= 1  | tt | ff, ss, tt | schematic, extracted afe_core | pass |
+| dr4_vcm | DR-4: VCM's mean deviation over a converting frame | 0.0419016 uV | <= 10 uV | ss | ff, ss, tt | schematic, extracted afe_core | pass |
+| dr4_vcm_test | DR-4: VCM's mean deviation over test-mode frames | 0.507711 uV | <= 10 uV | ss | ff, ss, tt | schematic, extracted afe_core | pass |
+| dr4_first_frame | DR-4: first frame after a TEST change against the next, same input | 0.231812 LSB | <= 0.25 LSB | tt | tt | schematic, extracted afe_core | pass |
+| dr8_bow_g0 | DR-8, DR-13: even-order bow at G=0, (e(+75) + e(-75) - 2 e(0))/2, residue-corrected | 0.00649816 % FS | <= 0.02 % FS | ss | ff, ss, tt | schematic, extracted afe_core | pass |
+| dr8_bow_g7 | DR-8, DR-13: even-order bow at G=7, residue-corrected | 0.00578083 % FS | <= 0.02 % FS | ss | ff, ss, tt | schematic, extracted afe_core | pass |
+| overrange_clamp | +-150% FS give the clamped code with OVR; the frames after read in range (1 = yes) | 1 | >= 1  | tt | tt | schematic, extracted afe_core | pass |
+| overrange_next | Untrimmed error of the +37.5% FS frame after an overranged frame (the function row's limit) | 0.00152588 % FS | <= 2 % FS | tt | tt | schematic, extracted afe_core | pass |
+| last_bit | The same input after frames that end in either decision: difference | 0 % FS | <= 0.05 % FS | tt | tt | schematic, extracted afe_core | pass |
+| last_bit_cases | The frames before the two equal inputs ended in both decisions (2 = both seen) | 2 | >= 2  | tt | tt | schematic, extracted afe_core | pass |
 <!-- /results -->
 
 ## Commands

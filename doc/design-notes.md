@@ -306,3 +306,63 @@ amp2_autozero and dr3_amp2_current show.
   (fingers of w = 6 against one w = 48 device) is the first suspect; not yet shown.
 - Profile of one frame (power deck, ngspice rusage, 2026-12-22): 16,611 accepted and 5,696 rejected
   time points, 4.7 Newton iterations a point, 65% of the time in device load.
+
+## CI's CPU time: the offset bench and the DAC asymmetry bench ran whole frames and long windows
+- Seen: on this session's machine one frame takes about 170 s alone and about 280 s with eight runs
+  side by side (power deck at tt, 186 s for the power-up and one frame); the offset bench's 63 runs
+  (20 samples and the nominal at each corner) were half of all frames, and dac_skew took 7.6 min a
+  corner for two 64-clock windows.
+- Fix: the offset bench stops its frame at edge 64 and reads it with its residue and the nominal loop
+  constants (a gain error of 2 (w - 19/8)/64, about 1% of the offset itself, tests/test_residue.py).
+  At tt over the same 20 mismatch samples it read within 0.45 mV of the whole frame's DOUT (mean
+  +0.08 mV, sd 0.19 mV), 3 sigma 7.97 mV against 8.10 mV, in 50 CPU-minutes instead of 94 (signoff sim
+  offset at tt with 8 runs side by side, 2026-12-22, commit a702b06 against its parent's deck).
+  dac_skew's windows are 16 clocks each (8 and 2 transition pairs): 3.3 min instead of 7.6 at tt,
+  DAC1 -0.17 ps against +0.68 ps and DAC2 7.10 ps against 7.97 ps of the 64-clock windows.
+
+## A transistor frame still takes twice its budget (power deck, first 30 clocks, tt)
+- Seen: 4.6 Newton iterations a time point and about 120 time points a clock, 100 of them in the
+  four bursts of edges (CLK rising, CKD rising, CLK falling, CKD falling).
+- Tried on copies of the deck, each against the same deck run beside it, with the result read by the
+  residue at edge 30:
+  - ngspice's trtol of 7 with the logic's outputs replayed as sources (no XSPICE device, so trtol is
+    not forced to 1): 2.8 times faster, but the result moved by 2.1% FS. The circuit needs the
+    tight step control on its own, not only because of the XSPICE devices.
+  - The same replay with trtol = 1: the same iterations, 25% less time each. The bridges and d_cosim
+    cost a fifth of every iteration, but fewer bridge ports (the static GSEL and TSEL lines as
+    sources, or the G and TEST inputs as XSPICE pull-downs) saved nothing, so the cost is the
+    instances', not the ports'.
+  - A clock with smooth edges (no breakpoints): 17% fewer time points, the same iterations.
+  - The 32 gain-select buffer devices replaced by sources: 8% less time, so the time follows the
+    device count, static devices included.
+- Not met: a frame takes about 170 s alone on this session's machine (about 70 s on the earlier
+  one); frame_time stands in the pending list.
+
+## The first frame after a test-mode change compared raw codes (test_switch, tt)
+- Seen: 0.62 LSB between the first and the next frame after a change, from RES codes that differ by
+  one residue flip (4 RES units), so the figure could not tell a flipped decision from a first-frame
+  error.
+- Fix: the figure compares the two frames' residue-corrected estimates, with the corner's constants
+  measured on the run's own netlist, as the trim bench's bow does.
+
+## The extracted core in the modulator: G=7 third point 0.230% FS (trim, tt and ff)
+- Seen: with the merged extracted afe_core in every modulator bench (clean-clone run of commit
+  a702b06), every row held except trim_g7: 0.230% FS at tt, 0.217% at ff and 0.089% at ss against
+  +-0.2% (0.137% at tt on the schematic).
+- Cause, as far as shown: the G=7 test-mode zero reads about 0.1% FS (50 uV at the input) below the
+  normal zero at every corner, residue-corrected, while the two agree within 0.003% FS at G=0 and the
+  bows stay under 0.006% FS. The tester takes the offset from the test-mode zero, so the third point
+  carries the difference. Which path (Szero and the VCM node against Stest and the input source, at
+  the ladder's lowest resistance) carries it is not yet shown.
+- Open: trim_g7 stands in the pending list (attempt 1).
+
+## ota1_vos: 20 samples read 0.79 to 1.32 mV for one design (ota1_vos, tt)
+- Seen: sigma(Vos) of 1.316 mV on the schematic, 1.306 mV on signoff's own extraction and 0.788 mV on
+  the merged extraction, 20 samples each at tt; with 120 samples the merged netlist read 0.984 mV and
+  signoff's own extraction 1.119 mV (signoff sim --samples 120, 2026-12-22).
+- Cause: a sigma from 20 samples carries about 16% of sampling error, so the row's reading moves with
+  the netlist's order of random draws. A check of the merge itself (200 instances each of a 48 um
+  device, a merged 6 x 8 um device and six separate 8 um fingers, tt) gave a current spread of 1.25%,
+  1.16% and 1.17%: the merged instance scatters like its separate fingers.
+- Result: the row is met on the extracted core (0.79 mV at 20 samples, 0.98 mV at 120), under the
+  1.2 mV budget at both counts.

@@ -1,52 +1,63 @@
 # Run times
 
 CI runs `signoff run` on `signoff/afe_core.toml` and then `signoff/tutsig.toml`, eight ngspice runs
-side by side on this 8-core machine, one thread each. The CPU time of a run is the time from its
-deck (run.sp) to the end of its log (run.log); `python3 -m tutsig.timing` sums it by bench from a
-whole run's folders.
+side by side on an 8-core machine, one thread each. The CPU time of a run is the time from its deck
+(run.sp) to the end of its log (run.log); `python3 -m tutsig.timing` sums it by bench from a whole
+run's folders.
 
 ## The frame
 
 One transistor frame is 13.2 us of the whole modulator (128 conversion and 4 reset clocks, with the
-logic in d_cosim).
+logic in d_cosim). The modulator has 326 device instances; afe_core is the extracted netlist with its
+fingers merged (73 instances and 505 capacitors).
 
 | Netlist | Where measured | Time a frame |
 |---|---|---|
-| Before this work (424 MOS instances) | offset deck, tt, side by side with the one below on a loaded machine | 127-132 s (100-110 s in the previous whole run) |
-| Quantizer without its samplers, bias as m=8 units (326 instances) | same | 85-94 s (about 70 s unloaded, estimated from the ratio) |
-| Same, with the DAC switches and drivers of the release, under CI's own load of eight runs | the offset bench of a clean-clone run of commit a4ba1b4, 39 of its 60 runs (one frame after the power-up reset each, 1.08 frames) | 109-182 s a run, 138 s mean: about 128 s a frame |
-| Same, with the extracted afe_core in the modulator (169 MOS fingers, 505 capacitors) | the same bench of a clean-clone run of commit 1ccc18e, under the same load | 219-293 s a run |
+| Before the quantizer rework (424 MOS instances) | offset deck, tt, on an earlier machine, side by side with the one below | 127-132 s (100-110 s in that whole run) |
+| Quantizer without its samplers, bias as m=8 units (326 instances) | same | 85-94 s (about 70 s unloaded) |
+| The same with the extracted afe_core, fingers merged | power deck at tt alone on this session's machine (2026-12-22): 186 s for the power-up clocks and one frame | about 170 s |
+| The same, under CI's own load of eight runs | the clean-clone run of commit a702b06: ramp 235 s a frame, trim 195 s (with its constants deck), offset 160 s a run of 0.57 frame | 195-300 s |
 
-The plan's budget is 40 s a frame at tt with the extracted core in; it is not met.
+The plan's budget is 40 s a frame at tt with the extracted core in; it is not met (the pending list,
+frame_time). The machine of this session ran the same deck about 1.9 times slower than the earlier
+one, so the two rows above it are on another scale.
 
 ## The whole run
 
-The clean-clone run of commit a4ba1b4 (started 2026-12-22 06:08 UTC) was stopped after 20 minutes,
-with the offset bench two thirds done, to leave time in the session; no whole run of the release was
-completed here. The table is therefore an estimate from that run's offset figure (128 s a frame under
-CI's load) and from single-bench runs, not a count.
+Clean-clone run of commit a702b06 (2026-12-22, started 17:16 UTC, `.ci/run` with an empty HOME), by
+signoff's run folders:
 
-| Configuration | Bench | Runs | Frames a run | Estimated CPU minutes |
-|---|---|---|---|---|
-| afe_core | drc, lvs, pex, dc_gain (90 runs), ota1_loop (3), the layout fault | | | 12 (a whole run of this configuration took 1 min 45 s on 8 cores) |
-| tutsig | offset | 60 | 1.08 | 138 |
-| tutsig | ramp | 3 | 10 | 64 |
-| tutsig | trim (with the corner's constants deck) | 3 | 13 | 86 |
-| tutsig | overrange | 1 | 4 | 9 |
-| tutsig | test_switch | 1 | 7 | 15 |
-| tutsig | power | 1 | 1 | 2 |
-| tutsig | dac_skew | 3 | | 24 (7-8.5 min a run) |
-| tutsig | dc_gain (90), ota1_vos (60), ota1_loop, amp2_loop, switches, quant | | | 12 |
-| tutsig | fault_circuit_a (switches at three corners) | 3 | | 1 |
-| all | | | | about 365 |
+| Configuration | Bench | Runs | CPU minutes |
+|---|---|---|---|
+| afe_core | dc_gain | 90 | 19.9 |
+| afe_core | ota1_loop | 3 | 0.3 |
+| tutsig | trim | 3 | 126.8 |
+| tutsig | ramp | 3 | 117.6 |
+| tutsig | offset | 63 | 167.5 |
+| tutsig | test_switch | 1 | 22.5 |
+| tutsig | overrange | 1 | 12.2 |
+| tutsig | dac_skew | 3 | 16.9 |
+| tutsig | dc_gain | 90 | 7.5 |
+| tutsig | quant | 3 | 7.3 |
+| tutsig | power | 1 | 4.3 |
+| tutsig | switches | 3 | 2.5 |
+| tutsig | ota1_vos | 20 | 0.5 |
+| tutsig | ota1_loop, amp2_loop | 6 | 0.7 |
+| all | | 290 | 506.7 |
 
-About 365 CPU-minutes, against the 180 that CI must keep to land on a 2-core machine; on this 8-core
-machine the whole `.ci/run` takes about 50-60 minutes. Frames are 146 of the 365 minutes' worth
-(311 minutes), so the frame time is what must come down: the blocks outside the quantizer (the
-static gain-select buffers and body ties of afe_core and afe_switches) now carry most of the device
-evaluations.
+The layout, extraction, Python tests and faults add a few minutes. That is 507 CPU-minutes against the
+180 that CI must keep to land on a 2-core machine; on this 8-core machine `signoff run` of tutsig.toml
+took 79 minutes, most of it waiting for the trim decks, which started after the offset samples. The
+benches now start longest first.
+
+## Savings in this release
+
+- The offset bench reads its frame at edge 64 with the residue: 50 CPU-minutes instead of 94 for the
+  21 runs at tt (design notes).
+- dac_skew's windows are 16 clocks: 3.3 minutes a corner instead of 7.6.
 
 ## Solver options
 
 `.option klu` made the ramp 8-12% faster but moved residue-corrected frames by up to 0.025% FS
-against the 0.005% a solver option must keep (design notes), so ngspice's defaults stay.
+against the 0.005% a solver option must keep, and a trtol of 7 (the simulator's default without
+XSPICE devices) moved a 30-clock read by 2.1% FS (design notes), so ngspice's defaults stay.
