@@ -47,8 +47,9 @@ signoff's run folders:
 
 The layout, extraction, Python tests and faults add a few minutes. That is 507 CPU-minutes against the
 180 that CI must keep to land on a 2-core machine; on this 8-core machine `signoff run` of tutsig.toml
-took 79 minutes, most of it waiting for the trim decks, which started after the offset samples. The
-benches now start longest first.
+took 79 minutes, most of it waiting for the trim decks, which started after the offset samples
+(in both whole runs of 2026-12-22 signoff started the runs in the order of the rows that use them,
+the locked rows first, whatever the order of the benches).
 
 ## Savings in this release
 
