@@ -9,6 +9,7 @@ from tutsig import residue
 from tutsig.decim import N, U_FS
 
 CASES = Path(__file__).parent / "cases" / "idealloop_corners.txt"
+PARTIAL = Path(__file__).parent / "cases" / "idealloop_partial.txt"  # read to edge 64
 LEAD = 0.002  # T, the generator's reading lead (0.2 ns)
 BOUND = 0.001  # % FS: far inside the 0.01% FS that the correction must hold
 PERIOD = 100e-9
@@ -16,14 +17,18 @@ SPAN = 1.0  # VREFP - VREFN, V
 V1_RESET, V2_RESET = 0.903, 0.712  # reset levels away from VCM, so that a missed reference shows
 
 
-def corner_cases():
+def cases(path=CASES, length=N):
     rows = []
-    for line in CASES.read_text().splitlines():
+    for line in path.read_text().splitlines():
         if line and not line.startswith("#"):
             a, tau, u, x1, x2, x2_end, bits = line.split()
             rows.append((float(a), float(tau), float(u), float(x1), float(x2), float(x2_end), bits))
-    assert len(rows) == 4 * 23
+    assert len(rows) == 4 * 23 and all(len(row[-1]) == length for row in rows)
     return rows
+
+
+def corner_cases():
+    return cases()
 
 
 def constants_for(a, tau, r2c1=640e-9, r3c2=240e-9):
@@ -189,17 +194,9 @@ def test_frame_length():
     assert len(BITS) == N
 
 
-PARTIAL = Path(__file__).parent / "cases" / "idealloop_partial.txt"
-
 
 def partial_cases():
-    rows = []
-    for line in PARTIAL.read_text().splitlines():
-        if line and not line.startswith("#"):
-            a, tau, u, x1, x2, x2_end, bits = line.split()
-            rows.append((float(a), float(tau), float(u), float(x1), float(x2), float(x2_end), bits))
-    assert len(rows) == 4 * 23 and all(len(row[-1]) == 64 for row in rows)
-    return rows
+    return cases(PARTIAL, 64)
 
 
 def test_frame_read_to_edge_64_gives_the_input():

@@ -75,23 +75,27 @@ class Conversion:
         return self.fraction_fs * fs_v(g)
 
 
-def decode(bits, preset=PRESET):
-    """Decode one frame: a sequence of N decisions Q in {0, 1}, the first being the preset."""
+def sums(bits, length=N, preset=PRESET):
+    """S1 and S2 of `length` decisions Q in {0, 1}, the first being the preset."""
     if bits is None:
         raise DecodeError("no bitstream")
     try:
         bits = [int(bit) if float(bit) == int(bit) else None for bit in bits]
     except (TypeError, ValueError) as error:
         raise DecodeError(f"bitstream is garbled: {error}") from None
-    if len(bits) != N:
-        raise DecodeError(f"a frame has {N} decisions, this one {len(bits)}")
+    if len(bits) != length:
+        raise DecodeError(f"a frame has {length} decisions, this one {len(bits)}")
     if any(bit not in (0, 1) for bit in bits):
         raise DecodeError("bitstream is garbled: a decision is not 0 or 1")
     if bits[0] != preset:
         raise DecodeError(f"the first decision is {bits[0]}, not the preset {preset}: the frame is misaligned")
     y = [2 * bit - 1 for bit in bits]
-    s1 = sum(y)
-    s2 = sum(value * (N - 1 - k) for k, value in enumerate(y))
+    return sum(y), sum(value * (length - 1 - k) for k, value in enumerate(y))
+
+
+def decode(bits, preset=PRESET):
+    """Decode one frame: a sequence of N decisions Q in {0, 1}, the first being the preset."""
+    s1, s2 = sums(bits, N, preset)
     exact = s2 + W * s1
     res = float(exact / K)
     code = round(2 * exact)

@@ -38,18 +38,17 @@ def _used(frames, count, bench):
 
 
 def _line(frame, corrected=None):
-    if len(frame.bits) < N:
-        return (f"frame {frame.index:2d} G={frame.g} {'test' if frame.test else 'norm'} in {frame.applied * 100:+8.3f} %FS "
-                f"({(frame.vin - frame.vcm_src) * 1e3:+9.4f} mV) read at edge {len(frame.bits)} | corrected "
-                f"{corrected / U_FS * 100:+9.4f} %FS (error {(corrected / U_FS - frame.applied) * 100:+.4f})")
-    conversion = frame.conversion()
     mode = "test" if frame.test else "norm"
-    line = (f"frame {frame.index:2d} G={frame.g} {mode} in {frame.applied * 100:+8.3f} %FS "
-            f"({(frame.vin - frame.vcm_src) * 1e3:+9.4f} mV) code {conversion.dout:+5d} res {conversion.res_code:+6d}"
-            f"{' OVR' if conversion.ovr else ''} error {frame.error_pct():+.4f} %FS")
+    line = f"frame {frame.index:2d} G={frame.g} {mode} in {frame.applied * 100:+8.3f} %FS ({(frame.vin - frame.vcm_src) * 1e3:+9.4f} mV)"
+    fixed = "" if corrected is None else (f" corrected {corrected / U_FS * 100:+9.4f} %FS "
+                                          f"(error {(corrected / U_FS - frame.applied) * 100:+.4f})")
+    if len(frame.bits) < N:
+        return f"{line} read at edge {len(frame.bits)} |{fixed}"
+    conversion = frame.conversion()
+    line += (f" code {conversion.dout:+5d} res {conversion.res_code:+6d}"
+             f"{' OVR' if conversion.ovr else ''} error {frame.error_pct():+.4f} %FS")
     if corrected is not None:
-        line += (f" | raw {conversion.fraction_fs * 100:+9.4f} corrected {corrected / U_FS * 100:+9.4f} %FS "
-                 f"(error {(corrected / U_FS - frame.applied) * 100:+.4f})")
+        line += f" | raw {conversion.fraction_fs * 100:+9.4f}{fixed}"
     return line
 
 

@@ -42,8 +42,9 @@ The last term is below 1e-6 of the DAC level at L = 0.002 T and is left out.
 
 import dataclasses
 import math
+from fractions import Fraction
 
-from .decim import K, N, PRESET, U_FS, W, DecodeError, decode
+from .decim import N, U_FS, W, DecodeError, sums
 
 MIN_CLOCKS = 16  # the shortest read that the correction takes
 
@@ -145,25 +146,14 @@ class Corrected:
 
 def _sums(bits):
     """S1, S2 and K = n^2/2 of the n decisions of a frame, whole (n = N) or read to edge n."""
-    if bits is not None and len(bits) == N:
-        try:
-            conversion = decode(bits)
-        except DecodeError as error:
-            raise ResidueError(str(error)) from None
-        return conversion.s1, conversion.s2, K
+    n = len(bits)
+    if not MIN_CLOCKS <= n <= N:
+        raise ResidueError(f"a frame read to edge n has {MIN_CLOCKS} to {N} decisions, this one {n}")
     try:
-        values = [int(bit) if float(bit) == int(bit) else None for bit in bits]
-    except (TypeError, ValueError) as error:
-        raise ResidueError(f"bitstream is garbled: {error}") from None
-    if not MIN_CLOCKS <= len(values) < N:
-        raise ResidueError(f"a frame read to edge n has {MIN_CLOCKS} to {N - 1} decisions, this one {len(values)}")
-    if any(bit not in (0, 1) for bit in values):
-        raise ResidueError("bitstream is garbled: a decision is not 0 or 1")
-    if values[0] != PRESET:
-        raise ResidueError(f"the first decision is {values[0]}, not the preset {PRESET}: the frame is misaligned")
-    n = len(values)
-    y = [2 * bit - 1 for bit in values]
-    return sum(y), sum(value * (n - 1 - k) for k, value in enumerate(y)), n * n / 2
+        s1, s2 = sums(bits, n)
+    except DecodeError as error:
+        raise ResidueError(str(error)) from None
+    return s1, s2, Fraction(n * n, 2)
 
 
 def estimate(bits, x1_lead, x2_lead, a, tau_t, lead_t=0.0):
