@@ -147,7 +147,7 @@ a margin or bookkeeping fault.
      - One frame at most 40 s at tt with the extracted core; no frame that no figure needs; the whole
        CI at most 180 CPU-minutes.
      - doc/timing.md. Not met: about 170 s a frame alone on the machine of the last whole run, and
-       507 CPU-minutes for that clean-clone run of commit a702b06 (pending: frame_time).
+       467 CPU-minutes for the clean-clone run of commit 947cd1d (pending: frame_time).
    * - DR-15
      - A halved OTA1 gain moves no model figure enough to fail a row, so it cannot serve as the
        model's planted fault.

@@ -24,32 +24,32 @@ one, so the two rows above it are on another scale.
 
 ## The whole run
 
-Clean-clone run of commit a702b06 (2026-12-22, started 17:16 UTC, `.ci/run` with an empty HOME), by
-signoff's run folders:
+Clean-clone run of commit 947cd1d (2026-12-22, started 19:05 UTC, `.ci/run` with an empty HOME; exit
+0, `make test` 4523 s on 8 cores), by signoff's run folders:
 
 | Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
-| afe_core | dc_gain | 90 | 19.9 |
-| afe_core | ota1_loop | 3 | 0.3 |
-| tutsig | trim | 3 | 126.8 |
-| tutsig | ramp | 3 | 117.6 |
-| tutsig | offset | 63 | 167.5 |
-| tutsig | test_switch | 1 | 22.5 |
-| tutsig | overrange | 1 | 12.2 |
-| tutsig | dac_skew | 3 | 16.9 |
-| tutsig | dc_gain | 90 | 7.5 |
-| tutsig | quant | 3 | 7.3 |
-| tutsig | power | 1 | 4.3 |
-| tutsig | switches | 3 | 2.5 |
-| tutsig | ota1_vos | 20 | 0.5 |
-| tutsig | ota1_loop, amp2_loop | 6 | 0.7 |
-| all | | 290 | 506.7 |
+| afe_core | dc_gain | 90 | 18.3 |
+| afe_core | ota1_loop | 3 | 0.4 |
+| tutsig | trim | 3 | 115.2 |
+| tutsig | ramp | 3 | 112.9 |
+| tutsig | offset | 63 | 153.1 |
+| tutsig | test_switch | 1 | 19.7 |
+| tutsig | overrange | 1 | 11.3 |
+| tutsig | dac_skew | 3 | 15.9 |
+| tutsig | quant | 3 | 8.5 |
+| tutsig | dc_gain | 90 | 5.7 |
+| tutsig | power | 1 | 3.6 |
+| tutsig | switches | 3 | 1.6 |
+| tutsig | ota1_vos | 20 | 0.4 |
+| tutsig | ota1_loop, amp2_loop | 6 | 0.4 |
+| all | | 290 | 467.0 |
 
-The layout, extraction, Python tests and faults add a few minutes. That is 507 CPU-minutes against the
-180 that CI must keep to land on a 2-core machine; on this 8-core machine `signoff run` of tutsig.toml
-took 79 minutes, most of it waiting for the trim decks, which started after the offset samples
-(in both whole runs of 2026-12-22 signoff started the runs in the order of the rows that use them,
-the locked rows first, whatever the order of the benches).
+The layout, extraction, Python tests and faults add a few minutes. That is 467 CPU-minutes against the
+180 that CI must keep to land on a 2-core machine (the run of commit a702b06 before it counted 507).
+On this 8-core machine `signoff run` of tutsig.toml took 72 minutes, most of it waiting for the trim
+decks, which started after the offset samples (in both whole runs of 2026-12-22 signoff started the
+runs in the order of the rows that use them, the locked rows first, whatever the order of the benches).
 
 ## Savings in this release
 
