@@ -13,12 +13,13 @@
 XMN  O EN  T nb sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XMP  O ENB T nw sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 * body ties
-XTNON nb EN  B    nb   sky130_fd_pr__nfet_01v8     w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pA of junction current: long, for little leakage while off
+XTNON nb EN  B    nb   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt: a standard nfet has 0.72 V of drive at ss, under its threshold
 XTNOF nb ENB VSSA VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* A single 0.42/4 lvt well tie leaked 0.2 nA into VG at ff/85 C while off; two 0.42/10 in series
-* leak about 20 times less. A standard pfet would not turn on with 0.9 V of drive at ss.
-XTPON1 nw ENB tpm  nw  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTPON2 tpm ENB B   nw  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Short well ties: a newly selected switch's well must reach VCM within the reset clocks, or its
+* junctions keep charging VG through the next frame (two 0.42/10 ties left the first G=7 frame 2 LSB
+* off). Their off leakage goes to VCM, not VG. A standard pfet would not turn on with 0.9 V at ss.
+XTPON1 nw ENB tpm  nw  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTPON2 tpm ENB B   nw  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTPOF nw EN  VDDA VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends afe_tgb
 

@@ -217,7 +217,7 @@ def gain_switch(row, x, tap_net, gate, gate_bar, wn, wp):
     cursor = hole_x1 + 0.6
     cursor = tap(row, cursor, "p", 1.0, body_n) + GAP
     _, cursor = mos(row, cursor, "n", wfn, 0.15, alternate(tap_net, "VG", nn), [gate] * nn, lvt=True)
-    _, cursor = mos(row, cursor + GAP, "n", 0.42, 2.0, [body_n, "VCM"], [gate])
+    _, cursor = mos(row, cursor + GAP, "n", 0.42, 0.5, [body_n, "VCM"], [gate], lvt=True)
     hole_x2 = cursor + 0.6
     hole_y1, hole_y2 = 1.6, YD + max(wfn, 1.0) + 0.13 + 0.6
     f.box("dnwell", hole_x1 - 1.5, hole_y1 - 1.5, hole_x2 + 1.5, hole_y2 + 1.5)
@@ -237,7 +237,7 @@ def gain_switch(row, x, tap_net, gate, gate_bar, wn, wp):
     cursor = tap(row, well_x1 + 0.4, "n", 1.0, body_p) + GAP
     _, cursor = mos(row, cursor, "p", wfp, 0.35, alternate(tap_net, "VG", np_), [gate_bar] * np_, lvt=True)
     cursor = tap(row, cursor + GAP, "n", 1.0, body_p) + GAP
-    _, cursor = mos(row, cursor, "p", 0.42, 10.0, [body_p, None, "VCM"], [gate_bar, gate_bar], lvt=True)
+    _, cursor = mos(row, cursor, "p", 0.42, 0.5, [body_p, None, "VCM"], [gate_bar, gate_bar], lvt=True)
     cursor = tap(row, cursor + GAP, "n", 1.0, body_p)
     well_x2 = cursor + 0.4
     f.box("nwell", well_x1, YD - 0.4, well_x2, YD + max(wfp, 1.0) + 0.4)

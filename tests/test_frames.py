@@ -87,29 +87,52 @@ def test_ramp_picks_the_worst_in_either_order(tmp_path, order):
 
 
 def test_overrange_known_answer(tmp_path):
-    plan = [(0, False, 1.5, [0] + [1] * (N - 1))] + frame_plan(0, [0.375]) + \
+    plan = frame_plan(0, [0.375]) + [(0, False, 1.5, [0] + [1] * (N - 1))] + frame_plan(0, [0.375]) + \
         [(0, False, -1.5, [0] * N)] + frame_plan(0, [0.375])
-    figures = post.overrange(framing.split(framing.read(record(tmp_path / "r.txt", plan)), VDD))
-    assert figures["ovr_ok"] == 1 and figures["lastbit_cases"] == 2
-    assert figures["lastbit_pct"] == 0
-    assert figures["next_err_pct"] < 0.07
-
-
-@pytest.mark.parametrize("first", [2, 4])
-def test_test_switch_picks_the_worst_change(tmp_path, first):
-    plan = frame_plan(0, [0.0]) + frame_plan(0, [0.375, 0.375]) + frame_plan(0, [0.0, 0.0], test=True) + frame_plan(0, [0.375, 0.375])
     found = framing.split(framing.read(record(tmp_path / "r.txt", plan)), VDD)
-    # Corrected estimates: the first frame after each change is off, this one by 0.001 of the DAC
-    # level (2.56 LSB), the other by half that.
+    # Corrected estimates: the frame after -150% FS reads 0.0004 of the DAC level (0.05% FS) high.
     corrected = [0.8 * frame.applied for frame in found]
-    corrected[1 + first] += 0.001
-    corrected[1 + (6 - first)] -= 0.0005
-    figures = post.test_switch(found, corrected)
-    assert figures["first_lsb"] == pytest.approx(0.001 / 0.8 * 2047, abs=1e-6)
+    corrected[4] += 0.0004
+    figures = post.power(found, corrected)
+    assert figures["ovr_ok"] == 1 and figures["lastbit_cases"] == 2
+    assert figures["lastbit_pct"] == pytest.approx(0.05, abs=1e-9)
+    assert figures["next_err_pct"] < 0.07
     with pytest.raises(DecodeError):
-        post.test_switch(found)
+        post.power(found)
+
+
+@pytest.mark.parametrize("worst", ["power_up", "range_change", "test_exit"])
+def test_first_frames_known_answer(tmp_path, worst):
+    from tutsig.plans import PLANS, first_frames
+
+    plan = [(g, test, x, ideal_bits(0.0)) for g, test, x in PLANS["first_frames"]]
+    found = framing.split(framing.read(record(tmp_path / "r.txt", plan)), VDD)
+    # Corrected estimates: each first frame is off, this one by 0.001 of the DAC level (2.56 LSB), the
+    # others by a fifth of that, of either sign; the second frames are exact.
+    pairs = first_frames(PLANS["first_frames"])
+    corrected = [0.0] * len(found)
+    for kind, (first, _) in pairs.items():
+        corrected[first] = 0.001 if kind == worst else (-1) ** first * 0.0002
+    figures = post.first_frame_figures(found, corrected)
+    assert figures[f"{worst}_lsb"] == pytest.approx(0.001 / 0.8 * 2047, abs=1e-6)
+    assert all(figures[f"{kind}_lsb"] == pytest.approx(0.0002 / 0.8 * 2047, abs=1e-6) for kind in pairs if kind != worst)
     with pytest.raises(DecodeError):
-        post.test_switch(found, corrected[:-1])
+        post.first_frame_figures(found)
+    with pytest.raises(DecodeError):
+        post.first_frame_figures(found, corrected[:-1])
+
+
+def test_first_frames_of_a_plan():
+    from tutsig.plans import first_frames
+
+    normal, test = False, True
+    plan = [(0, test, 0.0)] * 2 + [(0, normal, 0.0), (0, normal, 0.5), (3, normal, 0.5), (3, normal, 0.5),
+                                   (3, test, 0.0), (3, test, 0.0)]
+    assert first_frames(plan) == {"power_up": (0, 1), "range_change": (4, 5), "test_entry": (6, 7)}
+    # A frame that is like its predecessor is no first frame; two pairs of one kind are refused.
+    assert first_frames([(0, normal, 0.0)] * 3) == {"power_up": (0, 1)}
+    with pytest.raises(ValueError):
+        first_frames([(0, normal, 0.0)] * 2 + [(7, normal, 0.0)] * 2 + [(0, normal, 0.0)] * 2)
 
 
 def test_missing_record_fails(tmp_path):

@@ -8,7 +8,7 @@ import pytest
 
 from tutsig import frames as framing
 from tutsig import post
-from tutsig.plans import PLANS, SETTLING
+from tutsig.plans import PLANS
 from test_frames import VDD, ideal_bits, record
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -26,7 +26,7 @@ def test_committed_deck_is_generated(name):
     assert (ROOT / "benches" / f"{name}.sp").read_text() == _generator().deck(name)
 
 
-@pytest.mark.parametrize("name", sorted(set(PLANS) - {"power"}))
+@pytest.mark.parametrize("name", sorted(PLANS))
 def test_plan_goes_through_post(tmp_path, name):
     # Each frame's bits are the ideal loop's for its input (clamped inside the loop's range); a bench
     # that reads its last frame early gets the first decisions of it.
@@ -39,7 +39,7 @@ def test_plan_goes_through_post(tmp_path, name):
         g, test, x, bits = plan[-1]
         plan[-1] = (g, test, x, bits[:CLOCKS[name]])
     found = framing.split(framing.read(record(tmp_path / "r.txt", plan, tail=not early)), VDD, CLOCKS[name])
-    assert len(found) == len(PLANS[name]) and SETTLING[name] in (0, 1)
+    assert len(found) == len(PLANS[name])
     # The inputs stand for the residue-corrected estimates.
     figures = post.BENCHES[name](found, [0.8 * frame.applied for frame in found])
     assert figures and all(value == value for value in figures.values())

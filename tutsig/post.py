@@ -4,15 +4,14 @@
 
 reads RECORD (default $SIGNOFF_DIR/frames.txt), splits it into frames, decodes each, prints one line for
 each frame (range, mode, input, code, error) and then the bench's figures as 'name = value' lines.
-A deck may start with settling frames from power-up (tutsig.plans.SETTLING), which are printed and
-not used. Any missing, garbled or short record, or a frame count that differs from the deck's plan,
-exits non-zero.
+Any missing, garbled or short record, or a frame count that differs from the deck's plan, exits
+non-zero.
 
-Except on the offset bench, each frame's residue-corrected estimate is printed beside the raw one:
-the loop constants are measured on the run's own netlist (tutsig.corner, in the record's folder) and
-the frames' end states read from the deck's ends.txt. The trim bench's bow figures come from the
-corrected estimates. Every other figure is the decimator's raw result, as the product gives it, except
-the offset. The offset bench, run 20 times a corner, stops its frame at edge 64 and reads it with its
+On the trim, first_frames and power benches each frame's residue-corrected estimate is printed beside the
+raw one: the loop constants are measured on the run's own netlist (tutsig.corner, in the record's
+folder) and the frames' end states read from the deck's ends.txt. The bows, the first-frame
+comparisons and the last-bit comparison come from the corrected estimates. Every other figure is the decimator's raw result, as
+the product gives it, except the offset. The offset bench, run 20 times a corner, stops its frame at edge 64 and reads it with its
 residue and the nominal loop constants (tutsig.plans.CLOCKS), which saves both the second half of the
 frame and the constants run's 50 s.
 """
@@ -27,14 +26,13 @@ from . import corner
 from . import frames as framing
 from . import residue, trim
 from .decim import DOUT_MAX, N, U_FS, DecodeError, fs_v
-from .plans import CLOCKS, EARLY_LEAD, PLANS, SETTLING
+from .plans import CLOCKS, EARLY_LEAD, PLANS, first_frames
 
 
 def _used(frames, count, bench):
-    used = frames[SETTLING[bench]:]
-    if len(used) != count or len(frames) != len(PLANS[bench]):
-        raise DecodeError(f"bench {bench} plans {len(PLANS[bench])} frames, {SETTLING[bench]} of them settling; the record has {len(frames)}")
-    return used
+    if len(frames) != count or len(frames) != len(PLANS[bench]):
+        raise DecodeError(f"bench {bench} plans {len(PLANS[bench])} frames; the record has {len(frames)}")
+    return frames
 
 
 def _line(frame, corrected=None):
@@ -87,86 +85,95 @@ def offset(frames, corrected=None):
             "vcm_dev_uv": abs(frame.vcm - frame.vcm_src) * 1e6}
 
 
-# The trim deck, per range: a test-mode zero, a normal zero, two +75% FS and two -75% FS frames, the
-# two half an LSB apart about the point.
-TRIM_FRAMES = 6
+def _estimates(frames, corrected, bench):
+    if corrected is None or len(corrected) != len(frames):
+        raise DecodeError(f"{bench}: the figures need every frame's residue-corrected estimate")
+    return dict(zip((frame.index for frame in frames), corrected))
+
+
+def _first_frame_figures(frames, estimate, bench):
+    """Each first frame after power-up or a change against the like frame after it, in LSB.
+
+    Residue-corrected estimates are compared: one frame's residue alone can move a code by an LSB."""
+    pairs = first_frames(PLANS[bench])
+    for first, second in pairs.values():
+        if (frames[first].g, frames[first].test) != (frames[second].g, frames[second].test):
+            raise DecodeError(f"{bench}: frames {first} and {second} are not alike")
+    return {f"{kind}_lsb": abs(trim.lsb(estimate[frames[first].index]) - trim.lsb(estimate[frames[second].index]))
+            for kind, (first, second) in pairs.items()}
+
+
+# The trim deck, per range: two test-mode zeros (the tester takes the first), one or two normal zeros
+# (the bow takes the last), two +75% FS and two -75% FS frames half an LSB apart about the point.
+TRIM_FRAMES = {0: 7, 7: 8}
 
 
 def trim_figures(frames, corrected=None):
-    used = _used(frames, 2 * TRIM_FRAMES, "trim")
-    if corrected is None or len(corrected) != len(frames):
-        raise DecodeError("trim: the bow figures need every frame's residue-corrected estimate")
-    estimate = dict(zip((frame.index for frame in frames), corrected))
+    used = _used(frames, sum(TRIM_FRAMES.values()), "trim")
+    estimate = _estimates(frames, corrected, "trim")
     figures, deviations = {}, {"test": [], "norm": []}
     for g in (0, 7):
         mine = [frame for frame in used if frame.g == g]
-        if len(mine) != TRIM_FRAMES:
-            raise DecodeError(f"trim: {len(mine)} frames at G={g}, not {TRIM_FRAMES}")
+        if len(mine) != TRIM_FRAMES[g]:
+            raise DecodeError(f"trim: {len(mine)} frames at G={g}, not {TRIM_FRAMES[g]}")
 
         def point(chosen, value=lambda frame: frame.conversion().res):
             return trim.Point(tuple(frame.applied for frame in chosen), tuple(value(frame) for frame in chosen))
 
-        zero = point([frame for frame in mine if frame.test])
-        middle = point([frame for frame in mine if not frame.test and abs(frame.applied) < 0.25])
-        plus = point([frame for frame in mine if not frame.test and frame.applied > 0.5])
-        minus = point([frame for frame in mine if not frame.test and frame.applied < -0.5])
-        if (len(zero.res), len(middle.res), len(plus.res), len(minus.res)) != (1, 1, 2, 2):
-            raise DecodeError(f"trim: G={g} does not hold a test zero, a normal zero, 2 at +75% and 2 at -75%")
-        words, error = trim.procedure(zero, plus, minus)
+        zeros = [frame for frame in mine if frame.test]
+        middles = [frame for frame in mine if not frame.test and abs(frame.applied) < 0.25]
+        pluses = [frame for frame in mine if not frame.test and frame.applied > 0.5]
+        minuses = [frame for frame in mine if not frame.test and frame.applied < -0.5]
+        if (len(zeros), len(pluses), len(minuses)) != (2, 2, 2) or not middles:
+            raise DecodeError(f"trim: G={g} does not hold two test zeros, a normal zero, 2 at +75% and 2 at -75%")
+        words, error = trim.procedure(point(zeros[:1]), point(pluses), point(minuses))
         print(f"trim G={g}: offset word {words.offset_word} ({words.offset_lsb:+.3f} LSB), gain word {words.gain_word} "
               f"(x{words.gain:.5f}), third point {error:+.4f} %FS")
         figures[f"err_g{g}_pct"] = error
         # The bow from residue-corrected estimates: one frame's residue is as large as the bow's limit.
-        fine = [point([frame for frame in mine if not frame.test and select(frame.applied)], lambda frame: estimate[frame.index])
-                for select in (lambda x: abs(x) < 0.25, lambda x: x > 0.5, lambda x: x < -0.5)]
-        raw_bow = trim.bow_pct(middle, plus, minus)
+        fine = [point(chosen, lambda frame: estimate[frame.index]) for chosen in (middles[-1:], pluses, minuses)]
+        raw_bow = trim.bow_pct(point(middles[-1:]), point(pluses), point(minuses))
         figures[f"bow_g{g}_pct"] = abs(trim.bow_pct(*fine))
         print(f"trim G={g}: bow {trim.bow_pct(*fine):+.4f} %FS corrected, {raw_bow:+.4f} %FS raw")
         for frame in mine:
             deviations["test" if frame.test else "norm"].append(frame.vcm - frame.vcm_src)
+    figures.update(_first_frame_figures(used, estimate, "trim"))
     figures["vcm_dev_uv"] = abs(statistics.fmean(deviations["norm"])) * 1e6
     figures["vcm_dev_test_uv"] = abs(statistics.fmean(deviations["test"])) * 1e6
     return figures
 
 
-def overrange(frames, corrected=None):
-    over, after_over, under, after_under = _used(frames, 4, "overrange")
+def first_frame_figures(frames, corrected=None):
+    used = _used(frames, len(PLANS["first_frames"]), "first_frames")
+    return _first_frame_figures(used, _estimates(frames, corrected, "first_frames"), "first_frames")
+
+
+def power(frames, corrected=None):
+    """The bad-input figures of the power bench; the deck measures the power over its first frame."""
+    first, over, after_over, under, after_under = _used(frames, 5, "power")
+    if first.test or abs(first.applied - 0.375) > 1e-9:
+        raise DecodeError("power: the first frame is not the normal +37.5% FS frame")
     if not (over.applied > 1.2 and under.applied < -1.2 and 0.3 < after_over.applied < 0.45 and 0.3 < after_under.applied < 0.45):
-        raise DecodeError("overrange: the frames are not +150%, +37.5%, -150%, +37.5% FS")
+        raise DecodeError("power: the frames after the first are not +150%, +37.5%, -150%, +37.5% FS")
+    estimate = _estimates(frames, corrected, "power")
     high, low = over.conversion(), under.conversion()
     clamped = high.ovr and high.dout == DOUT_MAX and low.ovr and low.dout == -DOUT_MAX
     normal = not after_over.conversion().ovr and not after_under.conversion().ovr
     return {
         "ovr_ok": int(clamped and normal),
         "next_err_pct": max(abs(after_over.error_pct()), abs(after_under.error_pct())),
-        # The same input after frames that end in different last decisions (a review case).
-        "lastbit_pct": abs(after_over.conversion().fraction_fs - after_under.conversion().fraction_fs) * 100,
+        # The same input after frames that end in different last decisions (a review case), from the
+        # corrected estimates: the raw codes of two equal inputs differ by their residues alone.
+        "lastbit_pct": abs(estimate[after_over.index] - estimate[after_under.index]) / U_FS * 100,
         "lastbit_cases": len({over.bits[-1], under.bits[-1]}),
     }
 
 
-def test_switch(frames, corrected=None):
-    used = _used(frames, 6, "test_switch")
-    modes = [frame.test for frame in used]
-    if modes != [False, False, True, True, False, False]:
-        raise DecodeError(f"test_switch: the modes are {modes}, not two normal, two test, two normal frames")
-    if corrected is None or len(corrected) != len(frames):
-        raise DecodeError("test_switch: the comparison needs every frame's residue-corrected estimate")
-    estimate = dict(zip((frame.index for frame in frames), corrected))
-
-    # Compare residue-corrected results: one frame's residue alone can move a code by a whole LSB.
-    def lsb_apart(first, steady):
-        return abs(trim.lsb(estimate[first.index]) - trim.lsb(estimate[steady.index]))
-
-    return {"first_lsb": max(lsb_apart(used[2], used[3]), lsb_apart(used[4], used[5])),
-            "vcm_dev_test_uv": abs(statistics.fmean(frame.vcm - frame.vcm_src for frame in used[2:4])) * 1e6}
-
-
-BENCHES = {"ramp": ramp, "offset": offset, "trim": trim_figures, "overrange": overrange, "test_switch": test_switch}
+BENCHES = {"ramp": ramp, "offset": offset, "trim": trim_figures, "first_frames": first_frame_figures, "power": power}
 # Benches whose figures need the corrected values. The others print raw values only: each correction
 # runs the corner's constants deck, about a CPU-minute. The offset bench's read uses the nominal
 # constants instead (tutsig.plans.CLOCKS).
-CORRECTED = {"trim", "test_switch"}
+CORRECTED = {"trim", "first_frames", "power"}
 NOMINAL_CONSTANTS = {"offset"}
 
 
