@@ -24,6 +24,13 @@ tree of commit 4db2365 (the DAC switch and driver sizes of the release). Each fi
 same limit as its row in `signoff/tutsig.toml`. The DAC asymmetry bench was not run at the two
 typical-process crossings (tt_cold, tt_hot) for lack of time.
 
+The first_frames bench (the trim bench's first frames at VCM: power-up, a change from G=0 to G=7,
+and the change out of test mode, each against the like frame after it, in LSB of residue-corrected
+estimates, limit 0.25) ran at the two crossings of supply and process, where the well ties of the
+gain switches are weakest (slow and cold at 1.98 V) and leakiest (fast and hot at 1.62 V), on the
+tree of commit c7e25c8 on 2026-12-23. The other benches above ran before the tie change of that
+commit, which moved no switch figure at tt, ss or ff.
+
 | Bench | Row | ss_cold_hv | ff_hot_lv | ss_rclow | ff_rchigh | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|
 | switches | dr1_stest | 17.02 | 14.59 | 18.63 | 13.69 | 16.43 | 15.19 |
@@ -46,6 +53,9 @@ typical-process crossings (tt_cold, tt_hot) for lack of time.
 | quant | quant_preset | 1 | 1 | 1 | 1 | 1 | 1 |
 | dac_skew | dr7_dac1_asym | +70.87 (missed) | -48.03 (missed) | -14.59 | +5.52 | not run | not run |
 | dac_skew | dr7_dac2_asym | -15.71 | +35.62 (missed) | +19.59 | +9.93 | not run | not run |
+| first_frames | dr17_power_up | 0.1064 | 0.0303 | not run | not run | not run | not run |
+| first_frames | dr16_range_change | 0.0045 | 0.0542 | not run | not run | not run | not run |
+| first_frames | dr4_first_frame | 0.0253 | 0.0323 | not run | not run | not run | not run |
 
 ## Misses
 

@@ -366,3 +366,44 @@ amp2_autozero and dr3_amp2_current show.
   1.16% and 1.17%: the merged instance scatters like its separate fingers.
 - Result: the row is met on the extracted core (0.79 mV at 20 samples, 0.98 mV at 120), under the
   1.2 mV budget at both counts.
+
+## The first frame after a change into G=7 read 2 LSB low (first_frames, tt and ss)
+- Seen: on the extracted core, frames at VCM after power-up into G=0 test mode, two G=0 test-mode
+  frames, two G=7 test-mode frames and two G=7 normal frames (the first_frames bench, which repeats
+  the trim bench's first frames). Residue-corrected, the first G=7 frame read -0.1705% FS against
+  -0.0748% for the second at tt (1.96 LSB), and 1.81 LSB apart at ss. The trim bench takes its G=7
+  zero from such a frame, so trim_g7 carried the error about twice (0.230% FS at tt).
+- Cause: a newly selected gain switch's bodies settled long after the reset clocks. Its n-well was
+  tied to VCM through two 0.42/10 um lvt pfets in series (sized against leakage while the ties hung
+  on VG), and its p-well through a standard 0.42/2 um nfet, which has only 0.72 V of gate drive at
+  ss/1.62 V. The switch's junctions then charge VG through the next frame.
+- Fix, in two steps (signoff sim first_frames at tt and ss, 2026-12-23, the circuit of commit c7e25c8
+  for the second): the n-well ties at l = 0.5 um brought the G=7 pairs to 0.009 and 0.015 LSB at tt,
+  but at ss the G=7 frames still fell by about 0.009% FS a frame over four frames (0.17 and 0.18
+  LSB between the pairs). The Sg7 well nodes, saved in a copy of that run's deck at ss, stood within
+  0.1 mV of VCM 200 ns after the change, so the slow part was not shown node by node. The p-well tie
+  as an lvt 0.42/0.5 um nfet as well removed it: the G=7 pairs read 0.026 and 0.008 LSB apart at tt
+  and 0.003 and 0.013 LSB at ss. The ties still go to VCM, so body_leak did not move (0.0101% FS at
+  ss, 0.0028% at ff). Both ties are redrawn in the layout (DRC and LVS clean); each gain
+  switch is about 20 um narrower.
+
+## The trim bench's first frames, and the frames that no row read (trim, power; CI's time)
+- The trim bench's first frame after power-up was a settling frame that no figure read, and the
+  tester would meet such a frame on every part. The tester now takes its G=0 zero from it, and the
+  bench converts a second test-mode zero at G=0 and at G=7 and a second normal zero at G=7, so the
+  rows dr17_power_up, dr16_range_change and dr4_first_frame compare each first frame with a like one
+  straight after it. These cover the change of mode that the test_switch bench showed at G=0 and tt
+  only, so its seven frames went.
+- The four bad-input frames ran in a run of their own, which signoff started after every locked
+  run, so it was CI's tail. They now follow the power bench's frame, the one typical-only run that
+  signoff starts early.
+
+## last_bit compared raw codes (power, tt)
+- Seen: with the bad-input frames after the power frame, the +37.5% FS frames after +150% and after
+  -150% FS read RES 4920 and 4930, 0.072% FS apart against 0.05% (signoff sim power at tt,
+  2026-12-23, commit c7e25c8). Residue-corrected with the run's own constants they read +0.0121%
+  and +0.0173% FS off the input, 0.005% FS apart.
+- Cause: two frames of one input end with their own residues (up to about 0.045% FS each), so a
+  small difference in the start of a frame flips decisions and moves the raw code by more than the
+  row's limit. The last whole run had read 0 only because both frames took the same bitstream.
+- Fix: the figure compares the two frames' residue-corrected estimates, as the first-frame rows do.
