@@ -1,0 +1,49 @@
+"""Run times and frame counts from run folders."""
+
+import os
+
+import pytest
+
+from tutsig import timing
+from tutsig.plans import T_FRAME
+
+MODULATOR = "Tutsig bench\nxtop vdda 0 vin vcm tutsig\n.tran 100n {stop} 0 20n\n.end\n"
+
+
+def _run(root, config, bench, corner, text, seconds):
+    folder = root / config / "spec" / bench / corner
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(text)
+    (folder / "run.log").write_text("done\n")
+    os.utime(folder / "run.sp", (1000, 1000))
+    os.utime(folder / "run.log", (1000 + seconds, 1000 + seconds))
+
+
+def test_frames_of_a_modulator_deck():
+    print("checking frame counts of decks")
+    assert timing.frames(MODULATOR.format(stop="26.4u")) == pytest.approx(26.4e-6 / T_FRAME)
+    assert timing.frames(MODULATOR.format(stop="26400n")) == pytest.approx(2.0)
+    assert timing.frames("Block bench\nxq vdda 0 quantizer\n.tran 1n 5u\n") == 0.0
+    with pytest.raises(ValueError):
+        timing.frames(MODULATOR.format(stop="soon"))
+
+
+def test_collect_sums_by_bench(tmp_path):
+    print("summing two runs of one bench and one of another")
+    _run(tmp_path, "tutsig", "trim", "tt", MODULATOR.format(stop="13.2u"), 120)
+    _run(tmp_path, "tutsig", "trim", "ss", MODULATOR.format(stop="26.4u"), 300)
+    _run(tmp_path, "tutsig", "quant", "tt", "Quantizer\nxq a b quantizer\n.tran 1n 2u\n", 30)
+    totals = timing.collect(tmp_path)
+    runs, count, seconds, longest = totals[("tutsig", "trim")]
+    assert (runs, seconds, longest) == (2, 420, 300) and count == pytest.approx(3.0)
+    assert totals[("tutsig", "quant")][:3] == [1, 0.0, 30]
+
+
+def test_unfinished_run_fails(tmp_path):
+    print("a run folder with no log")
+    _run(tmp_path, "tutsig", "ramp", "tt", MODULATOR.format(stop="13.2u"), 60)
+    (tmp_path / "tutsig/spec/ramp/tt/run.log").unlink()
+    with pytest.raises(SystemExit):
+        timing.collect(tmp_path)
+    with pytest.raises(SystemExit):
+        timing.collect(tmp_path / "none")
