@@ -1,61 +1,80 @@
 # Run times
 
 CI runs `signoff run` on `signoff/afe_core.toml` and then `signoff/tutsig.toml`, eight ngspice runs
-side by side on an 8-core machine, one thread each. The CPU time of a run is the time from its deck
-(run.sp) to the end of its log (run.log); `python3 -m tutsig.timing` sums it by bench from a whole
-run's folders.
+side by side on an 8-core machine, one thread each. The budget is counted, not timed in seconds,
+because the same deck has run 1.9 times slower on one machine than on another. The whole of `.ci/run`
+must finish within 90 minutes on 8 cores, and within about 560 CPU-minutes once the model, its
+agreement, the logic, the flow and their fault reruns are built.
 
-## The frame
+The CPU time of a run is the time from its deck (run.sp) to the end of its log (run.log). A
+frame-equivalent is 13.2 us of the whole modulator's transient (power-up and tail included), the unit
+in which the converting benches are counted. `python3 -m tutsig.timing` prints the table below from a
+whole run's folders.
 
-One transistor frame is 13.2 us of the whole modulator (128 conversion and 4 reset clocks, with the
-logic in d_cosim). The modulator has 326 device instances; afe_core is the extracted netlist with its
-fingers merged (73 instances and 505 capacitors).
+## The last whole run
 
-| Netlist | Where measured | Time a frame |
-|---|---|---|
-| Before the quantizer rework (424 MOS instances) | offset deck, tt, on an earlier machine, side by side with the one below | 127-132 s (100-110 s in that whole run) |
-| Quantizer without its samplers, bias as m=8 units (326 instances) | same | 85-94 s (about 70 s unloaded) |
-| The same with the extracted afe_core, fingers merged | power deck at tt alone on this session's machine (2026-12-22): 186 s for the power-up clocks and one frame | about 170 s |
-| The same, under CI's own load of eight runs | the clean-clone run of commit a702b06: ramp 235 s a frame, trim 195 s (with its constants deck), offset 160 s a run of 0.57 frame | 195-300 s |
+Clean-clone `.ci/run` of commit 36d8280 with an empty HOME, started 2026-12-23 03:53 UTC on this
+session's 8-core machine: exit 0, afe_core SIGNOFF PASS, tutsig SIGNOFF OPEN (every failed row on the
+pending list). `.ci/run` took 4037 s (67 minutes): 3634 s of `make test`, and 403 s to install pytest
+and check the tools. signoff's spec group of tutsig.toml took 3448 s.
 
-The plan's budget is 40 s a frame at tt with the extracted core in; it is not met (the pending list,
-frame_time). The machine of this session ran the same deck about 1.9 times slower than the earlier
-one, so the two rows above it are on another scale.
+| Configuration | Bench | Runs | Frame-equivalents | CPU minutes | Longest run, minutes |
+|---|---|---|---|---|---|
+| tutsig | trim | 3 | 45.2 | 161.5 | 55.4 |
+| tutsig | offset | 63 | 36.0 | 146.1 | 3.7 |
+| tutsig | ramp | 3 | 30.2 | 99.7 | 35.4 |
+| tutsig | power | 1 | 5.1 | 14.1 | 14.1 |
+| afe_core | dc_gain | 90 | 0.0 | 13.8 | 0.3 |
+| tutsig | dac_skew | 3 | 0.0 | 11.9 | 4.0 |
+| tutsig | quant | 3 | 0.0 | 6.8 | 2.5 |
+| tutsig | dc_gain | 90 | 0.0 | 6.7 | 0.1 |
+| tutsig | switches | 3 | 0.0 | 1.3 | 0.5 |
+| afe_core | ota1_loop | 3 | 0.0 | 0.4 | 0.2 |
+| tutsig | ota1_vos | 20 | 0.0 | 0.4 | 0.0 |
+| tutsig | ota1_loop | 3 | 0.0 | 0.3 | 0.1 |
+| tutsig | amp2_loop | 3 | 0.0 | 0.2 | 0.1 |
+| all | | 288 | 116.6 | 463.3 | |
 
-## The whole run
+The two planted faults' reruns (53 s and 11 s), the layout, extraction and Python tests add about
+three minutes. Under CI's load of eight runs a frame-equivalent cost about 3.5 CPU-minutes.
 
-Clean-clone run of commit 947cd1d (2026-12-22, started 19:05 UTC, `.ci/run` with an empty HOME; exit
-0, `make test` 4523 s on 8 cores), by signoff's run folders:
+## The schedule
 
-| Configuration | Bench | Runs | CPU minutes |
-|---|---|---|---|
-| afe_core | dc_gain | 90 | 18.3 |
-| afe_core | ota1_loop | 3 | 0.4 |
-| tutsig | trim | 3 | 115.2 |
-| tutsig | ramp | 3 | 112.9 |
-| tutsig | offset | 63 | 153.1 |
-| tutsig | test_switch | 1 | 19.7 |
-| tutsig | overrange | 1 | 11.3 |
-| tutsig | dac_skew | 3 | 15.9 |
-| tutsig | quant | 3 | 8.5 |
-| tutsig | dc_gain | 90 | 5.7 |
-| tutsig | power | 1 | 3.6 |
-| tutsig | switches | 3 | 1.6 |
-| tutsig | ota1_vos | 20 | 0.4 |
-| tutsig | ota1_loop, amp2_loop | 6 | 0.4 |
-| all | | 290 | 467.0 |
+signoff starts the runs in the order of the rows that use them, the locked rows first, and the
+locked file lists the longest runs first. The three trim runs (15 frames each) and the three ramp
+runs started at once and were the longest, so the trim runs set the length of the whole run: the
+last of them ended 55 minutes after the first run started. The power run carries the four bad-input
+frames, so it also starts early. The project's own runs (dac_skew, quant, switches, ota1_vos and the
+offset bench's nominal runs) started after the last locked run, 52 to 56 minutes in, and each takes
+under 5 minutes; the last ended 57 minutes in.
 
-The layout, extraction, Python tests and faults add a few minutes. That is 467 CPU-minutes against the
-180 that CI must keep to land on a 2-core machine (the run of commit a702b06 before it counted 507).
-On this 8-core machine `signoff run` of tutsig.toml took 72 minutes, most of it waiting for the trim
-decks, which started after the offset samples (in both whole runs of 2026-12-22 signoff started the
-runs in the order of the rows that use them, the locked rows first, whatever the order of the benches).
+## Changes in this release
 
-## Savings in this release
+- The trim bench converts 15 frames a corner instead of 13: the tester's G=0 zero is the first frame
+  after power-up, and a second test-mode zero at each range and a second normal zero at G=7 show the
+  first frames within 1/4 LSB (design review DR-16, DR-17).
+- The test_switch bench (7 frames at tt, 19.7 CPU-minutes, the tail of the run before) is gone: the
+  trim bench's rows cover the change out of test mode at every corner.
+- The overrange bench (4 frames at tt, 11.3 CPU-minutes, started after every locked run) is gone:
+  its frames follow the power bench's frame.
+- The run before this one (commit 947cd1d, 2026-12-22) counted 467 CPU-minutes, and its `make test`
+  took 4523 s with test_switch as the tail.
 
-- The offset bench reads its frame at edge 64 with the residue: 50 CPU-minutes instead of 94 for the
-  21 runs at tt (design notes).
-- dac_skew's windows are 16 clocks: 3.3 minutes a corner instead of 7.6.
+## The model's work, expected
+
+The model issue adds no transistor frames: the ramp bench compares its own five G=0 frames at each
+corner with the model. It adds the model bench at three corners with the block simulations that give
+its parameters (OTA1 gain, bandwidth and offset, amp2's gain, the quantizer's tau, the loop's time
+constants, the DAC asymmetry, `.noise`), the logic bench and the flow at one corner, and the reruns of
+two more planted faults. As an estimate, not a measurement: about 15 CPU-minutes a corner for the
+model bench, 10 for the flow, 2 for the logic bench and 20 for the fault reruns, about 75
+CPU-minutes, so about 540 in all. The model rows are locked rows listed before the power row, so
+their runs start early, beside the trim and ramp runs, and the 55-minute trim runs stay the tail.
+
+## On 2 cores
+
+The same work on a 2-core machine is at least 463 / 2 = 232 minutes, before the model's work, so CI
+cannot land there within its 120 minutes. No part of the specification is dropped for it.
 
 ## Solver options
 
