@@ -7,13 +7,13 @@ each frame (range, mode, input, code, error) and then the bench's figures as 'na
 Any missing, garbled or short record, or a frame count that differs from the deck's plan, exits
 non-zero.
 
-On the trim, first_frames and power benches each frame's residue-corrected estimate is printed beside the
-raw one: the loop constants are measured on the run's own netlist (tutsig.corner, in the record's
-folder) and the frames' end states read from the deck's ends.txt. The bows, the first-frame
-comparisons and the last-bit comparison come from the corrected estimates. Every other figure is the decimator's raw result, as
-the product gives it, except the offset. The offset bench, run 20 times a corner, stops its frame at edge 64 and reads it with its
-residue and the nominal loop constants (tutsig.plans.CLOCKS), which saves both the second half of the
-frame and the constants run's 50 s.
+On the trim, first_frames and power benches each frame's residue-corrected estimate is printed beside
+the raw one: the loop constants are measured on the run's own netlist (tutsig.corner, in the record's
+folder) and the frames' end states read from the deck's ends.txt. The bows, the first-frame comparisons
+and the last-bit comparison come from the corrected estimates. Every other figure is the decimator's
+raw result, as the product gives it, except the offset. The offset bench, run 20 times a corner, stops
+its frame at edge 64 and reads it with its residue and the nominal loop constants
+(tutsig.plans.CLOCKS), which saves both the second half of the frame and the constants run's 50 s.
 """
 
 import dataclasses
