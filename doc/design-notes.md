@@ -407,3 +407,18 @@ amp2_autozero and dr3_amp2_current show.
   small difference in the start of a frame flips decisions and moves the raw code by more than the
   row's limit. The last whole run had read 0 only because both frames took the same bitstream.
 - Fix: the figure compares the two frames' residue-corrected estimates, as the first-frame rows do.
+
+## The first-frame rows at ss read near the correction's own scatter (trim, ss) - open question
+- Seen: in the clean-clone run of commit 36d8280 the trim bench at ss read dr16_range_change 0.20 LSB
+  and dr4_first_frame 0.20 LSB (limit 0.25), where the first_frames bench at ss had read 0.003 and
+  0.013 LSB on the same circuit. The G=7 frames of the two benches share their first frame's bits
+  exactly and part from bit 42 of the second.
+- Checked with a copy of that run's ss deck whose input stays at VCM after frame 10, so that frames
+  9 to 14 are six settled G=7 normal zeros (ngspice with signoff's start-up file, 2026-12-23, not
+  committed): their corrected estimates read -0.4575, -0.4671, -0.4532, -0.4668, -0.4510 and
+  -0.4514% FS, with no trend. So at ss like frames scatter by up to 0.016% FS (0.33 LSB) after
+  correction with the corner's constants, and the first-frame rows there are read near that floor.
+  At tt the same frames agree within 0.001% FS.
+- Not resolved: the correction's error at ss (where w is 2.70 against the decimator's 2.375 and tau
+  16 ns) is not shown term by term. A row at ss that misses by less than that scatter would need
+  more frames a point before it could be taken as a settling error.
