@@ -1,4 +1,5 @@
-"""Writes the converting benches (benches/ramp.sp, offset.sp, trim.sp, first_frames.sp, power.sp) from the frame plans in tutsig.plans.
+"""Writes the converting benches (benches/ramp.sp, offset.sp, trim.sp, first_frames.sp, power.sp) from
+the frame plans in tutsig.plans.
 
     python3 benches/gen_decks.py        (from the project's root; `make decks`)
 
