@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from tutsig import K, N, DecodeError, decode, fs_mv
-from tutsig.decim import DOUT_MAX, U_FS, W
+from tutsig.decim import DOUT_MAX, U_FS, W, dout_of_code, sums
 
 CASES = Path(__file__).parent / "cases" / "idealloop.txt"
 A, TAU = 1.92, 0.045  # the generator's loop: a2/(b1 c2) and tau/T
@@ -56,7 +56,8 @@ def test_known_stream_all_ones_after_preset():
     result = decode(bits)
     assert (result.s1, result.s2) == (s1, s2) == (126, 7874)
     assert result.res == pytest.approx((7874 + 2.375 * 126) / 8192, abs=1e-12)
-    assert result.res_code == round(2 * (7874 + 2.375 * 126))
+    # 2 (S2 + w S1) = 16346.5 exactly (S1 = 2 mod 4): the half goes up, where round() gives 16346.
+    assert result.res_code == 16347
     assert result.ovr and result.dout == DOUT_MAX
 
 
@@ -90,6 +91,38 @@ def test_order_of_decisions_matters():
 def test_missing_or_garbled_bitstream_fails(bad):
     with pytest.raises(DecodeError):
         decode(bad)
+
+
+def test_negative_half_rounds_up():
+    # S1 = -122, S2 = -7378: 2 (S2 + w S1) = -15335.5 exactly, read as -15335 (towards +infinity),
+    # not -15336 (half to even or away from zero).
+    bits = [0, 1, 1, 1] + [0] * (N - 4)
+    result = decode(bits)
+    assert (result.s1, result.s2) == (-122, -7378)
+    assert result.res_code == -15335
+
+
+def test_res_code_is_the_stated_integer_rule():
+    for _, _, bits in ideal_cases():
+        s1, s2 = sums(bits)
+        assert decode(bits).res_code == (8 * s2 + 19 * s1 + 2) // 4
+
+
+def test_dout_rule_known_codes():
+    # 10235 / 2^16 = 2047 / (16384 x 0.8): code 8192 (half the DAC level, 62.5% FS) reads 1279.375.
+    assert dout_of_code(8192) == (1279, False)
+    assert dout_of_code(-8192) == (-1279, False)
+    assert dout_of_code(3) == (0, False) and dout_of_code(4) == (1, False)
+    assert dout_of_code(-3) == (0, False) and dout_of_code(-4) == (-1, False)
+    # The clamp: 13110 reads 2047.44; 13111 reads 2047.59, so 2048 before the clamp, and OVR.
+    assert dout_of_code(13110) == (DOUT_MAX, False) and dout_of_code(13111) == (DOUT_MAX, True)
+    assert dout_of_code(-13110) == (-DOUT_MAX, False) and dout_of_code(-13111) == (-DOUT_MAX, True)
+
+
+@pytest.mark.parametrize("bad", [None, 1.5, "12", True])
+def test_garbled_code_fails(bad):
+    with pytest.raises(DecodeError):
+        dout_of_code(bad)
 
 
 def test_res_code_fits_16_bits_and_scales():

@@ -3,7 +3,7 @@
 import pytest
 
 from tutsig import trim
-from tutsig.decim import DOUT_MAX, U_FS
+from tutsig.decim import DOUT_MAX, U_FS, dout_of_code
 
 
 def converter(offset, gain, bow, step=0.0):
@@ -82,3 +82,50 @@ def test_missing_point_fails():
         trim.procedure(trim.Point((), ()), plus, minus)
     with pytest.raises(trim.TrimError):
         trim.procedure(zero, trim.Point((0.75, 0.76), (0.6,)), minus)
+
+
+def test_trimmed_dout_known_answer():
+    # Code 8192 reads 1279.375 LSB; less 10 LSB (160 sixteenths) and times 1 + 1638/16384:
+    # 1269.375 x 1.0999756 = 1396.28.
+    assert trim.trimmed_dout(8192, 160, 1638) == (1396, False)
+    assert trim.trimmed_dout(-8192, -160, 1638) == (-1396, False)
+    # Each word's sign: a positive offset lowers the reading, a positive gain word enlarges it.
+    assert trim.trimmed_dout(8192, 160, 0) == (1269, False)
+    assert trim.trimmed_dout(8192, -160, 0) == (1289, False)
+    assert trim.trimmed_dout(8192, 0, -1638) == (1151, False)
+
+
+def test_trimmed_dout_with_zero_words_is_the_untrimmed_rule():
+    for code in list(range(-13200, 13201, 37)) + [-13111, -13110, 13110, 13111, -(1 << 15), (1 << 15) - 1]:
+        assert trim.trimmed_dout(code, 0, 0) == dout_of_code(code)
+
+
+def test_trimmed_dout_halves_go_up():
+    # Code 4096 less 3/16 LSB is 639.5 LSB exactly: read as 640, and -639.5 as -639.
+    assert trim.trimmed_dout(4096, 3, 0) == (640, False)
+    assert trim.trimmed_dout(-4096, -3, 0) == (-639, False)
+
+
+def test_trimmed_dout_follows_the_float_trim():
+    for code, offset, gain in ((5000, 1234, -2000), (-9000, -6550, 3277), (12000, 6550, -3277), (-300, 17, 5)):
+        wide = trim.Trim(offset, gain).apply(code * 2047 / (16384 * 0.8))
+        assert trim.trimmed_dout(code, offset, gain)[0] == pytest.approx(wide, abs=0.5)
+
+
+def test_trimmed_dout_clamps_with_ovr():
+    # 13000 reads 2030.2; a -10% offset lifts it over full scale, a +10% gain too.
+    assert trim.trimmed_dout(13000, 0, 0) == (2030, False)
+    assert trim.trimmed_dout(13000, -3275, 0) == (DOUT_MAX, True)
+    assert trim.trimmed_dout(-13000, 0, 1638) == (-DOUT_MAX, True)
+    assert trim.trimmed_dout(-13000, 3275, 0) == (-DOUT_MAX, True)
+
+
+@pytest.mark.parametrize("code, offset, gain", [(None, 0, 0), (1.5, 0, 0), (1 << 15, 0, 0), (0, 6551, 0), (0, -6551, 0),
+                                                (0, 0, 3278), (0, 0, -3278), (0, "1", 0), (0, 0, None), (True, 0, 0)])
+def test_trimmed_dout_bad_input_fails(code, offset, gain):
+    with pytest.raises(trim.TrimError):
+        trim.trimmed_dout(code, offset, gain)
+
+
+def test_word_limits():
+    assert (trim.OFFSET_LIMIT, trim.GAIN_LIMIT) == (6550, 3277)

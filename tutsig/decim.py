@@ -21,11 +21,20 @@ tau after the frame's first edge, so it enters the sums like any other decision.
 Full scale (DR-10): FS(G) = 400 (8-G)/8 mV, so FS is 400 mV at G = 0 and 50 mV at G = 7. The input path
 R1 = (8-G) R makes full scale 2.5 uA at every G, 80% of the DAC current: u = +-0.8 at +-FS. DOUT is two's
 complement with +-FS = +-2047, clamped there, with OVR set when the result lies beyond full scale.
-RES_CODE is the 16-bit full-precision result, 2 (S2 + w S1) rounded: one code is 1/16384 of the DAC
-level.
+RES_CODE is the 16-bit full-precision result: one code is 1/16384 of the DAC level.
+
+Rounding. Both roundings take a half up (towards +infinity), in exact integers, and the RTL decimator
+computes the same integers. With m = 8 S2 + 19 S1,
+
+    RES_CODE = floor((m + 2) / 4)
+    DOUT = floor((RES_CODE x 10235 + 2^15) / 2^16),  10235 / 2^16 = 2047 / (16384 x 0.8) exactly,
+
+then clamped to +-2047, with OVR set when the unclamped value lies beyond. The trimmed DOUT
+(tutsig.trim.trimmed_dout) reduces to this rule with both trim words at zero.
 """
 
 import dataclasses
+import math
 from fractions import Fraction
 
 N = 128
@@ -34,6 +43,9 @@ W = Fraction(19, 8)
 U_FS = 0.8
 PRESET = 0  # the quantizer's preset decision, Q = 0 (y = -1)
 DOUT_MAX = 2047
+CODE_BITS = 16
+DOUT_SCALE = 10235  # DOUT per RES code, in 2^-16
+DOUT_SHIFT = 16
 
 
 class DecodeError(ValueError):
@@ -61,7 +73,7 @@ class Conversion:
     s1: int
     s2: int
     res: float  # (S2 + w S1)/K, in units of the DAC level (u)
-    res_code: int  # 16-bit two's complement, 2 (S2 + w S1) rounded
+    res_code: int  # 16-bit two's complement, 2 (S2 + w S1) rounded half up
     dout: int  # 12-bit two's complement, +-FS = +-2047, clamped
     ovr: bool  # beyond full scale
 
@@ -97,10 +109,25 @@ def decode(bits, preset=PRESET):
     """Decode one frame: a sequence of N decisions Q in {0, 1}, the first being the preset."""
     s1, s2 = sums(bits, N, preset)
     exact = s2 + W * s1
-    res = float(exact / K)
-    code = round(2 * exact)
-    if not -(1 << 15) <= code < (1 << 15):
-        raise DecodeError(f"RES code {code} does not fit 16 bits")
-    wide = round(res / U_FS * DOUT_MAX)
-    dout = max(-DOUT_MAX, min(DOUT_MAX, wide))
-    return Conversion(s1, s2, res, code, dout, abs(wide) > DOUT_MAX)
+    code = round_half_up(2 * exact)
+    if not -(1 << (CODE_BITS - 1)) <= code < (1 << (CODE_BITS - 1)):
+        raise DecodeError(f"RES code {code} does not fit {CODE_BITS} bits")
+    dout, ovr = dout_of_code(code)
+    return Conversion(s1, s2, float(exact / K), code, dout, ovr)
+
+
+def round_half_up(value):
+    """The nearest integer to an exact rational, a half going up (towards +infinity)."""
+    return math.floor(Fraction(value) + Fraction(1, 2))
+
+
+def clamp(wide):
+    """DOUT clamped to +-2047, and OVR: whether the unclamped value lies beyond."""
+    return max(-DOUT_MAX, min(DOUT_MAX, wide)), abs(wide) > DOUT_MAX
+
+
+def dout_of_code(code):
+    """Untrimmed DOUT and OVR of a RES code."""
+    if isinstance(code, bool) or not isinstance(code, int):
+        raise DecodeError(f"a RES code is an integer, not {code!r}")
+    return clamp(round_half_up(Fraction(code * DOUT_SCALE, 1 << DOUT_SHIFT)))

@@ -11,17 +11,20 @@ VCM (the converter's zero is VCM itself).
 Words (in LSB = FS/2047, the DOUT step):
 - offset word: the zero's reading in 1/16 LSB, within +-20% FS;
 - gain word: (gain correction - 1) in units of 2^-14, within +-20%.
-The trimmed result of a reading r (in LSB) is (r - offset) * gain.
+The trimmed result of a reading r (in LSB) is (r - offset) * gain. The logic applies it to the RES code
+in exact integers and rounds a half up, like the untrimmed DOUT (trimmed_dout).
 """
 
 import dataclasses
 import statistics
 
-from .decim import DOUT_MAX, U_FS, DecodeError
+from .decim import CODE_BITS, DOUT_MAX, DOUT_SCALE, DOUT_SHIFT, U_FS, DecodeError, clamp
 
 OFFSET_STEPS = 16  # offset word resolution: 1/16 LSB
 GAIN_BITS = 14  # gain word resolution: 2^-14
 TRIM_RANGE = 0.20  # each word covers +-20% of full scale
+OFFSET_LIMIT = round(TRIM_RANGE * DOUT_MAX * OFFSET_STEPS)  # 6550
+GAIN_LIMIT = round(TRIM_RANGE * 2 ** GAIN_BITS)  # 3277
 
 
 class TrimError(ValueError):
@@ -79,16 +82,30 @@ def compute(zero, plus):
     """Offset and gain words from the zero point (test mode) and the +75% FS point."""
     z = zero.reading_lsb()
     offset_word = round(z * OFFSET_STEPS)
-    if abs(offset_word) > TRIM_RANGE * DOUT_MAX * OFFSET_STEPS:
+    if abs(offset_word) > OFFSET_LIMIT:
         raise TrimError(f"offset of {z:.1f} LSB is beyond the trim's +-20% of full scale")
     span = plus.reading_lsb() - offset_word / OFFSET_STEPS
     if span <= 0:
         raise TrimError("the +75% point does not read above the zero: no gain can be trimmed")
     correction = plus.nominal() * DOUT_MAX / span
     gain_word = round((correction - 1) * 2 ** GAIN_BITS)
-    if abs(gain_word) > TRIM_RANGE * 2 ** GAIN_BITS:
+    if abs(gain_word) > GAIN_LIMIT:
         raise TrimError(f"gain correction {correction:.4f} is beyond the trim's +-20%")
     return Trim(offset_word, gain_word)
+
+
+def trimmed_dout(code, offset_word, gain_word):
+    """DOUT and OVR of a RES code trimmed by a range's two words, as the logic computes them:
+    floor(((code x 10235 - offset x 4096) (16384 + gain) + 2^29) / 2^30), clamped to +-2047."""
+    top = 1 << (CODE_BITS - 1)
+    for name, value, low, high in (("RES code", code, -top, top - 1), ("offset word", offset_word, -OFFSET_LIMIT, OFFSET_LIMIT),
+                                   ("gain word", gain_word, -GAIN_LIMIT, GAIN_LIMIT)):
+        if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
+            raise TrimError(f"{name} {value!r} is not an integer within {low}..{high}")
+    offset = offset_word * (1 << DOUT_SHIFT) // OFFSET_STEPS  # in 2^-16 LSB, exactly
+    total = DOUT_SHIFT + GAIN_BITS
+    product = (code * DOUT_SCALE - offset) * ((1 << GAIN_BITS) + gain_word)
+    return clamp((product + (1 << (total - 1))) >> total)
 
 
 def third_point_error_pct(trim, minus):
@@ -111,4 +128,5 @@ def procedure(zero, plus, minus):
     return trim, third_point_error_pct(trim, minus)
 
 
-__all__ = ["DecodeError", "Point", "Trim", "TrimError", "bow_pct", "compute", "lsb", "procedure", "third_point_error_pct"]
+__all__ = ["DecodeError", "Point", "Trim", "TrimError", "bow_pct", "compute", "lsb", "procedure", "third_point_error_pct",
+           "trimmed_dout"]
