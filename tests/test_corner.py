@@ -1,6 +1,8 @@
 """The loop-constant measurement: its deck from a run deck, and its analysis of records with known
 answers, garbled or short."""
 
+import math
+
 import pytest
 
 from tutsig import corner
@@ -58,28 +60,31 @@ def test_deck_of_a_broken_run_fails(broken):
 
 
 def record(path, rise=11.0e-9, fall=11.5e-9, width=4e-9, high=3.1e-6, low=-3.2e-6, r3=60e3, c1=4e-12, c2=4.2e-12,
-           alternate=True, step=0.1e-9):
+           runs=True, step=0.1e-9, tail=0.0, tail_time=15e-9):
     """A constants record with known answers: each DAC step is a linear ramp of `width` centred `rise`
-    or `fall` after its CLK edge (its charge-equivalent step time)."""
+    or `fall` after its CLK edge, then approaches its level with a tail of `tail` of the step that
+    decays in `tail_time` (so the charge-equivalent step time is later by tail x tail_time)."""
     count = int(round(corner.STOP / step)) + 1
-    edges = [corner.FIRST_EDGE + k * corner.PERIOD for k in range(22)]
+    edges = [corner.FIRST_EDGE + k * corner.PERIOD for k in range(24)]
     slope = corner.RAMP[2] / (corner.RAMP[1] - corner.RAMP[0])
 
-    def level(y):
-        return low if y > 0 else high
+    def decision(k):
+        # from edge 6: runs of two like decisions, or +1 throughout
+        return (1 if (k - 6) // 2 % 2 == 0 else -1) if runs else 1
 
     def dac(t, swing_high, swing_low):
-        # decisions y_k from edge 6: +1 at even k (alternating) or +1 throughout
         value = swing_high
-        for k in range(6, 22):
-            y = (1 if k % 2 == 0 else -1) if alternate else 1
-            before = value
-            after = swing_low if y > 0 else swing_high
-            centre = edges[k] + (rise if after < before else fall)
-            if t <= centre - width / 2:
-                break
-            share = min(1.0, (t - centre + width / 2) / width)
-            value = before + share * (after - before)
+        previous = swing_high
+        for k in range(6, 24):
+            after = swing_low if decision(k) > 0 else swing_high
+            if after == previous:
+                continue
+            centre = edges[k] + (rise if after < previous else fall)
+            if t > centre - width / 2:
+                share = min(1.0, (t - centre + width / 2) / width)
+                lag = tail * math.exp(-(t - centre) / tail_time) if t > centre else 0.0
+                value += (share - lag) * (after - previous)
+            previous = after
         return value
 
     def clock(t):
@@ -100,6 +105,7 @@ def test_known_constants(tmp_path):
     measured = corner.analyse(record(tmp_path / "c.txt"), VDD, SPAN)
     print("\n".join(measured.lines()))
     assert measured.r2 == pytest.approx(SPAN / 6.3e-6, rel=1e-4)
+    assert (measured.r2_p, measured.r2_n) == (pytest.approx(0.5 / 3.1e-6, rel=1e-4), pytest.approx(0.5 / 3.2e-6, rel=1e-4))
     assert measured.r4 == pytest.approx(SPAN / 5e-6, rel=1e-4)
     assert measured.r3 == pytest.approx(60e3, rel=1e-6)
     assert (measured.c1, measured.c2) == (pytest.approx(4e-12, rel=1e-4), pytest.approx(4.2e-12, rel=1e-4))
@@ -117,9 +123,18 @@ def test_rise_and_fall_both_count(tmp_path):
     assert swapped.skew1 == pytest.approx(0.5e-9, abs=0.02e-9)
 
 
-def test_decisions_that_do_not_alternate_fail(tmp_path):
+def test_settling_tail_counts_in_the_step_time_not_the_level(tmp_path):
+    # A tail of 1% of the step decaying in 15 ns carries 0.15 ns of step charge; the levels are the
+    # settled ones.
+    measured = corner.analyse(record(tmp_path / "c.txt", tail=0.01), VDD, SPAN)
+    assert measured.tau1 == pytest.approx(11.25e-9 + 0.15e-9, abs=0.02e-9)
+    assert measured.r2 == pytest.approx(SPAN / 6.3e-6, rel=1e-4)
+    assert measured.skew1 == pytest.approx(-0.5e-9, abs=0.02e-9)
+
+
+def test_decisions_that_do_not_come_in_runs_fail(tmp_path):
     with pytest.raises(corner.ConstantsError):
-        corner.analyse(record(tmp_path / "c.txt", alternate=False), VDD, SPAN)
+        corner.analyse(record(tmp_path / "c.txt", runs=False), VDD, SPAN)
 
 
 def test_missing_or_garbled_records_fail(tmp_path):

@@ -8,15 +8,16 @@ extracted afe_core included), and is run with `ngspice -b` on one thread. Its fi
 the top level's own lines, by instance name:
 
 - DAC1 and DAC2 as in the converter: xafe (afe_core and its switches), xq (the quantizer, clocked as
-  in the converter, its input stepped so that the decision alternates every clock), xmdn, xmdp and
+  in the converter, its input stepped so that the decisions come in runs of two), xmdn, xmdp and
   xr4* (DAC2), and xw (the wire loads). VG and R4's far end X are held at VCM by sources whose
   currents are recorded.
 - xr3* between fixed levels (R3), xc1 and xc2 under a voltage ramp (C1, C2).
 
-From the record: the DAC levels give R2' = (VREFP - VREFN)/(I(-1) - I(+1)), with the switches in
-series, and likewise R4'. tau is the DAC current's charge-equivalent step time after each CLK edge:
-the time at which an ideal step of the same levels would carry the same charge, averaged over rising
-and falling steps. This is the delay that the loop identity holds, and it takes in the switches'
+From the record: the DAC levels, read in the second clock of each run where they have settled, give
+R2' = (VREFP - VREFN)/(I(-1) - I(+1)) with the switches in series, each state's own resistance, and
+likewise R4'. tau is the DAC current's charge-equivalent step time after each CLK edge: the time at
+which an ideal step to the settled level would carry the same charge, averaged over rising and
+falling steps. This is the delay that the loop identity holds, and it takes in the switches'
 thresholds and R2's own capacitance, which a gate edge alone does not.
 """
 
@@ -32,8 +33,8 @@ from .residue import Constants, ResidueError
 
 PERIOD = 100e-9
 FIRST_EDGE = 10.5e-9  # CLK crosses VDD/2 at 10.5 ns + k T
-ALTERNATING = range(9, 16)  # edges whose decisions alternate (6 onwards in the stimulus), less a margin
-STOP = 1.61e-6
+RUNS = range(8, 18)  # edges of whole runs of two like decisions (from edge 6 in the stimulus), less a margin
+STOP = 1.81e-6
 RAMP = (0.2e-6, 1.2e-6, 0.5)  # the capacitor ramp: start, end, volts
 RAMP_WINDOW = (0.4e-6, 1.0e-6)
 R3_STEP = 0.25  # V across the R3 copy
@@ -107,7 +108,10 @@ def copy_lines(top, names, prefix):
 
 
 def deck(run_text):
-    header, subcircuits, top = split_run(run_text)
+    return deck_of(*split_run(run_text))
+
+
+def deck_of(header, subcircuits, top):
     fixture = copy_lines(top, ["xafe", "xq", "xmdn", "xmdp", "xr4*", "xw"], "k")
     rising = " ".join(f"{t}n {v}" for t, v in ((0, "{vcm}"), (RAMP[0] * 1e9, "{vcm}"), (RAMP[1] * 1e9, f"{{vcm+{RAMP[2]}}}")))
     lines = [
@@ -137,9 +141,9 @@ def deck(run_text):
         "Vrsti k_rsti 0 PWL(0 {vdd} 511n {vdd} 511.3n 0)",
         "Vpark k_park 0 PWL(0 {vdd} 411n {vdd} 411.3n 0)",
         "Vaz k_az 0 PWL(0 0 111n 0 111.3n {vdd} 411n {vdd} 411.3n 0)",
-        "* V2 through 60 k, 50 mV either side of its autozero level, alternating from edge 6",
+        "* V2 through 60 k, 50 mV either side of its autozero level, in runs of two clocks from edge 6",
         "Vin0 k_in0 0 PWL(0 {vcm} 570.5n {vcm} 571n {vcm-0.05})",
-        "Vin1 k_in1 k_in0 PULSE(0 0.1 570.5n 0.5n 0.5n 99.5n 200n)",
+        "Vin1 k_in1 k_in0 PULSE(0 0.1 570.5n 0.5n 0.5n 199.5n 400n)",
         "Rin k_in1 k_v2 60k",
         "",
         "* R3, C1 and C2",
@@ -215,23 +219,32 @@ def _edges(time, clock, level):
 
 
 def dac_step(time, current, edges, span):
-    """(R', tau, skew) of a DAC whose decision alternates at `edges`: the resistance that its two
-    levels imply for a reference span, its charge-equivalent step time after the edges, and that time
-    for steps down in current (to y = +1, which draws current out of the virtual ground) less that
-    for steps up."""
-    levels = [_mean(time, current, t + 40e-9, t + 90e-9) for t in edges]
+    """DacStep of a DAC whose decisions come in runs of two at `edges` (each run's first edge, then
+    its second, and so on).
+
+    A DAC's current settles over about a clock after each step (DAC1 to within 0.2% only after 100 ns),
+    so a pattern that steps every clock reads levels that a run of like decisions never holds. The
+    levels are read in each run's second clock, and each step's charge-equivalent time is taken
+    against the level that follows it, over two clocks."""
+    if len(edges) < 6 or len(edges) % 2:
+        raise ConstantsError("the DAC's record holds too few whole runs of two decisions")
+    starts, seconds = edges[0::2], edges[1::2]
+    levels = [_mean(time, current, t + 40e-9, t + 90e-9) for t in seconds]
     delays, signs = [], []
-    for k in range(1, len(edges)):
+    early = 10e-9
+    for k in range(1, len(starts)):
         before, after = levels[k - 1], levels[k]
         step = before - after
         if abs(step) < 1e-9:
-            raise ConstantsError(f"the DAC current does not step at the edge at {edges[k] * 1e9:.1f} ns")
-        early = 10e-9
-        charge = _integral(time, [value - after for value in current], edges[k] - early, edges[k] + 90e-9)
+            raise ConstantsError(f"the DAC current does not step at the edge at {starts[k] * 1e9:.1f} ns")
+        lag = _mean(time, current, starts[k] + 40e-9, starts[k] + 90e-9) - after
+        if abs(lag) > 0.05 * abs(step):
+            raise ConstantsError(f"the DAC's run at {starts[k] * 1e9:.1f} ns holds no like decisions")
+        charge = _integral(time, [value - after for value in current], starts[k] - early, starts[k] + 190e-9)
         delays.append(charge / step - early)
         signs.append(step > 0)
     if any(a == b for a, b in zip(signs, signs[1:])):
-        raise ConstantsError("the DAC's decisions do not alternate every clock")
+        raise ConstantsError("the DAC's runs of decisions do not alternate")
     high = statistics.fmean(level for level, up in zip(levels[1:], signs) if not up)
     low = statistics.fmean(level for level, up in zip(levels[1:], signs) if up)
     rises = [d for d, up in zip(delays, signs) if up]
@@ -239,7 +252,16 @@ def dac_step(time, current, edges, span):
     tau = (statistics.fmean(rises) + statistics.fmean(falls)) / 2
     if not 0 < tau < PERIOD / 2:
         raise ConstantsError(f"a DAC step time of {tau * 1e9:.2f} ns is outside the first half clock")
-    return span / abs(high - low), tau, statistics.fmean(rises) - statistics.fmean(falls)
+    return DacStep(span / abs(high - low), high, low, tau, statistics.fmean(rises) - statistics.fmean(falls))
+
+
+@dataclasses.dataclass(frozen=True)
+class DacStep:
+    resistance: float  # the reference span over the two settled levels' difference, ohm
+    high: float  # settled current levels, A
+    low: float
+    tau: float  # charge-equivalent step time after the edge, s
+    down_less_up: float  # that time for steps down in current less that for steps up, s
 
 
 @dataclasses.dataclass(frozen=True)
@@ -252,35 +274,49 @@ class Measured:
     tau1: float  # DAC1 step time, s
     tau2: float
     skew1: float  # DAC1 step time to y = +1 less that to y = -1, s
+    skew2: float  # the same for DAC2
+    r2_p: float = math.nan  # DAC1 to VREFP (y = -1), settled, ohm
+    r2_n: float = math.nan  # DAC1 to VREFN (y = +1)
+    r4_p: float = math.nan  # DAC2 to VREFP (y = +1)
+    r4_n: float = math.nan  # DAC2 to VREFN (y = -1)
 
     def constants(self):
         return Constants(r2c1=self.r2 * self.c1, r3c2=self.r3 * self.c2, r3_r4=self.r3 / self.r4, tau=self.tau1, period=PERIOD)
 
     def lines(self):
         c = self.constants()
-        return [f"constants: R2 {self.r2 / 1e3:.3f} k (with its switches), C1 {self.c1 * 1e12:.4f} p, R3 {self.r3 / 1e3:.3f} k, "
-                f"R4 {self.r4 / 1e3:.3f} k (with its switches), C2 {self.c2 * 1e12:.4f} p",
+        return [f"constants: R2 {self.r2 / 1e3:.3f} k (with its switches; {self.r2_p / 1e3:.3f} k to VREFP, "
+                f"{self.r2_n / 1e3:.3f} k to VREFN), C1 {self.c1 * 1e12:.4f} p, R3 {self.r3 / 1e3:.3f} k",
+                f"constants: R4 {self.r4 / 1e3:.3f} k (with its switches; {self.r4_p / 1e3:.3f} k to VREFP, "
+                f"{self.r4_n / 1e3:.3f} k to VREFN), C2 {self.c2 * 1e12:.4f} p",
                 f"constants: R2 C1 {c.r2c1 * 1e9:.2f} ns, R3 C2 {c.r3c2 * 1e9:.2f} ns, R3/R4 {c.r3_r4:.5f}, "
                 f"tau {self.tau1 * 1e9:.3f} ns (DAC2 {self.tau2 * 1e9:.3f} ns; DAC1's y = +1 state {-self.skew1 * 1e12:+.1f} ps "
                 f"longer than ideal a transition pair)",
                 f"constants: a2/(b1 c2) {c.a:.5f}, tau/T {c.tau_t:.5f}, w {c.w:.5f} (decimator 2.375)"]
 
 
-def analyse(record, vdd, span):
+def analyse(record, vdd, span, halves=None):
+    """Measured of a constants record; `halves` are VREFP - VCM and VCM - VREFN (span/2 each if not
+    given), for the DACs' resistances to each reference."""
+    upper, lower = halves if halves is not None else (span / 2, span / 2)
     columns = _read(record)
     time = columns["time"]
     edges = _edges(time, columns["v(k_clk)"], vdd / 2)
     expected = [FIRST_EDGE + k * PERIOD for k in range(len(edges))]
-    if len(edges) < max(ALTERNATING) + 1 or any(abs(t - e) > 2e-9 for t, e in zip(edges, expected)):
+    if len(edges) < max(RUNS) + 1 or any(abs(t - e) > 2e-9 for t, e in zip(edges, expected)):
         raise ConstantsError("the clock's edges are not where the stimulus puts them")
-    window = [edges[k] for k in ALTERNATING]
-    r2, tau1, skew1 = dac_step(time, columns["i(vvg)"], window, span)
-    r4, tau2, _ = dac_step(time, columns["i(vx)"], window, span)
+    window = [edges[k] for k in RUNS]
+    dac1 = dac_step(time, columns["i(vvg)"], window, span)
+    # DAC2's current into X rises at y = +1, where DAC1's falls, so its skew changes sign
+    dac2 = dac_step(time, columns["i(vx)"], window, span)
     r3 = R3_STEP / abs(_mean(time, columns["i(vr3o)"], 0.1e-6, STOP - 0.1e-6))
     slope = RAMP[2] / (RAMP[1] - RAMP[0])
     c1 = abs(_mean(time, columns["i(vc1b)"], *RAMP_WINDOW)) / slope
     c2 = abs(_mean(time, columns["i(vc2b)"], *RAMP_WINDOW)) / slope
-    return Measured(r2, r4, r3, c1, c2, tau1, tau2, skew1)
+    # Current into VG is positive from VREFP (y = -1); into X, from VREFP (y = +1)
+    return Measured(dac1.resistance, dac2.resistance, r3, c1, c2, dac1.tau, dac2.tau, dac1.down_less_up,
+                    -dac2.down_less_up, upper / abs(dac1.high), lower / abs(dac1.low), upper / abs(dac2.high),
+                    lower / abs(dac2.low))
 
 
 def _parameter(header, name):
@@ -304,10 +340,15 @@ def measure(folder):
     run = folder / "run.sp"
     if not run.is_file():
         raise ConstantsError(f"no run deck {run}")
-    text = run.read_text()
-    header, _, _ = split_run(text)
+    return measure_parts(folder, *split_run(run.read_text()))
+
+
+def measure_parts(folder, header, subcircuits, top):
+    """The Measured constants of a netlist given as a run deck's parts; runs ngspice in `folder`."""
+    folder = Path(folder)
     vdd, span = _parameter(header, "vdd"), _parameter(header, "vrefp") - _parameter(header, "vrefn")
-    (folder / "constants.sp").write_text(deck(text))
+    halves = (_parameter(header, "vrefp") - _parameter(header, "vcm"), _parameter(header, "vcm") - _parameter(header, "vrefn"))
+    (folder / "constants.sp").write_text(deck_of(header, subcircuits, top))
     (folder / "constants.txt").unlink(missing_ok=True)
     with open(folder / "constants.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "constants.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -316,7 +357,7 @@ def measure(folder):
     errors = [line for line in (folder / "constants.log").read_text().splitlines() if line.lower().startswith("error")]
     if errors:
         raise ConstantsError(f"ngspice reported errors on constants.sp: {errors[0]}")
-    return analyse(folder / "constants.txt", vdd, span)
+    return analyse(folder / "constants.txt", vdd, span, halves)
 
 
 def main(argv):
