@@ -47,3 +47,23 @@ def test_unfinished_run_fails(tmp_path):
         timing.collect(tmp_path)
     with pytest.raises(SystemExit):
         timing.collect(tmp_path / "none")
+
+
+def test_post_and_command_runs_count(tmp_path):
+    print("a run with a post script, and a command bench")
+    _run(tmp_path, "tutsig", "ramp", "tt", MODULATOR.format(stop="13.2u"), 100)
+    post = tmp_path / "tutsig/spec/ramp/tt/post.log"
+    post.write_text("agree_pct = 0.02\n")
+    os.utime(post, (1160, 1160))
+    folder = tmp_path / "tutsig/spec/model/ss"
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("python3 -m tutsig.model_bench\n")
+    (folder / "command.log").write_text("sndr_db = 77\n")
+    os.utime(folder / "command.log.cmd", (2000, 2000))
+    os.utime(folder / "command.log", (2180, 2180))
+    totals = timing.collect(tmp_path)
+    assert totals[("tutsig", "ramp")][2] == 160
+    assert totals[("tutsig", "model")][:3] == [1, 0.0, 180]
+    (folder / "command.log").unlink()
+    with pytest.raises(SystemExit):
+        timing.collect(tmp_path)

@@ -24,7 +24,7 @@ from pathlib import Path
 
 from . import corner
 from . import frames as framing
-from . import residue, trim
+from . import model, params, residue, trim
 from .decim import DOUT_MAX, N, U_FS, DecodeError, fs_v
 from .plans import CLOCKS, EARLY_LEAD, PLANS, first_frames
 
@@ -71,6 +71,30 @@ def ramp(frames, corrected=None):
         figures[f"error_g{g}_pct"] = max(abs(frame.error_pct()) for frame in points)
         figures[f"inl_g{g}_pct"] = _inl_pct(points)
     return figures
+
+
+def agreement(frames, corrected, folder, measured):
+    """The model against the transistors on the ramp's own five G=0 frames (DR-9, DR-12, DR-14).
+
+    The model takes its parameters from block simulations of this run's netlist at its corner, converts
+    the same inputs from power-up, and both sides are residue-corrected with the corner's constants."""
+    plan = PLANS["ramp"][:5]
+    used = frames[:5]
+    if [(frame.g, frame.test) for frame in used] != [(g, test) for g, test, _ in plan]:
+        raise DecodeError("ramp: the first five frames are not the plan's G=0 frames")
+    blocks = params.from_run(folder, measured)
+    print("\n".join(blocks.lines()))
+    modelled = model.frames(Path(folder, "model"), blocks.model_parameters(), plan)
+    constants = measured.constants()
+    corrected_gaps, raw_gaps = [], []
+    for frame, estimate, other in zip(used, corrected, modelled):
+        estimate_model = model.corrected(other, constants)
+        corrected_gaps.append((estimate - estimate_model) / U_FS * 100)
+        raw_gaps.append((frame.conversion().fraction_fs - other.conversion().fraction_fs) * 100)
+        print(f"agree G=0 in {frame.applied * 100:+8.3f} %FS: transistors {estimate / U_FS * 100:+9.4f}, "
+              f"model {estimate_model / U_FS * 100:+9.4f} %FS corrected (difference {corrected_gaps[-1]:+.4f}); "
+              f"raw difference {raw_gaps[-1]:+.4f}")
+    return {"agree_pct": max(map(abs, corrected_gaps)), "agree_raw_pct": max(map(abs, raw_gaps))}
 
 
 def offset(frames, corrected=None):
@@ -170,10 +194,10 @@ def power(frames, corrected=None):
 
 
 BENCHES = {"ramp": ramp, "offset": offset, "trim": trim_figures, "first_frames": first_frame_figures, "power": power}
-# Benches whose figures need the corrected values. The others print raw values only: each correction
-# runs the corner's constants deck, about a CPU-minute. The offset bench's read uses the nominal
-# constants instead (tutsig.plans.CLOCKS).
-CORRECTED = {"trim", "first_frames", "power"}
+# Benches whose figures need the corrected values (the ramp's for the model's agreement). The others
+# print raw values only: each correction runs the corner's constants deck, about a CPU-minute. The
+# offset bench's read uses the nominal constants instead (tutsig.plans.CLOCKS).
+CORRECTED = {"trim", "first_frames", "power", "ramp"}
 NOMINAL_CONSTANTS = {"offset"}
 
 
@@ -203,6 +227,8 @@ def main(argv):
         for k, frame in enumerate(found):
             print(_line(frame, None if corrected is None else corrected[k]))
         figures = BENCHES[argv[0]](found, corrected)
+        if argv[0] == "ramp":
+            figures.update(agreement(found, corrected, record.parent, measured))
     except (DecodeError, trim.TrimError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

@@ -2,11 +2,12 @@
 
     python3 -m tutsig.timing [build/signoff]
 
-Each simulation run leaves its deck (run.sp, written when the run starts) and its log (run.log,
-written to the end) in a folder build/signoff/CONFIG/spec/BENCH/CORNER[_sample_N]/; one run is one
-ngspice process on one thread, so log time less deck time is its CPU time. A run of the whole
-modulator (a deck that instantiates the tutsig top level) counts its transient in frame-equivalents
-of 13.2 us. Prints a Markdown table.
+Each simulation run leaves its deck (run.sp, written when the run starts), its log (run.log, written
+to the end) and its post script's log (post.log, if it has one) in a folder
+build/signoff/CONFIG/spec/BENCH/CORNER[_sample_N]/; a command bench leaves command.log.cmd when it
+starts and command.log when it ends. One run is one process on one thread, so the last log's time
+less the first file's is its CPU time. A run of the whole modulator (a deck that instantiates the
+tutsig top level) counts its transient in frame-equivalents of 13.2 us. Prints a Markdown table.
 """
 
 import re
@@ -34,17 +35,32 @@ def frames(deck_text):
     return float(value.group(1)) * _SCALE[value.group(2)] / T_FRAME
 
 
+def _span(folder):
+    """(seconds, deck text or '') of one run folder."""
+    deck, command = folder / "run.sp", folder / "command.log.cmd"
+    if deck.is_file():
+        ends = [path for path in (folder / "run.log", folder / "post.log") if path.is_file()]
+        if not (folder / "run.log").is_file():
+            raise SystemExit(f"{folder}: no run.log, the run did not finish")
+        start, text = deck.stat().st_mtime, deck.read_text()
+    else:
+        ends = [folder / "command.log"] if (folder / "command.log").is_file() else []
+        if not ends:
+            raise SystemExit(f"{folder}: no command.log, the command did not finish")
+        start, text = command.stat().st_mtime, ""
+    return max(0.0, max(path.stat().st_mtime for path in ends) - start), text
+
+
 def collect(root):
     """{(configuration, bench): [runs, frame-equivalents, CPU seconds, longest run's seconds]}"""
     totals = defaultdict(lambda: [0, 0.0, 0.0, 0.0])
-    for deck in Path(root).glob("*/spec/*/*/run.sp"):
-        log = deck.with_name("run.log")
-        if not log.is_file():
-            raise SystemExit(f"{deck.parent}: no run.log, the run did not finish")
-        seconds = max(0.0, log.stat().st_mtime - deck.stat().st_mtime)
-        entry = totals[(deck.parts[-5], deck.parts[-3])]
+    folders = {path.parent for pattern in ("*/spec/*/*/run.sp", "*/spec/*/*/command.log.cmd")
+               for path in Path(root).glob(pattern)}
+    for folder in sorted(folders):
+        seconds, text = _span(folder)
+        entry = totals[(folder.parts[-4], folder.parts[-2])]
         entry[0] += 1
-        entry[1] += frames(deck.read_text())
+        entry[1] += frames(text) if text else 0.0
         entry[2] += seconds
         entry[3] = max(entry[3], seconds)
     if not totals:
