@@ -58,7 +58,7 @@ module tutsig_model #(
     input  logic       clk,
     input  logic       rsti,
     input  logic       az,
-    input  logic       clr,
+    input  logic       clr,  // amp2 clears C2 at the first reset clock: the autozero covers it here
     input  logic       park,
     input  logic       tsel,
     input  logic [7:0] gsel,

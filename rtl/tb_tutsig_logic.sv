@@ -393,7 +393,9 @@ module tb_tutsig_logic;
       end
     end
     plan_done = 1'b1;
-    repeat (3) @(negedge clk);
+
+    // Wait out the last frame's multiplication
+    repeat (40) @(negedge clk);
     if (pending) fail($sformatf("no VALID for frame %0d", pending_frame));
 
     for (int range = 0; range < 8; range++)

@@ -43,16 +43,75 @@ module tutsig_decim (
   wire signed [17:0] rounded = weighted + 18'sd2;
   wire signed [15:0] code = 16'(rounded >>> 2);
 
-  // Trim and scale to DOUT
-  // 10235 / 2^16 is 2047 / (16384 x 0.8) exactly. The offset word is in 1/16 LSB and the gain word
-  // in 2^-14, so the product carries 2^-30 LSB and a half is added before the floor.
-  wire signed [30:0] reading = code * 15'sd10235 - (offset_word <<< 12);
-  wire signed [16:0] scale = 17'sd16384 + gain_word;
-  wire signed [47:0] product = reading * scale;
-  wire signed [47:0] product_rounded = product + 48'sd536870912;
-  wire signed [17:0] wide = 18'(product_rounded >>> 30);
+  // Trim and scale to DOUT, one reading bit a clock
+  // DOUT is floor(((code x 10235 - offset x 4096) (16384 + gain) + 2^29) / 2^30), where 10235 / 2^16
+  // is 2047 / (16384 x 0.8) exactly, the offset word is in 1/16 LSB and the gain word in 2^-14. The
+  // code and words are latched with frame_valid, so a trim write during the 30 steps reaches only the
+  // next frame. VALID follows frame_valid by 31 clocks (count 28 of the next frame).
+  localparam int STEPS = 30;  // bits of the reading, enough for any 16-bit code and offset word
 
-  // Clamp to full scale
+  logic               busy;
+  logic        [ 4:0] step;
+  logic signed [15:0] held_code;
+  logic signed [28:0] code_line;
+  logic signed [15:0] offset_line;
+  logic        [ 2:0] carry;
+  logic signed [16:0] scale;
+  logic signed [16:0] upper;
+  logic               half;
+
+  wire done = busy && step == 5'(STEPS);
+  wire sign_step = step == 5'(STEPS - 1);
+
+  // Form the reading's next bit
+  // 10235 = 2^13 + 2^11 - 2^2 - 1, so bit i of the reading sums code bits i - 13, i - 11, i - 2
+  // and i (taps 0, 2, 11 and 13 of the shifted line) less offset bit i - 12, with a carry of -3..1,
+  // summed modulo 16.
+  wire       offset_bit = step >= 5'd12 && offset_line[0];
+  wire [3:0] column = 4'(code_line[0]) + 4'(code_line[2]) - 4'(code_line[11]) - 4'(code_line[13])
+                      - 4'(offset_bit) + {carry[2], carry};
+  wire       reading_bit = column[0];
+
+  // Add the scale for each set bit
+  // The reading's bit 29 weighs -2^29, so the last step subtracts. Each step shifts the product
+  // right, so after the last one upper holds bits 46..30 and half bit 29.
+  wire signed [17:0] addend = !reading_bit ? 18'sd0 : sign_step ? -18'(scale) : 18'(scale);
+  wire signed [17:0] partial = upper + addend;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      busy        <= 1'b0;
+      step        <= '0;
+      held_code   <= '0;
+      code_line   <= '0;
+      offset_line <= '0;
+      carry       <= '0;
+      scale       <= '0;
+      upper       <= '0;
+      half        <= 1'b0;
+    end else if (frame_valid) begin
+      busy        <= 1'b1;
+      step        <= '0;
+      held_code   <= code;
+      code_line   <= {code, 13'd0};
+      offset_line <= offset_word;
+      carry       <= '0;
+      scale       <= 17'sd16384 + gain_word;
+      upper       <= '0;
+    end else if (busy && !done) begin
+      step      <= step + 5'd1;
+      code_line <= code_line >>> 1;
+      if (step >= 5'd12) offset_line <= offset_line >>> 1;
+      carry <= column[3:1];
+      upper <= partial[17:1];
+      half  <= partial[0];
+    end else begin
+      busy <= 1'b0;
+    end
+  end
+
+  // Round half up and clamp to full scale
+  wire signed [17:0] wide = upper + $signed({1'b0, half});
   wire over = wide > DOUT_LIMIT;
   wire under = wide < -DOUT_LIMIT;
   wire signed [11:0] clamped = over ? 12'sd2047 : under ? -12'sd2047 : 12'(wide);
@@ -65,9 +124,9 @@ module tutsig_decim (
       ovr   <= 1'b0;
       valid <= 1'b0;
     end else begin
-      valid <= frame_valid;
-      if (frame_valid) begin
-        res  <= code;
+      valid <= done;
+      if (done) begin
+        res  <= held_code;
         dout <= clamped;
         ovr  <= over || under;
       end

@@ -90,3 +90,16 @@ def test_bad_parameters_and_records_fail(tmp_path):
         model._frame_record("frame 0 g 0 test 0 vin 0.9 bits 01x")
     with pytest.raises(model.ModelError):
         model.tone(tmp_path, {}, 0, -3.0, 33, 1000)
+
+
+def test_dac_levels_unlike_give_their_offset(tmp_path):
+    _need_icarus()
+    # DAC1 weaker towards VREFP: the loop balances p I(+1) = (1 - p) I(-1), so a zero input reads
+    # (R2_N - R2_P)/(R2_N + R2_P) of the DAC level
+    readings = {}
+    for name, (r_p, r_n) in {"weak_p": (160.8e3, 159.2e3), "weak_n": (159.2e3, 160.8e3)}.items():
+        parameters = dict(loop(1.92, 0.045), R2_P=r_p, R2_N=r_n)
+        (frame,) = model.frames(tmp_path / name, parameters, [(0, False, 0.0)])
+        readings[name] = model.corrected(frame, model.constants(parameters))
+        assert readings[name] == pytest.approx((r_n - r_p) / (r_n + r_p), abs=2e-5)
+    assert readings["weak_p"] < 0 < readings["weak_n"]

@@ -84,7 +84,7 @@ module tb_decim_streams;
       end
       q = 1'b0;
     end
-    repeat (6) @(negedge clk);
+    repeat (40) @(negedge clk);
     $fclose(results_out);
     $finish;
   end
