@@ -83,8 +83,9 @@ a margin or bookkeeping fault.
        0.1% agreement row.
      - medium
      - Both sides compare residue-corrected estimates.
-     - The shared correction (tutsig/residue.py) and its tests; the agreement bench comes with the
-       model and stands in the pending list until then (model_agree).
+     - Row model_agree (ramp bench: its own five G=0 frames at every corner against the model on
+       the same inputs, both corrected with the corner's measured constants; the raw difference is
+       printed beside it as agree_raw_pct); the shared correction (tutsig/residue.py) and its tests.
    * - DR-10
      - FS = 400/(8-G) mV scales every % FS figure by 8 the wrong way.
      - high
@@ -113,10 +114,10 @@ a margin or bookkeeping fault.
    * - Case 4
      - Linearity was tested only to 75% FS, where the residue and the loop's limits are smaller.
      - medium
-     - INL points at -100, -50, 0, 50 and 100% FS; the residue bound tested to 0.865 of the DAC level.
-       The G=7 case with a 3-sigma OTA1 offset of each sign needs the model.
-     - Rows inl_g0, inl_g7 (ramp bench); tests/test_decim.py; the offset case stands in the pending
-       list (g7_offset_case).
+     - INL points at -100, -50, 0, 50 and 100% FS; the residue bound tested to 0.865 of the DAC level;
+       the G=7 trim with OTA1's offset moved by 3 sigma (3.6 mV) either way, on the model.
+     - Rows inl_g0, inl_g7 (ramp bench); tests/test_decim.py; row g7_offset (model bench, every
+       corner).
    * - DR-11
      - w rests on R2 C1 and R3 C2, which move by +25% and -22% at ss and ff: a model built from
        resistor ratios alone disagrees with the transistors by 0.65-0.71% FS.
@@ -124,8 +125,10 @@ a margin or bookkeeping fault.
      - The corner's loop constants are measured on the netlist under test in the same bench run
        (a short auxiliary deck of the converting benches' post-processing) and used by the
        correction, and later by the model.
-     - tests of the correction at a2/(b1 c2) = 1.50 and 2.40 (tests/test_residue.py,
-       tests/test_corner.py); the constants printed by the trim bench at every corner.
+     - Tests of the correction at a2/(b1 c2) = 1.50 and 2.40 (tests/test_residue.py,
+       tests/test_corner.py); the model reproduces the ideal loop bit for bit at 1.92, 1.50 and 2.40
+       (tests/test_model.py); the model bench and the ramp's agreement take the constants measured
+       at their own corner (rows model_agree, sndr, trim_model).
    * - DR-12
      - Corrected with nominal constants, up to 0.06% FS a point is left at ff; V1 and V2 sampled
        mid-clock miss up to 0.039% FS.
@@ -134,7 +137,9 @@ a margin or bookkeeping fault.
      - Ideal-loop cases at tau/T = 0.04 and 0.07, and a case that must fail with nominal constants
        (tests/test_residue.py). The offset bench reads its frame at edge 64 with the nominal
        constants, where the inputs are near zero and the error is about 1% of the offset (ideal-loop
-       cases read to edge 64, the same tests).
+       cases read to edge 64, the same tests). The constants deck reads each DAC's levels settled, in
+       runs of two decisions: DAC1's level a clock after a step is 0.2% above the settled one, which
+       cost the model's agreement 0.18% of reading (tests/test_corner.py, a record with a tail).
    * - DR-13
      - The test-mode zero can't be dithered and counts twice: about 0.11% FS of quantization plus
        twice a 0.05% bow is 0.21% against 0.2%.
@@ -160,7 +165,9 @@ a margin or bookkeeping fault.
      - low
      - The model's fault is a slip whose figure the model turns into a failed row (a DAC-driver slip
        of about 0.3 ns of charge asymmetry).
-     - Comes with the model; stands in the pending list (fault_circuit_model).
+     - Planted fault fault_circuit_model: DAC1's D1N driver with its pfet at the minimum width
+       (0.5-0.9 ns of asymmetry) fails trim_model on the model bench. The model showed that 0.3 ns
+       bows the curve by about 0.04% FS, not the 0.2% of the estimate, so the slip is larger.
    * - DR-16
      - Frames at VCM on the extracted core: the first G=7 frame after a change from G=0 read 0.096%
        FS (about 2 LSB) below the next at tt, and the trim takes its G=7 zero from such a frame

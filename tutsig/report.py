@@ -1,10 +1,10 @@
-"""Writes the README's table of results from signoff's own report of a whole run.
+"""Writes the table of results into the README and the datasheet, from signoff's report of a whole run.
 
     python3 -m tutsig.report [build/signoff/tutsig]      (`make results`)
 
 It reads report.json and spec/values.csv from the run's folder, and the rows (limits, units, corners)
-from signoff/tutsig.toml and the limits it includes, and replaces the part of README.md between the
-markers '<!-- results -->' and '<!-- /results -->'. Every row of the configuration gets a line: its
+from signoff/tutsig.toml and the limits it includes, and replaces the part of README.md and doc/datasheet.md
+between the markers '<!-- results -->' and '<!-- /results -->'. Every row of the configuration gets a line: its
 worst value and where, its limit, and whether the value comes from the schematic, an extracted layout
 or the model; a row with no value says why. The table names the run: signoff's verdict line, the date
 of report.json, and the commit that the run's tree was at.
@@ -74,6 +74,8 @@ def drawn_cells(config=ROOT / "signoff/tutsig.toml"):
 def _source(row, netlist, folder=None, drawn=None):
     if row["figure"].startswith(("model.", "agree.")):
         return "model"
+    if row["figure"] == "ramp.agree_pct":
+        return "model against the extracted core"
     source = {"schematic": "schematic", "configured": "schematic", "layout": "extracted layout"}.get(netlist, netlist)
     bench = row["figure"].split(".")[0]
     runs = sorted(Path(folder).glob(f"spec/{bench}/*/cells.spice")) if folder else []
@@ -107,13 +109,20 @@ def table(folder):
             reason = item.get("text", "not measured")
             lines.append(f"| {name} | {row.get('about', '')} | - | {_limit(row)} {row.get('unit', '')} | - | - | - | "
                          f"{status or 'stretch'}: {reason[:160]} |")
-    stamp = datetime.fromtimestamp((folder / "report.json").stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     # The commit of the tree that ran: the run folder lies inside that tree's build/ folder.
-    commit = subprocess.run(["git", "-C", str(folder), "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    head = (f"From `signoff run signoff/tutsig.toml` of {stamp}, on the tree of commit {commit or 'unknown'} "
+    stamp, commit = run_stamp(folder)
+    head = (f"From `signoff run signoff/tutsig.toml` of {stamp}, on the tree of commit {commit} "
             f"(verdict: SIGNOFF {report['verdict']}). Written by `python3 -m tutsig.report` from signoff's "
             "report.json and spec/values.csv; not edited by hand.")
     return "\n".join([head, "", *lines])
+
+
+def run_stamp(folder):
+    """The run's date (report.json's) and the commit of its tree."""
+    folder = Path(folder)
+    stamp = datetime.fromtimestamp((folder / "report.json").stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    commit = subprocess.run(["git", "-C", str(folder), "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    return stamp, commit or "unknown"
 
 
 def main(argv):
@@ -121,14 +130,16 @@ def main(argv):
     if not (folder / "report.json").is_file():
         print(f"Error: no report.json in {folder}: run `signoff run signoff/tutsig.toml` first", file=sys.stderr)
         return 1
-    readme = ROOT / "README.md"
-    text = readme.read_text()
-    if START not in text or END not in text:
-        print("Error: README.md has no results markers", file=sys.stderr)
-        return 1
-    before, rest = text.split(START, 1)
-    after = rest.split(END, 1)[1]
-    readme.write_text(f"{before}{START}\n{table(folder)}\n{END}{after}")
+    written = table(folder)
+    for document in (ROOT / "README.md", ROOT / "doc" / "datasheet.md"):
+        text = document.read_text()
+        if START not in text or END not in text:
+            print(f"Error: {document.name} has no results markers", file=sys.stderr)
+            return 1
+        before, rest = text.split(START, 1)
+        after = rest.split(END, 1)[1]
+        document.write_text(f"{before}{START}\n{written}\n{END}{after}")
+        print(f"report: results table written into {document.relative_to(ROOT)}")
     return 0
 
 

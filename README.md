@@ -27,7 +27,9 @@ is autozeroed on a capacitor, so its current follows IBIAS at every supply with 
  bias: IBIAS (10 uA sunk by the chip) -> OTA1, amp2, quantizer
  tutsig_ctrl (SystemVerilog, in ngspice by d_cosim): 132-clock frame, RSTI, AZ, CLR, PARK,
         one-hot GSEL[7:0], TSEL, VALID with the frame's G and TEST, BS in test mode
- decimator (Python now): RES = (S2 + w S1)/8192, w = 19/8; DOUT[11:0], OVR; tester trim per range
+ tutsig_decim, tutsig_trim (SystemVerilog, with tutsig_ctrl in tutsig_top, through OpenROAD):
+        RES = 2 (S2 + 19/8 S1) rounded half up; DOUT[11:0] trimmed per range, OVR
+ model/tutsig_model.sv: the real-number model, parameters from block simulations at the corner
 ```
 
 ## Results
@@ -36,10 +38,13 @@ Every row of the specification and of the project's own configuration, as signof
 worst value over the corners (and mismatch samples) and where it came from. The benches of
 `signoff/tutsig.toml` simulate the drawn afe_core from its extracted netlist (capacitance only, its
 parallel fingers merged by `make extracted`) and the other blocks from their SPICE netlists in `ip/`,
-with junction areas and estimated wire loads between blocks. The model is not built. Rows still open
-stand in `signoff/pending` with their reasons; `make test` prints that list. Only `SIGNOFF PASS` is
-signed off. In the run below every transistor row is met at every corner; the rows still open are
-those of the model and the logic, which are not built yet.
+with junction areas and estimated wire loads between blocks. The model's rows come from the
+real-number model (`model/tutsig_model.sv`), whose parameters block simulations of the same netlists
+measure at each corner, and the model is held to the transistors on the ramp's five G=0 frames
+(model_agree). The logic rows come from the self-checking Icarus bench and the OpenROAD flow. Rows
+still open stand in `signoff/pending` with their reasons; `make test` prints that list. Only
+`SIGNOFF PASS` is signed off. The datasheet (`doc/datasheet.md`) describes how to use the converter,
+with the same table and its plots.
 
 The tester takes each range's zero from the first frame after power-up or after a change of range,
 so the first frames are held to 1/4 LSB of the next like frame (rows dr17_power_up,
@@ -125,13 +130,14 @@ From `signoff run signoff/tutsig.toml` of 2026-12-23 04:54 UTC, on the tree of c
   transistors (with the extracted core), printing each input, code and error.
 - `make test` is the test command, which `.ci/run` calls: the Python tests, the control logic's own
   Icarus bench, the layout, `signoff run` whole on each configuration in `signoff/` (the drawn core's
-  `afe_core.toml`, then `tutsig.toml`), then the pending list. It fails when a test fails or signoff
-  says FAIL.
+  `afe_core.toml`, then `tutsig.toml`, whose benches include the model, the logic bench and the
+  OpenROAD flow), then the pending list. It fails when a test fails or signoff says FAIL.
 
 Other targets: `make layout` draws afe_core into `build/gds/afe_core.gds`, `make picture` renders it
 into `doc/afe_core.png`, `make decks` rewrites the converting benches from their frame plans
 (`tutsig/plans.py`), `make rtl` compiles the logic for d_cosim, `make results` rewrites the table above
-from the last whole run, and `make crossings` runs each block's shortest bench at the crossings of the
+and the datasheet's from the last whole run, `make plots` draws the datasheet's plots from it,
+`make logic` and `make flow` run the logic bench and the flow alone, and `make crossings` runs each block's shortest bench at the crossings of the
 specification's ranges (`corners/crossings.toml`, outside CI; its last results are in
 `doc/crossings.md`).
 
@@ -140,10 +146,13 @@ specification's ranges (`corners/crossings.toml`, outside CI; its last results a
 - `signoff`, the project's sign-off command (`signoff help`). Its last line is the verdict: only
   `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list
   (`signoff/pending`), which `make test` prints; `SIGNOFF FAIL` fails the test command.
-- ngspice 45 with XSPICE d_cosim and Icarus Verilog's ivlng library; Icarus Verilog (iverilog, vvp).
+- ngspice 45 with XSPICE d_cosim and Icarus Verilog's ivlng library; Icarus Verilog (iverilog, vvp),
+  which also runs the real-number model and the logic bench.
+- OpenROAD-flow-scripts under `FLOW_HOME` with the sky130hd platform, OpenROAD and Yosys, for the
+  logic's flow (`flow/run.sh`).
 - The SKY130 kit (sky130A) under `PDK_ROOT`; KLayout's Python module (`$PYTHON_EXE`), Magic and
   Netgen for the drawn core's checks.
-- Python 3.11 with pytest (installed by `.ci/run`), GNU make.
+- Python 3.11 with pytest and NumPy (installed by `.ci/run`), GNU make; matplotlib for `make plots`.
 
 ## Run times
 
@@ -157,14 +166,18 @@ The CPU time of the whole CI run, counted by bench, and the run that made it are
   reset switch, reference decoupling) and `wires/` the estimated routes between blocks.
 - `layout/`: the klayout.db script that draws afe_core, and its renderer.
 - `benches/`: plain ngspice decks; the converting ones are written by `benches/gen_decks.py`.
-- `rtl/`: `tutsig_ctrl.sv` and its self-checking Icarus bench.
+- `rtl/`: the logic: `tutsig_ctrl.sv` (the frame, also run beside the transistors by d_cosim),
+  `tutsig_decim.sv`, `tutsig_trim.sv`, `tutsig_top.sv`, and their self-checking Icarus benches.
+- `model/`: the real-number model of the modulator and its two Icarus benches (frames, tone).
+- `flow/`: the logic's OpenROAD flow: its configuration, constraints and script.
 - `tutsig/`: the Python measurement package (full scale, the decimator, the residue correction and the
-  loop constants of a corner, the tester's trim, the benches' post-processing, the results and
-  run-time tables).
+  loop constants of a corner, the tester's trim, the benches' post-processing, the model's parameters
+  from block simulations, its runs and the model bench, the spectrum, the results, plots and run-time
+  tables).
 - `tests/`: Python tests; `tests/cases/` holds inputs the project writes (with their generators),
   `tests/faults/` the planted faults' patches.
 - `signoff/`: the configurations, the copies of the specification's locked limits, the pending list.
 - `corners/`: the crossings configuration, outside CI.
-- `doc/`: the review table of the design reviews (`design_review.rst`), design notes
-  (`design-notes.md`), run times (`timing.md`), the crossings (`crossings.md`) and the drawn core's
-  picture.
+- `doc/`: the datasheet (`datasheet.md`) and its plots, the review table of the design reviews
+  (`design_review.rst`), design notes (`design-notes.md`), run times (`timing.md`), the crossings
+  (`crossings.md`) and the drawn core's picture.

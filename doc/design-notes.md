@@ -287,14 +287,26 @@ amp2_autozero and dr3_amp2_current show.
   and the same sizes in DAC2: DAC1 -10.2/+6.8/+2.4 ps and DAC2 +10.8/+8.3/+14.4 ps (ss/tt/ff),
   quant_tau 6.8 ns worst, quant_power 36.0 uW at tt.
 
-## DAC asymmetry at two crossings of supply and process (crossings, dac_skew) - open
+## DAC asymmetry at two crossings of supply and process (crossings, dac_skew)
 - Seen: DAC1 +70.9 ps a pair with slow devices at 1.98 V and -20 C, -48.0 ps with fast devices at
   1.62 V and 85 C (DAC2 +35.6 ps there), against +-30 ps; within it at the three signed-off corners and
-  with passives low or high.
-- Cause, inferred from where it misses: the lvt VREFN switch and the VREFP pfet were balanced where
-  process and supply move together (slow at 1.62 V, fast at 1.98 V); at these crossings the two
-  switches' overdrives move apart.
-- Not mended yet; listed in the pending list (dr7_crossings).
+  with passives low or high (attempt 1: seen, not mended).
+- Cause: the charge per pair follows the difference of the two switches' effective resistances over
+  the 1 V swing, times the DAC node's capacitance (about 80 fF on DN, 35 fF on DAC2's node, fitted to
+  those runs). The VREFN nfet's gate swung to VDDA, so it grew stronger with the supply, and the VREFP
+  pfet's well sat on VDDA, so its body effect weakened it as the supply rose. The two terms cancelled
+  only where process and supply move together.
+- Attempt 2: the nfet's last inverter on VREFP (nfet 5 um) and the pfet's well on VREFP gave DAC1
+  -33.5 ps at ff and -48.2 ps at ss, 1.98 V, and DAC2 +44 to +77 ps at every corner. The first stage
+  still ran from VDDA, so the VREFP inverter's pfet saw a gate swinging to VDDA and the nfet turned on
+  late at high supply.
+- Fix (attempt 3): each DAC switch is a cell with two local inverters. The VREFN nfet (5 um lvt) has
+  both inverters on VREFP, so its overdrive and edges do not move with the supply; the VREFP pfet is
+  9 um with its well on VREFP and its gate swinging to VDDA, which holds it off while parked. DAC1
+  reads +2.3, 0.0, +4.8, +15.2 and -8.8 ps at tt, ss, ff, ss at 1.98 V -20 C and ff at 1.62 V 85 C,
+  DAC2 +2.0, +2.8, -1.3, -7.0 and +8.5 ps (signoff sim of dac_skew at each, 2026-12-23). The switch
+  resistances fell by 20-35% (DAC1 nfet 367 ohm at tt, was 500), the DAC level rose by about 0.1%, and
+  the quantizer's tau and power did not move.
 
 ## The extracted core in the modulator, fingers merged (attempt 2)
 - Failure: with Magic's extracted afe_core (169 fingers) a frame took about 230 s under CI's load.
@@ -422,3 +434,65 @@ amp2_autozero and dr3_amp2_current show.
 - Not resolved: the correction's error at ss (where w is 2.70 against the decimator's 2.375 and tau
   16 ns) is not shown term by term. A row at ss that misses by less than that scatter would need
   more frames a point before it could be taken as a settling error.
+
+## The model read the converter's gain 0.18% low (ramp, model agreement, tt)
+- Seen: the first cut of the model, with the loop constants of the trim bench's post-processing, read
+  the ramp's five G=0 inputs up to 0.25% FS away from the transistors' residue-corrected estimates at
+  tt (limit 0.1%): the transistors showed a gain of +0.18% of reading and the model none (the CI
+  run of commit 36d8280's ramp records, corrected again by hand, 2026-12-23).
+- Cause: DAC1's current settles over about a clock after each step. The constants deck stepped the
+  decision every clock, so it read the levels 40-90 ns after a step, which are 0.2% above the level
+  that a run of like decisions holds (3.1174 against 3.1113 uA at tt in a copy of the deck with runs
+  of three). In a conversion most clocks hold the decision, so the DAC was 0.2% weaker than measured.
+  DAC2 shows no such tail.
+- Fix: the constants deck steps the decision in runs of two, reads each level in a run's second
+  clock, and takes each step's charge-equivalent time against the level that follows it over two
+  clocks. R2 at tt is 160.604 k (160.290 k before), tau 11.568 ns (11.625 ns). The model also takes
+  each DAC state's own resistance (DAC1: 160.705 k to VREFP, 160.503 k to VREFN at tt), which gives
+  the converter's offset of -0.05% FS, and C1's reset switch (126 ohm, 1.9 fC as it opens). With
+  these the ramp's post-processing read agree_pct 0.026, 0.033 and 0.022% FS at tt, ss and ff on the
+  same records. The trim bench's figures moved by under 0.003 LSB and 0.0004% FS.
+
+## The kit's poly resistors do make noise in this ngspice (model bench, .noise)
+- Seen: in `.noise` of integrator 1 in place, each ladder unit (res_high_po) gives 18.1 nV/rtHz at
+  tt, and the eight give 51.4 nV/rtHz at OTA1's input, which is sqrt(4kT x 160 k).
+- So the resistors' noise is not missing in ngspice 45 with this kit, and counting it from `.noise`
+  and again by hand would count R1 twice.
+- Fix: the OTA1 noise EN1 sums the `.noise` contributions of OTA1's own devices only, leaving out the
+  ladder, R2 and R3; the model adds 4kT/R of R1 (with the source) and R2 by hand. The figure is an
+  estimate: ngspice has no periodic noise analysis, and OTA1's 1/f noise is folded into a white
+  equivalent over 100 Hz to 50 kHz (20.5 nV/rtHz at tt, 18.8 at 10 kHz).
+
+## The model ran at 3 ms a clock in Icarus (model bench, tt)
+- Seen: the first cut of the model took 17 s for 45 frames with OTA1's bandwidth finite, so a
+  32768-clock tone would have taken over 90 s a corner.
+- Cause: its slope and node functions were automatic tasks with many real arguments, which Icarus
+  allocates at every call, and the reference nodes were solved at every slope.
+- Fix: the integration works on the module's own variables, and the reference nodes (which move the
+  DAC currents by 1e-6 of the reference as VG and X move) are solved at each DAC event; the step is
+  0.15/UGF (0.94 rad of OTA1's pole, where fourth-order Runge-Kutta is 0.3% off its decay). 45
+  frames now take 5.8 s, and a tone 55 s.
+
+## A 0.3 ns DAC-driver slip does not fail a model row (model bench, fault_circuit_model)
+- Seen: D1N's driver with a 1.2 um pfet for 12 um (a misplaced decimal point) gave DAC1 +318 ps of
+  skew at tt, and the model read trim_model -0.137% FS and SNDR 62.1 dB: both rows still met
+  (signoff sim of the model bench on a patched copy, 2026-12-23).
+- Cause: in the model a 0.3 ns skew bows the curve by about 0.04% FS (third point -0.076% FS with
+  SKEW1 = 300 ps, -0.32% with 600 ps), not the 0.2% of the review's estimate, because the transition
+  density at zero input is lower than one pair in two clocks.
+- Fix: the planted slip is the pfet at the minimum width, 0.42 um: +921 ps at tt and +535 ps at ff,
+  trim_model -0.78% and -0.42% FS, SNDR 53.3 and 58.7 dB. The design is unchanged.
+
+## The logic bench missed three slips at first (logic bench, mutants on copies)
+- Seen: with the first cut of the logic bench, copies of the RTL with the clamp off by one either
+  way, or with no saturation of the trim words, still read failures = 0; tests/test_rtl_decim.py
+  missed a wrong rounding of an exact half in the trimmed DOUT.
+- Cause: no frame landed exactly on +-2047 or +-2048, no write went beyond a word's range, and no case
+  gave a half.
+- Fix: frames whose gain words put the result exactly on the clamp's edges, writes beyond the
+  range, an unclamped G=3 frame, and exact-half cases in the RTL test. The bench then caught each of
+  those slips, as well as q left unknown, the trim taken from the G pin, a wrong gain sign, a stray
+  or missing VALID, results changing without VALID and words not reset. An unsynchronised G in the
+  control is not visible to a functional bench; the control's own bench covers the boundary.
+- Also: Yosys's read_slang rejected implicit .name connections between signed and unsigned ports in
+  tutsig_top; the instances connect by name explicitly.
