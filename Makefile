@@ -6,10 +6,15 @@
 #                 pending list; fails when a test fails or signoff says FAIL
 #   make decks    rewrite the converting benches from their frame plans (tutsig/plans.py)
 #   make rtl      compile the control logic for ngspice's d_cosim
+#   make logic    the logic's self-checking bench around the modulator model (failures, unknowns)
+#   make flow     the logic through the stock OpenROAD flow (sky130hd), routed and timed at the slow
+#                 and fast corners (build/flow)
 #   make layout   draw afe_core from its klayout.db script into build/gds/afe_core.gds
 #   make extracted  extract afe_core (signoff extract) and merge its parallel fingers into
 #                 build/extracted/afe_core.merged.spice, the netlist that the modulator benches simulate
 #   make picture  render the drawn core into doc/afe_core.png
+#   make results  the results table of the README and the datasheet, from the last whole run
+#   make plots    the datasheet's plots from the last whole run (matplotlib; reruns the model at tt)
 #   make crossings  each block's shortest bench at the crossings of the specification's ranges
 #                 (corners/crossings.toml, outside CI)
 
@@ -22,7 +27,7 @@ TB := build/rtl/tb_tutsig_ctrl.vvp
 GDS := build/gds/afe_core.gds
 MERGED := build/extracted/afe_core.merged.spice
 
-.PHONY: all main rtl layout extracted picture decks pytest logic-test signoff pending test results crossings clean
+.PHONY: all main rtl layout extracted picture decks pytest logic-test logic flow signoff pending test results plots crossings clean
 
 all: main
 
@@ -61,6 +66,12 @@ pytest:
 logic-test: $(TB)
 	vvp -n $(TB)
 
+logic:
+	bash benches/logic.sh
+
+flow:
+	bash flow/run.sh
+
 signoff: $(VVP) extracted
 	signoff run signoff/afe_core.toml
 	signoff run $(CONFIG)
@@ -76,6 +87,9 @@ crossings: $(VVP) layout
 
 results:
 	$(PYTHON) -m tutsig.report
+
+plots:
+	$(PYTHON) -m tutsig.plots
 
 clean:
 	rm -rf build
