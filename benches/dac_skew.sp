@@ -38,8 +38,8 @@ xr4g r4f r4g VSSA sky130_fd_pr__res_high_po w=1 l=60.3
 xr4h r4g r4h VSSA sky130_fd_pr__res_high_po w=1 l=60.3
 xr4i r4h r4i VSSA sky130_fd_pr__res_high_po w=1 l=60.3
 xr4j r4i X VSSA sky130_fd_pr__res_high_po w=1 l=60.3
-xmdn D2O D2N VREFN VREFP VSSA dac_switch_vrefn
-xmdp D2O D2P VREFP VDDA VSSA dac_switch_vrefp
+xmdn D2O D2N VREFN VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, as DAC1's (DR-7)
+xmdp D2O D2P VREFP VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as DAC1's
 .ends dac2_fixture
 
 * supplies; the references through 100 ohm each, as in the converter

@@ -28,26 +28,6 @@ XMPA m A VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=
 XMPB Y B m    VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends sw_nor2
 
-* DAC switch to VREFN and its local drivers
-* Both inverters run from VREFP, so the switch's overdrive (VREFP - VREFN - Vt) and its edges stay put
-* over the supply, as the VREFP pfet's do. Driven from VDDA the nfet grew stronger with the supply
-* (+71 ps a pair at ss, 1.98 V and -20 C), and with only the last inverter on VREFP its gate still
-* rose late at 1.98 V (-48 ps there).
-.subckt dac_switch_vrefn OUT D VREFN VREFP VSSA
-XID1 D db VREFP VSSA sw_inv wn=1 wp=2 $ input from VDDA logic: its pfet is off with D at VDDA
-XID2 db gate VREFP VSSA sw_inv wn=1 wp=6 $ 0 to VREFP; wide pfet: 1.4 V of Vsg
-XMSW OUT gate VREFN VSSA sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 um: only 1 V of Vgs
-.ends dac_switch_vrefn
-
-* DAC switch to VREFP and its local drivers
-* Its well is tied to VREFP: on VDDA the body effect weakened it as the supply rose. Its gate still
-* swings to VDDA, which holds it firmly off while parked.
-.subckt dac_switch_vrefp OUT D VREFP VDDA VSSA
-XID1 D db VDDA VSSA sw_inv wn=1 wp=2
-XID2 db gate VDDA VSSA sw_inv wn=1.5 wp=3
-XMSW OUT gate VREFP VREFP sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 9 um: its effective resistance matches the nfet's
-.ends dac_switch_vrefp
-
 .subckt afe_switches VDDA VSSA VIN VCM VREFP VREFN LT DN TSEL GSEL0 GSEL1 GSEL2 GSEL3 GSEL4 GSEL5 GSEL6 GSEL7
 + D1N D1P G0 G1 G2 G3 G4 G5 G6 G7 GB0 GB1 GB2 GB3 GB4 GB5 GB6 GB7
 
@@ -89,8 +69,10 @@ XIG7a GSEL7 GB7 VDDA VSSA sw_inv
 XIG7b GB7 G7 VDDA VSSA sw_inv
 
 * DAC1 switches
-* They slew DN's capacitance at each transition, and the DAC state starts when they turn on: the charge
-* per transition pair (DR-7) follows the difference of their effective resistances.
-XMDN DN D1N VREFN VREFP VSSA dac_switch_vrefn
-XMDP DN D1P VREFP VDDA VSSA dac_switch_vrefp
+* They slew DN's capacitance (R2's body, about 2.4 times the narrow units') at each transition, and
+* the DAC state starts when they turn on: the charge per transition pair (DR-7) follows the difference.
+* A standard nfet to VREFN turns on late and weakly at ss (gate near 75% of 1.62 V): with a 7.5 um
+* pfet +1 lost 66 ps a pair against -1 there; with the 4 um pfet +1 gained 76 ps at tt.
+XMDN DN D1N VREFN VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt: on early and strong at ss; Vgs -0.4 V when off
+XMDP DN D1P VREFP VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 7.5 um: the lvt nfet's edges balanced over corners (4 um: +76 ps at tt; 9 um: -33)
 .ends afe_switches

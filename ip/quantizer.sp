@@ -167,10 +167,10 @@ Xg1n qd pkb d1na VDDA VSSA qz_nand2 wn=3 wp=3 $ drives Xv1n (~25 fF); series NMO
 Xg1p qd pk d1pa VDDA VSSA qz_nor2 wn=1.5 wp=6 $ drives Xv1p; series PMOS 4x
 Xg2n qdb pkb d2na VDDA VSSA qz_nand2 wn=3 wp=3 $ as Xg1n
 Xg2p qdb pk d2pa VDDA VSSA qz_nor2 wn=1.5 wp=6 $ as Xg1p
-* strong drivers: ~50 ps edges into ~45 fF (40 fF of wire and the switch cell's first inverter), so
-* that the cells' input thresholds cost few ps of asymmetry (DR-7)
+* strong drivers: ~50 ps edges into ~60 fF (40 fF of wire and the 7.5 um pfet switch), so that the
+* switches' own thresholds cost few ps of asymmetry (DR-7)
 Xv1n d1na D1N VDDA VSSA qz_inv wn=6 wp=12 $ D1N: turns the VREFN switch on by its rise
-Xv1p d1pa D1P VDDA VSSA qz_inv wn=6 wp=12 $ D1P: turns the VREFP switch on by its fall
+Xv1p d1pa D1P VDDA VSSA qz_inv wn=6 wp=12 $ D1P: turns the VREFP switch on by its fall; twice the 4 um switch's driver
 Xv2n d2na D2N VDDA VSSA qz_inv wn=6 wp=12 $ D2N: as D1N
 Xv2p d2pa D2P VDDA VSSA qz_inv wn=6 wp=12 $ D2P: as D1P
 .ends quantizer
