@@ -300,13 +300,13 @@ amp2_autozero and dr3_amp2_current show.
   -33.5 ps at ff and -48.2 ps at ss, 1.98 V, and DAC2 +44 to +77 ps at every corner. The first stage
   still ran from VDDA, so the VREFP inverter's pfet saw a gate swinging to VDDA and the nfet turned on
   late at high supply.
-- Fix (attempt 3): each DAC switch is a cell with two local inverters. The VREFN nfet (5 um lvt) has
-  both inverters on VREFP, so its overdrive and edges do not move with the supply; the VREFP pfet is
-  9 um with its well on VREFP and its gate swinging to VDDA, which holds it off while parked. DAC1
-  reads +2.3, 0.0, +4.8, +15.2 and -8.8 ps at tt, ss, ff, ss at 1.98 V -20 C and ff at 1.62 V 85 C,
-  DAC2 +2.0, +2.8, -1.3, -7.0 and +8.5 ps (signoff sim of dac_skew at each, 2026-12-23). The switch
-  resistances fell by 20-35% (DAC1 nfet 367 ohm at tt, was 500), the DAC level rose by about 0.1%, and
-  the quantizer's tau and power did not move.
+- Attempt 3: each DAC switch a cell with two local inverters, the VREFN nfet (5 um lvt) with both
+  inverters on VREFP, the VREFP pfet 9 um with its well on VREFP. DAC1 read +2.3, 0.0, +4.8, +15.2
+  and -8.8 ps at tt, ss, ff and the two crossings, DAC2 +2.0, +2.8, -1.3, -7.0 and +8.5 ps (signoff
+  sim of dac_skew, 2026-12-23). But in the clean-clone run of commit 949389f the first frame after
+  power-up at ss read 0.507 LSB off the second (dr17_power_up, limit 0.25; 0.138 before), so the
+  change was taken back. Likely cause, not shown: the VREFP-powered drivers settle from VREFP through
+  its 100 ohm after power-up. Open (dr7_crossings, three attempts).
 
 ## The extracted core in the modulator, fingers merged (attempt 2)
 - Failure: with Magic's extracted afe_core (169 fingers) a frame took about 230 s under CI's load.
