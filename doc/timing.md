@@ -13,30 +13,35 @@ whole run's folders.
 
 ## The last whole run
 
-Clean-clone `.ci/run` of commit 36d8280 with an empty HOME, started 2026-12-23 03:53 UTC on this
-session's 8-core machine: exit 0, afe_core SIGNOFF PASS, tutsig SIGNOFF OPEN (every failed row on the
-pending list). `.ci/run` took 4037 s (67 minutes): 3634 s of `make test`, and 403 s to install pytest
-and check the tools. signoff's spec group of tutsig.toml took 3448 s.
+Clean-clone `.ci/run` of commit 949389f with an empty HOME, started 2026-12-23 09:35 UTC on this
+session's 8-core machine: it ended at 11:05 (90.2 minutes) with exit 2, because signoff said FAIL on
+one row (dr17_power_up at ss, 0.507 LSB, with the DAC switch cells that a later commit took back).
+The spec group of tutsig.toml took 4748 s. The run counted 644 CPU-minutes against the plan's 560:
+every bench took about 1.3 times its CPU time of the run before on the same decks (trim 210 against
+161.5 minutes, offset 190 against 146), and the model, flow and logic benches added 31 minutes.
+The commits after it (the DAC switch cells taken back, documents) were not run as a whole.
 
 | Configuration | Bench | Runs | Frame-equivalents | CPU minutes | Longest run, minutes |
 |---|---|---|---|---|---|
-| tutsig | trim | 3 | 45.2 | 161.5 | 55.4 |
-| tutsig | offset | 63 | 36.0 | 146.1 | 3.7 |
-| tutsig | ramp | 3 | 30.2 | 99.7 | 35.4 |
-| tutsig | power | 1 | 5.1 | 14.1 | 14.1 |
-| afe_core | dc_gain | 90 | 0.0 | 13.8 | 0.3 |
-| tutsig | dac_skew | 3 | 0.0 | 11.9 | 4.0 |
-| tutsig | quant | 3 | 0.0 | 6.8 | 2.5 |
-| tutsig | dc_gain | 90 | 0.0 | 6.7 | 0.1 |
-| tutsig | switches | 3 | 0.0 | 1.3 | 0.5 |
-| afe_core | ota1_loop | 3 | 0.0 | 0.4 | 0.2 |
+| tutsig | trim | 3 | 45.2 | 210.3 | 72.3 |
+| tutsig | offset | 63 | 36.0 | 189.7 | 3.5 |
+| tutsig | ramp | 3 | 30.2 | 132.2 | 45.9 |
+| tutsig | power | 1 | 5.1 | 22.2 | 22.2 |
+| afe_core | dc_gain | 90 | 0.0 | 19.8 | 0.3 |
+| tutsig | flow | 1 | 0.0 | 19.1 | 19.1 |
+| tutsig | dac_skew | 3 | 0.0 | 17.7 | 6.0 |
+| tutsig | model | 3 | 0.0 | 12.2 | 4.3 |
+| tutsig | dc_gain | 90 | 0.0 | 9.2 | 0.1 |
+| tutsig | quant | 3 | 0.0 | 7.6 | 2.6 |
+| tutsig | switches | 3 | 0.0 | 2.7 | 1.0 |
+| afe_core | ota1_loop | 3 | 0.0 | 0.5 | 0.2 |
 | tutsig | ota1_vos | 20 | 0.0 | 0.4 | 0.0 |
-| tutsig | ota1_loop | 3 | 0.0 | 0.3 | 0.1 |
-| tutsig | amp2_loop | 3 | 0.0 | 0.2 | 0.1 |
-| all | | 288 | 116.6 | 463.3 | |
+| tutsig | ota1_loop | 3 | 0.0 | 0.4 | 0.1 |
+| tutsig | amp2_loop | 3 | 0.0 | 0.4 | 0.1 |
+| tutsig | logic | 1 | 0.0 | 0.0 | 0.0 |
+| all | | 293 | 116.6 | 644.3 | |
 
-The two planted faults' reruns (53 s and 11 s), the layout, extraction and Python tests add about
-three minutes. Under CI's load of eight runs a frame-equivalent cost about 3.5 CPU-minutes.
+The earlier run (commit 36d8280) counted 463 CPU-minutes in 67 minutes.
 
 ## The schedule
 
