@@ -23,7 +23,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy  # noqa: E402
 
 from . import model, model_bench, report, spectrum  # noqa: E402
-from .decim import fs_mv  # noqa: E402
+from .decim import U_FS, fs_mv  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "doc"
@@ -128,7 +128,7 @@ def plot_model(folder, name):
     power = spectrum.power_spectrum(bits)
     frequency = numpy.arange(len(power)) * model.FS_HZ / len(bits)
     figure, axis = plt.subplots(figsize=(6, 3))
-    axis.semilogx(frequency[1:], 10 * numpy.log10(power[1:] / 0.5 + 1e-30), linewidth=0.6)
+    axis.semilogx(frequency[1:], 10 * numpy.log10(power[1:] / (U_FS ** 2 / 2) + 1e-30), linewidth=0.6)
     axis.axvline(50e3, color="grey", linestyle=":")
     sndr = spectrum.sndr_db(bits, model_bench.TONE_BIN, model_bench.BAND_BINS)
     axis.set_title(f"Model output spectrum, G=0, -3 dBFS, tt: SNDR {sndr:.1f} dB in 50 kHz ({name})", fontsize=8)

@@ -3,9 +3,9 @@
     python3 -m tutsig.report [build/signoff/tutsig]      (`make results`)
 
 It reads report.json and spec/values.csv from the run's folder, and the rows (limits, units, corners)
-from signoff/tutsig.toml and the limits it includes, and replaces the part of README.md and doc/datasheet.md
-between the markers '<!-- results -->' and '<!-- /results -->'. Every row of the configuration gets a line: its
-worst value and where, its limit, and whether the value comes from the schematic, an extracted layout
+from signoff/tutsig.toml and the limits it includes, and replaces the part of README.md and
+doc/datasheet.md between the markers '<!-- results -->' and '<!-- /results -->'. Every row of the
+configuration gets a line: its worst value and where, its limit, and whether the value comes from the schematic, an extracted layout
 or the model; a row with no value says why. The table names the run: signoff's verdict line, the date
 of report.json, and the commit that the run's tree was at.
 """

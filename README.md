@@ -59,6 +59,10 @@ loop (unity-gain frequency and phase margin) at every corner.
 
 ![afe_core as drawn](doc/afe_core.png)
 
+The run in the table below ran on commit 949389f, whose DAC switches were cells with local drivers;
+those were taken back afterwards because of the dr17_power_up row at ss, and the tree as it stands
+has not been run as a whole.
+
 <!-- results -->
 From `signoff run signoff/tutsig.toml` of 2026-12-23 11:05 UTC, on the tree of commit 949389f (verdict: SIGNOFF FAIL). Written by `python3 -m tutsig.report` from signoff's report.json and spec/values.csv; not edited by hand.
 

@@ -120,6 +120,10 @@ same netlists measured at the same corner. Noise comes from ngspice's `.noise` f
 resistors' 4kT/R added by hand because the kit's poly resistors are noiseless in ngspice, so the
 SNDR rows are estimates.
 
+The run in the table below ran on commit 949389f, whose DAC switches were cells with local drivers;
+those were taken back afterwards because of the dr17_power_up row at ss, and the tree as it stands
+has not been run as a whole.
+
 <!-- results -->
 From `signoff run signoff/tutsig.toml` of 2026-12-23 11:05 UTC, on the tree of commit 949389f (verdict: SIGNOFF FAIL). Written by `python3 -m tutsig.report` from signoff's report.json and spec/values.csv; not edited by hand.
 
