@@ -27,7 +27,6 @@ amp2_loop: amp2 in its place in integrator 2 (loop gain, gain, current, power, a
 *  power_uw         VDDA current of the whole block averaged over one 13.2 us frame period that holds
 *                   one AZ pulse (gain branch, IB2 diode branch, AZ buffer), times vdd.
 
-.param vdd=1.8 vcm=0.9 vrefp=1.4 vrefn=0.4 ibias=10u
 * Bench controls (changed by alterparam in .control): azhi = 1 holds AZ high from t = 0 (the .op);
 * tp = end of the integration ramp (DAC2 parks); rsel = 1: DAC2 at VREFP during the ramp, 0: at
 * VREFN; rhold = series resistance of the gate holds (1e15: open; 1: holding, AC run only).

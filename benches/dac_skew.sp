@@ -20,7 +20,6 @@ dac_skew: net DAC charge per transition pair of the quantizer's DAC drivers and 
 * PARK until edge 4.5 (the falling edge), RSTI until edge 5 (frame clock 0, the preset -1); A is decided at edges 6..29,
 * B at 30..61. Windows: A from edge 8 + 50 ns to edge 24 + 50 ns, B from edge 32 + 50 ns to edge
 * 48 + 50 ns.
-.param vdd=1.8 vcm=0.9 vrefp=1.4 vrefn=0.4 ibias=10u
 .csparam vdd={vdd}
 .include ../ip/afe.sp
 .include ../ip/quantizer.sp

@@ -4,7 +4,6 @@ dc_gain: afe_core DC gain ratio of every range to G=0 (one mismatch sample per r
 * < 0.01 %); DAC1 parked (D1N low, D1P high). For G = 0..7 the gain is dV1/dVIN from two operating
 * points VIN = VCM +- 37.5 mV (inside every range's full scale; both signs, so offset cancels), and
 * ratio_err_gN_pct = 100 (gain(N)/gain(0) / (8/(8-N)) - 1). Mismatch is kept across the alters.
-.param vdd=1.8 vcm=0.9 vrefp=1.4 vrefn=0.4 ibias=10u
 .include ../ip/afe.sp
 * Tolerances: at reltol = 1e-7 the operating points failed Newton and gmin stepping and fell back to a
 * transient op in about half of the mismatch samples, which read the ratios up to 0.26% off; at 1e-6,

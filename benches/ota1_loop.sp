@@ -2,7 +2,6 @@ ota1_loop: OTA1 in integrator 1, in place (afe_core at G=0, DAC1 parked): loop g
 * Prints pm_deg, ugf_mhz (loop gain T broken at V1), a0_db (worst open-loop DC gain over
 * V1 = VCM-0.25 .. VCM+0.25 V, loaded in place), power_uw (VDDA of afe_core incl. OTA1's bias branch,
 * plus the bias current it takes), vos_mv (systematic input offset VG - VCM at the nominal point).
-.param vdd=1.8 vcm=0.9 vrefp=1.4 vrefn=0.4 ibias=10u
 .param vsh=0
 .include ../ip/afe.sp
 

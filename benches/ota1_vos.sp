@@ -1,5 +1,4 @@
 ota1_vos: OTA1 input offset in place, one mismatch sample a run
-.param vdd=1.8 vcm=0.9 vrefp=1.4 vrefn=0.4 ibias=10u
 .include ../ip/afe.sp
 
 * Supplies, references and bias

@@ -13,7 +13,6 @@ quant: quantizer and bias block - decisions, clock-to-DAC delay, preset, power-u
 *  edges 10..17 IN = +1, -1, +50, -50, +300, -300, +1, -1 mV (the last two: recovery after 300 mV)
 * A second quantizer and bias block (xpu, xbpu) power up: VDDA ramps 0 -> vdd in 1 us, clock running,
 * RSTI and PARK high; at 1.5 us Q must be 0 and the DACs parked (pwrup_ok).
-.param vdd=1.8 vcm=0.9 vrefp=1.4 vrefn=0.4 ibias=10u
 .csparam vdd={vdd}
 .csparam ibias={ibias}
 .include ../ip/bias.sp

@@ -5,7 +5,6 @@ switches: afe_core switch resistances (Stest, gain switches, Szero, DAC1) and OF
 * Instance A: OTA1 closed by a DC feedback fixture (one 20 k unit from V1 to VG through a 0 V ammeter),
 * so VG is OTA1's own virtual ground. Instance B (test mode): VG held by a fixture source 100 mV below
 * VCM, so that a known current flows through Szero and one ladder unit (G=7).
-.param vdd=1.8 vcm=0.9 vrefp=1.4 vrefn=0.4 ibias=10u
 .include ../ip/afe.sp
 .option reltol=1e-7 abstol=1e-15 vntol=1e-10
 

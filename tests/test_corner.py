@@ -11,10 +11,11 @@ VDD = 1.8
 SPAN = 1.0
 RUN = """* run at tt
 .param vdd=1.8
+.param vcm=0.9
 .param vrefp=1.4
 .param vrefn=0.4
+.param ibias=1e-05
 .include cells.spice
-.param vdd=1.8 vcm=0.9 vrefp=1.4 vrefn=0.4 ibias=10u
 .subckt afe VDDA VSSA VIN VCM VREFP VREFN VG V1 TSEL GSEL0 GSEL1 GSEL2 GSEL3 GSEL4 GSEL5 GSEL6 GSEL7 D1N D1P IB1
 xcore VDDA VSSA VIN VCM VG V1 afe_core
 .ends afe
@@ -39,7 +40,7 @@ xtop vdda 0 vin vcm vrefp vrefn ibias clk rsti az park tsel g0 g1 g2 g3 g4 g5 g6
 
 def test_deck_copies_the_top_level_lines():
     text = corner.deck(RUN)
-    assert ".include cells.spice" in text and ".subckt tutsig" in text and ".param vdd=1.8 vcm=0.9" in text
+    assert ".include cells.spice" in text and ".subckt tutsig" in text and ".param vdd=1.8\n.param vcm=0.9" in text
     assert "xafe_k k_vdda 0 k_vin k_vcm k_vrefp k_vrefn k_vg k_v1 k_tsel" in text
     assert "xr3a_r3 r3_v1 r3_r3a 0 sky130_fd_pr__res_high_po w=1 l=60.3" in text
     assert "xr4a_k k_d2o k_x 0 sky130_fd_pr__res_high_po" in text
