@@ -6,7 +6,10 @@ switches: afe_core switch resistances (Stest, gain switches, Szero, DAC1) and OF
 * so VG is OTA1's own virtual ground. Instance B (test mode): VG held by a fixture source 100 mV below
 * VCM, so that a known current flows through Szero and one ladder unit (G=7).
 .include ../ip/afe.sp
-.option reltol=1e-7 abstol=1e-15 vntol=1e-10
+* Tolerances: at reltol = 1e-7 the leakage points at ss, 1.98 V, -20 C failed Newton, gmin and source
+* stepping and fell back to a transient op, whose unsettled capacitor currents read the leakage as
+* 205% FS; at 1e-6 every point converges as an operating point.
+.option reltol=1e-6 abstol=1e-15 vntol=1e-10
 
 * supplies and references (stimulus)
 Vdd   vdda  0 {vdd}
