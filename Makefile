@@ -1,22 +1,4 @@
-# Tutsig: the received-power monitor ADC (incremental second-order CT sigma-delta, SKY130).
-#
-#   make          the main job: five-point conversions at G=0 and G=7 at the typical corner, on
-#                 transistors, each input, code and error printed
-#   make test     the test command: Python tests, the logic's Icarus bench, `signoff run` whole, and the
-#                 pending list; fails when a test fails or signoff says FAIL
-#   make decks    rewrite the converting benches from their frame plans (tutsig/plans.py)
-#   make rtl      compile the control logic for ngspice's d_cosim
-#   make logic    the logic's self-checking bench around the modulator model (failures, unknowns)
-#   make flow     the logic through the stock OpenROAD flow (sky130hd), routed and timed at the slow
-#                 and fast corners (build/flow)
-#   make layout   draw afe_core from its klayout.db script into build/gds/afe_core.gds
-#   make extracted  extract afe_core (signoff extract) and merge its parallel fingers into
-#                 build/extracted/afe_core.merged.spice, the netlist that the modulator benches simulate
-#   make picture  render the drawn core into doc/afe_core.png
-#   make results  the results table of the README and the datasheet, from the last whole run
-#   make plots    the datasheet's plots from the last whole run (matplotlib; reruns the model at tt)
-#   make crossings  each block's shortest bench at the crossings of the specification's ranges
-#                 (corners/crossings.toml, outside CI)
+# Tutsig monitor ADC
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -31,6 +13,7 @@ MERGED := build/extracted/afe_core.merged.spice
 
 all: main
 
+# control logic for d_cosim and its bench
 $(VVP): rtl/tutsig_ctrl.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
@@ -41,10 +24,12 @@ $(TB): rtl/tutsig_ctrl.sv rtl/tb_tutsig_ctrl.sv
 
 rtl: $(VVP)
 
+# drawn core, extraction and picture
 layout:
 	@mkdir -p $(dir $(GDS))
 	$(KLAYOUT_PYTHON) layout/afe_core.py $(GDS)
 
+# merge the extracted core's parallel fingers into the netlist that the modulator benches simulate
 extracted: layout
 	signoff extract signoff/afe_core.toml afe_core
 	$(PYTHON) -m tutsig.merge_extracted build/extracted/afe_core.spice $(MERGED)
@@ -52,14 +37,17 @@ extracted: layout
 picture: layout
 	$(KLAYOUT_PYTHON) layout/render.py $(GDS) doc/afe_core.png
 
+# converting benches from their frame plans
 decks:
 	$(PYTHON) benches/gen_decks.py
 
+# five-point conversions at G=0 and G=7, typical corner, on transistors
 main: $(VVP) extracted
 	signoff sim $(CONFIG) ramp --corner tt
 	@echo "Conversions (from the ramp bench's post-processing, typical corner, transistors):"
 	@grep -E '^frame|= ' build/signoff/tutsig.sim.ramp/spec/ramp/tt/post.log
 
+# test command
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -82,9 +70,11 @@ pending:
 
 test: pytest logic-test signoff pending
 
+# block benches at the crossings of the specification's ranges, outside CI
 crossings: $(VVP) layout
 	signoff run corners/crossings.toml
 
+# results table and datasheet plots from the last whole run
 results:
 	$(PYTHON) -m tutsig.report
 

@@ -1,73 +1,47 @@
-amp2_loop: amp2 in its place in integrator 2 (loop gain, gain, current, power, autozero)
-*
-* The block in its place: C2 = 4 pF (cap_mim_m3_1) from X to OUT; R3 = 3 x 20 kohm res_high_po units
-* from X to V1; R4 = 10 units from X to the DAC2 switch output; VREF = V1. OUT is loaded by the
-* quantizer's input: a 100 fF cap_mim_m3_1 stand-in plus 20 fF of estimated wire.
-*
-* Figures (all in .control below):
-*  pm_deg, ugf_mhz  loop gain of amp2 through C2, broken at OUT -> C2 by Middlebrook's double
-*                   injection (a series voltage probe, then a shunt current probe at the same point;
-*                   T = (Tv Ti - 1) / (Tv + Ti + 2)), which keeps both sides of the break loaded.
-*                   Operating point: the autozero state. An .op with AZ high gives the stored gate
-*                   levels GN and GP; the AC run has AZ low and each gate's DC held to its stored level
-*                   by a source through a 1e9 H choke (a fixture standing for the charge on CN and CP:
-*                   exact at DC, open above 1 kHz), so the AC sees the gates floating on their
-*                   capacitors, as after autozero. (A 1e12 ohm hold does not work: the off switches
-*                   leak nA at ff, which would move the held gate by volts.)
-*  gain_db          |v(OUT) / v(X)| at 10 kHz in the voltage-probe run: the inverter's gain from X
-*                   through the coupling capacitors to OUT, loop open at the probe.
-*  az_err_mv        the integrator runs (DAC2 output held at VREFP or VREFN) until OUT reaches 0.4 V
-*                   or 1.3 V (the time is found by a first run), the DAC parks for one clock, then AZ
-*                   is high for 300 ns: |OUT at the end of AZ - OUT settled in AZ (.op)|, worst of the
-*                   two starts.
-*  iq_ua, iq_ratio  gain-branch current after that autozero (transient, from 0.3 to 1.3 us after AZ
-*                   falls): VDDA current less the IB2 diode branch; ratio to the design value
-*                   kq x ibias (kq = 1.25: MP is five units against the diode's four).
-*                   Worst (furthest from 1) of the two starts.
-*  power_uw         VDDA current of the whole block averaged over one 13.2 us frame period that holds
-*                   one AZ pulse (gain branch, IB2 diode branch, AZ buffer), times vdd.
+amp2 in integrator 2
 
-* Bench controls (changed by alterparam in .control): azhi = 1 holds AZ high from t = 0 (the .op);
-* tp = end of the integration ramp (DAC2 parks); rsel = 1: DAC2 at VREFP during the ramp, 0: at
-* VREFN; rhold = series resistance of the gate holds (1e15: open; 1: holding, AC run only).
+* bench controls, changed by alterparam in .control
+* azhi = 1 holds AZ high from t = 0 (the .op), tp ends the integration ramp (DAC2 parks), rsel = 1
+* puts DAC2 at VREFP during the ramp and 0 at VREFN, rhold is the series resistance of the gate holds
+* (1e15 open, 1 holding in the AC run only)
 .param rhold=1e15 azhi=1 tp=20u rsel=1 vgnh=0.65 vgph=0.6
 
 .include ../ip/amp2.sp
 
-* --- supplies and fixtures ------------------------------------------------------------------------
-* VDDA of amp2 alone (its current is the block's supply current).
+* supplies and fixtures
+* VDDA of amp2 alone, so its current is the block's supply current
 Vdda vdda 0 {vdd}
-* V1 fixture: OTA1's output (a follower of VCM + Vos1 in reset) stands as a source at vcm + 2 mV.
+* OTA1's output (a follower of VCM + Vos1 in reset) stands as a source at vcm + 2 mV
 Vv1 v1 0 {vcm+2m}
-* DAC2 switch output: VCM (no current at X's rest point) except during the integration ramp, when it
-* stands for the DAC2 switch tying R4 to VREFP (OUT falls) or VREFN (OUT rises); 1 ns edges.
+* DAC2 switch output at VCM (no current at X's rest point) except during the integration ramp, when
+* it stands for the switch tying R4 to VREFP (OUT falls) or VREFN (OUT rises), with 1 ns edges
 Vdac dac2 0 PWL(0 {vcm} 400n {vcm} 401n {rsel*vrefp+(1-rsel)*vrefn} {tp} {rsel*vrefp+(1-rsel)*vrefn} {tp+1n} {vcm})
-* AZ from the logic (0/VDD, 0.3 ns edges): high at t = 0 (first autozero), low at 300 ns, high again
-* one clock after the DAC parks (PARK leads AZ by one clock), for the 300 ns AZ window.
+* AZ from the logic (0/VDD, 0.3 ns edges), high at t = 0 (first autozero), low at 300 ns, and high
+* again for the 300 ns AZ window one clock after the DAC parks (PARK leads AZ by one clock)
 Vaz az 0 PWL(0 {azhi*vdd} 300n {azhi*vdd} 300.3n 0 {tp+100n} 0 {tp+100.3n} {vdd} {tp+400n} {vdd}
 + {tp+400.3n} 0)
-* CLR from the logic: high for the first clock of the second autozero window
+* CLR from the logic, high for the first clock of the second autozero window
 Vclr clr 0 PWL(0 0 {tp+100n} 0 {tp+100.3n} {vdd} {tp+200n} {vdd} {tp+200.3n} 0)
-* IB2: the bias block's output sinks ibias out of IB2 (current source with a 10 Mohm shunt standing
-* for the bias block's output resistance). Vib2 is an ammeter for the IB2 diode branch.
+* IB2 sink of the bias block, with a 10 Mohm shunt for its output resistance
+* Vib2 is an ammeter for the IB2 diode branch.
 Vib2 ib2 ib2m 0
 Iib2 ib2m 0 {ibias}
 Rib2 ib2m 0 10meg
 
-* --- the block ------------------------------------------------------------------------------------
+* device under test
 Xdut vdda 0 x out v1 az clr ib2 amp2
 
-* --- integrator 2 around it (the level above) ----------------------------------------------------
-* C2 = 4 pF: 44.4 x 44.4 um cap_mim_m3_1 (2 fF/um^2 + perimeter), from X to OUT through the probe.
+* integrator 2 around it
+* C2 = 4 pF, 44.4 x 44.4 um cap_mim_m3_1 (2 fF/um^2 + perimeter), from X to OUT through the probe
 XC2 x outc sky130_fd_pr__cap_mim_m3_1 w=44.4 l=44.4
-* Loop probe at OUT -> C2 (measurement fixture): 0 V in transient; AC 1 V series, then AC 1 A shunt.
+* loop probe at OUT -> C2, 0 V in transient, then AC 1 V series and AC 1 A shunt
 Vinj outc out dc 0 ac 1
 Iinj 0 out dc 0 ac 0
-* R3 = 3 units of 20 kohm, the top level's own 1/60.3 um res_high_po, each its own instance.
+* R3 = 3 units of 20 kohm, the top level's 1/60.3 um res_high_po, each its own instance
 XR3a x r3a 0 sky130_fd_pr__res_high_po w=1 l=60.3
 XR3b r3a r3b 0 sky130_fd_pr__res_high_po w=1 l=60.3
 XR3c r3b v1 0 sky130_fd_pr__res_high_po w=1 l=60.3
-* R4 = 10 units from X to the DAC2 switch output.
+* R4 = 10 units from X to the DAC2 switch output
 XR4a x r4a 0 sky130_fd_pr__res_high_po w=1 l=60.3
 XR4b r4a r4b 0 sky130_fd_pr__res_high_po w=1 l=60.3
 XR4c r4b r4c 0 sky130_fd_pr__res_high_po w=1 l=60.3
@@ -78,12 +52,15 @@ XR4g r4f r4g 0 sky130_fd_pr__res_high_po w=1 l=60.3
 XR4h r4g r4h 0 sky130_fd_pr__res_high_po w=1 l=60.3
 XR4i r4h r4i 0 sky130_fd_pr__res_high_po w=1 l=60.3
 XR4j r4i dac2 0 sky130_fd_pr__res_high_po w=1 l=60.3
-* Quantizer input stand-in: 100 fF cap_mim_m3_1 (6.9 x 6.9 um) plus 20 fF estimated wire.
+* quantizer input stand-in, 100 fF cap_mim_m3_1 (6.9 x 6.9 um) plus 20 fF estimated wire
 XCQ out 0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 Cwire out 0 20f
 
-* --- gate holds for the AC run (fixtures standing for the charge stored on CN and CP) -------------
-* rhold = 1e15 leaves the gates free (.op in AZ and transients); rhold = 1 holds them (AC run).
+* gate holds for the AC run
+* Each gate's DC is held to its stored level through a 1e9 H choke, standing for the charge on CN and
+* CP. This is exact at DC and open above 1 kHz, so the AC sees the gates floating on their capacitors
+* as after autozero. A 1e12 ohm hold does not work, because the off switches leak nA at ff and would
+* move the held gate by volts. rhold = 1e15 leaves the gates free (.op in AZ and transients).
 Vhgn hgn 0 {vgnh}
 Rhgn hgn hgn2 {rhold}
 Lhgn hgn2 xdut.gn 1e9
@@ -95,7 +72,7 @@ Lhgp hgp2 xdut.gp 1e9
 set noaskquit
 save vdda v1 out x outc az dac2 xdut.gn xdut.gp i(vdda) i(vib2) i(vinj)
 
-* ---- 1. autozero state (.op with AZ high): stored gate levels and the settled OUT --------------
+* find the stored gate levels and the settled OUT with AZ high
 op
 let vgn0 = v(xdut.gn)
 let vgp0 = v(xdut.gp)
@@ -104,12 +81,16 @@ let ib = @iib2[dc]
 let vddv = v(vdda)
 set vddn = "$&vddv"
 set voutaz = "$&vout_az"
-* design gain-branch current: kq x ibias, kq = 1.25 (amp2's MP is 5 units against MPB's 4)
+* design gain-branch current kq x ibias, kq = 1.25 (amp2's MP is 5 units against MPB's 4)
 let iqdes = @iib2[dc]*1.25
 set ibn = "$&iqdes"
 echo "amp2 autozero state: gn $&vgn0 gp $&vgp0 out $&vout_az"
 
-* ---- 2. loop gain: AZ low, gates held at their stored levels ------------------------------------
+* measure the loop gain with AZ low and the gates held
+* The loop is broken at OUT -> C2 by Middlebrook's double injection, a series voltage probe and then a
+* shunt current probe at the same point, T = (Tv Ti - 1) / (Tv + Ti + 2), which keeps both sides of the
+* break loaded. gain_db is |v(OUT) / v(X)| at 10 kHz in the voltage-probe run, the inverter's gain from
+* X through the coupling capacitors to OUT.
 alterparam azhi=0
 alterparam rhold=1
 alterparam vgnh=$&vgn0
@@ -142,8 +123,13 @@ let gdb = 20*log10({$acv}.gxm)
 echo "pm_deg = $&pm"
 echo "ugf_mhz = $&ugf"
 echo "gain_db = $&gdb"
-* ---- 3. autozero from OUT = 0.4 V and from 1.3 V; then quiescent current and power -----------
-* (values that cross plots are kept in shell variables)
+
+* autozero from OUT = 0.4 V and from 1.3 V
+* The worst of the two starts is kept for each figure, in shell variables because they cross plots.
+* az_err_mv is |OUT at the end of AZ - OUT settled in AZ (.op)|. The gain-branch current is the VDDA
+* current less the IB2 diode branch from 0.3 to 1.3 us after AZ falls, with iq_ratio its ratio to
+* kq x ibias. power_uw is the whole block's VDDA current over one 13.2 us frame period that holds one
+* AZ pulse, times vdd.
 set errw = 0
 set rw = 1
 set iqw = 0
@@ -156,7 +142,7 @@ foreach st 1 2
   else
     alterparam rsel=0
   end
-  * pass 1: the ramp alone (the first AZ ends at 300 ns), to find when OUT reaches the start level
+  * find when the ramp alone takes OUT to the start level (the first AZ ends at 300 ns)
   alterparam tp=20u
   reset
   tran 1n 3u
@@ -166,7 +152,7 @@ foreach st 1 2
     meas tran tcross when v(out)=1.3 rise=1
   end
   set tcr = "$&tcross"
-  * pass 2: park the DAC at that time, AZ one clock later for 300 ns, then one frame period
+  * park the DAC at that time, run AZ one clock later for 300 ns, then one frame period
   alterparam tp=$tcr
   reset
   let tend = $tcr + 13.4e-6

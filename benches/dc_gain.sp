@@ -1,12 +1,8 @@
-dc_gain: afe_core DC gain ratio of every range to G=0 (one mismatch sample per run)
-* VIN is fed through its 20 ohm source and Stest; OTA1 is closed by a DC feedback fixture of one
-* res_high_po unit (20 k) from V1 to VG (small noise gain, so OTA1's finite gain moves the ratios by
-* < 0.01 %); DAC1 parked (D1N low, D1P high). For G = 0..7 the gain is dV1/dVIN from two operating
-* points VIN = VCM +- 37.5 mV (inside every range's full scale; both signs, so offset cancels), and
-* ratio_err_gN_pct = 100 (gain(N)/gain(0) / (8/(8-N)) - 1). Mismatch is kept across the alters.
+afe_core DC gain ratios
 .include ../ip/afe.sp
-* Tolerances: at reltol = 1e-7 the operating points failed Newton and gmin stepping and fell back to a
-* transient op in about half of the mismatch samples, which read the ratios up to 0.26% off; at 1e-6,
+
+* Keep reltol at 1e-6. At 1e-7 the operating points failed Newton and gmin stepping and fell back to a
+* transient op in about half of the mismatch samples, which read the ratios up to 0.26% off. At 1e-6,
 * 3e-7 and 1e-5 every point converges as an operating point and the ratios agree to all printed digits.
 .option reltol=1e-6 abstol=1e-14 vntol=1e-9
 
@@ -18,10 +14,11 @@ Vrn   vrefn 0 {vrefn}
 * VIN through the 20 ohm source impedance of the buffered monitor
 Vin   vins  0 {vcm}
 Rsrc  vins  vin 20
-* IB1: the bias block's output, ibias into IB1 with a 10 Mohm shunt
+* IB1 from the bias block, ibias with a 10 Mohm shunt
 Ib1   vdda  ib1 {ibias}
 Rsh   vdda  ib1 10meg
 * controls from the logic (0 / VDD), set per range by alter
+* DAC1 is parked (D1N low, D1P high).
 Vts  ts  0 0
 Vg0  gs0 0 {vdd}
 Vg1  gs1 0 0
@@ -33,12 +30,16 @@ Vg6  gs6 0 0
 Vg7  gs7 0 0
 Vdn  d1n 0 0
 Vdp  d1p 0 {vdd}
-* ports: VDDA VSSA VIN VCM VREFP VREFN VG V1 TSEL GSEL0..GSEL7 D1N D1P IB1
+* device under test, VIN through Stest
 XDUT vdda 0 vin vcm vrefp vrefn vg v1 ts gs0 gs1 gs2 gs3 gs4 gs5 gs6 gs7 d1n d1p ib1 afe
-* DC feedback fixture: one 20 k res_high_po unit from V1 to VG
+* DC feedback fixture, one 20 k res_high_po unit from V1 to VG
+* Its noise gain is small, so OTA1's finite gain moves the ratios by < 0.01 %.
 XRF   v1 vg 0 sky130_fd_pr__res_high_po w=2.2 l=134.29
 
 .control
+* set the two input points
+* VIN = VCM +- 37.5 mV is inside every range's full scale, and both signs cancel the offset. The gain
+* is dV1/dVIN, and mismatch (one sample a run) is kept across the alters.
 op
 let vcmx = v(vcm)
 let vddx = v(vdda)
@@ -47,7 +48,7 @@ let b = vcmx - 0.0375
 set vddv = "$&vddx"
 set vp = "$&a"
 set vm = "$&b"
-* G = 0
+* measure the gain at G = 0
 alter vg0 dc=$vddv
 alter vg1 dc=0
 alter vg2 dc=0
@@ -206,7 +207,8 @@ alter vin dc=$vm
 op
 let gn = ($v1p - v(v1))/($vip - v(vins))
 set gain7 = "$&gn"
-* ratio errors, and the signed one of largest magnitude
+
+* report ratio_err_gN_pct = 100 (gain(N)/gain(0) / (8/(8-N)) - 1) and the signed worst
 let worst = 0
 let r = 100*(($gain1)/($gain0)/(8/(8-1)) - 1)
 echo "ratio_err_g1_pct = $&r"

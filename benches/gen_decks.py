@@ -1,19 +1,6 @@
-"""Writes the converting benches (benches/ramp.sp, offset.sp, trim.sp, first_frames.sp, power.sp) from
-the frame plans in tutsig.plans.
+"""Converting bench decks from the frame plans.
 
     python3 benches/gen_decks.py        (from the project's root; `make decks`)
-
-Each deck includes benches/converter.sp and adds the input, G and TEST pins as piecewise-linear
-sources with 1 ns edges. G and TEST for frame m change 8 clocks before the frame boundary that starts
-its reset clocks (so two synchronised samples agree before it); VIN changes 50 ns after that boundary,
-inside the reset clocks. The transient has a 100 ns step: its vectors are linearized onto that grid (a
-sample 49.5 ns after each clock edge) and written to frames.txt for tutsig.post.
-
-For the residue correction each deck also writes ends.txt: V1 and V2 of every frame 0.2 ns before its
-edge 0 (the levels the frame starts from) and 0.2 ns before its edge 128 (the end state; from edge 128
-amp2 and C1 are in reset), and the reference span VREFP - VREFN over the converting frames. A bench
-that stops its last frame early (tutsig.plans.CLOCKS) reads that frame's end state before its last
-edge instead.
 """
 
 import sys
@@ -33,7 +20,7 @@ TITLES = {
     "power": "analog power over one converting frame, then +-150% FS frames, each followed by one at +37.5% FS",
 }
 SAVED = ["q", "rsti", "tsel"] + [f"gsel{k}" for k in range(8)] + ["vin_src", "vcm_src", "vcm"]
-LEAD = 0.2e-9  # the end state is read this long before edge 128
+LEAD = 0.2e-9  # the end state is read this long before edge 128, from which amp2 and C1 are in reset
 
 
 def _pwl(points):
@@ -50,8 +37,9 @@ def _steps(values, change_times, edge=1e-9):
 
 
 def _ends(plan, first, stop, clocks):
-    """Control lines that read each frame's start and end levels of V1 and V2 into ends.txt. The
-    measures' own output goes to /dev/null, so they print no figures."""
+    """Control lines that write each frame's start and end levels of V1 and V2 to ends.txt."""
+    # A bench that stops its last frame early reads that frame's end state before its last edge. The
+    # measures' own output goes to /dev/null, so that they print no figures.
     read = "" if clocks == 128 else f" (the last {EARLY_LEAD * 1e9:g} ns before its edge {clocks})"
     lines, names = [f"* Residue: V1, V2 0.2 ns before edges 0 and 128 of each frame{read}, and the reference span"], []
     for m in range(len(plan)):
@@ -69,6 +57,8 @@ def _ends(plan, first, stop, clocks):
 def deck(name):
     plan = PLANS[name]
     boundaries = [frame_start(m) - 4 * T_CLK for m in range(len(plan))]  # the edge that starts frame m's reset clocks
+    # Change G and TEST 8 clocks before the boundary, so that two synchronised samples agree before it,
+    # and VIN 50 ns after it, inside the reset clocks.
     config_times = [t - 8 * T_CLK for t in boundaries]
     vin_times = [t + 50e-9 for t in boundaries]
     vins = [f"{{vcm{(0.0 if test else x) * fs_v(g):+.9f}}}" for g, test, x in plan]
@@ -122,6 +112,7 @@ def deck(name):
         "option numdgt=9",
         "run",
         *_ends(plan, first, stop, clocks),
+        # a sample 49.5 ns after each clock edge, on the 100 ns grid
         "* linearize makes a new plot of the listed vectors: measures on the transient come first",
         "linearize " + " ".join(f"v({node})" for node in SAVED),
         "wrdata frames.txt " + " ".join(f"v({node})" for node in SAVED),

@@ -1,25 +1,20 @@
-switches: afe_core switch resistances (Stest, gain switches, Szero, DAC1) and OFF-switch leakage into VG
-* Prints stest_ohm (worst Stest small-signal resistance over VIN 0.5-1.3 V), gsw_pct (worst gain
-* switch r in % of its R1 = (8-G) R, G = 0..7, terminals at VCM), szero_ohm, dac1n_ohm, dac1p_ohm and
-* leak_pct (input-referred error from leakage into VG at G=0, VIN = VCM +-400 mV, in % FS(0)).
-* Instance A: OTA1 closed by a DC feedback fixture (one 20 k unit from V1 to VG through a 0 V ammeter),
-* so VG is OTA1's own virtual ground. Instance B (test mode): VG held by a fixture source 100 mV below
-* VCM, so that a known current flows through Szero and one ladder unit (G=7).
+afe_core switch resistances and leakage
 .include ../ip/afe.sp
-* Tolerances: at reltol = 1e-7 the leakage points at ss, 1.98 V, -20 C failed Newton, gmin and source
+
+* Keep reltol at 1e-6. At 1e-7 the leakage points at ss, 1.98 V, -20 C failed Newton, gmin and source
 * stepping and fell back to a transient op, whose unsettled capacitor currents read the leakage as
-* 205% FS; at 1e-6 every point converges as an operating point.
+* 205% FS. At 1e-6 every point converges as an operating point.
 .option reltol=1e-6 abstol=1e-15 vntol=1e-10
 
-* supplies and references (stimulus)
+* supplies and references
 Vdd   vdda  0 {vdd}
 Vcm   vcm   0 {vcm}
 Vrp   vrefp 0 {vrefp}
 Vrn   vrefn 0 {vrefn}
-* VIN: DC level plus the AC test signal, through the 20 ohm source impedance of the buffered monitor
+* VIN, DC level plus the AC test signal, through the 20 ohm source impedance of the buffered monitor
 Vin   vins  0 dc {vcm} ac 0
 Rsrc  vins  vin 20
-* IB1 of each instance: the bias block's output, ibias into IB1 with a 10 Mohm shunt
+* IB1 of each instance from the bias block, ibias with a 10 Mohm shunt
 Ib1a  vdda  iba {ibias}
 Rsha  vdda  iba 10meg
 Ib1b  vdda  ibb {ibias}
@@ -40,13 +35,15 @@ Vdp  d1p 0 {vdd}
 Vhi  hi  0 {vdd}
 Vlo  lo  0 0
 
-* instance A. ports: VDDA VSSA VIN VCM VREFP VREFN VG V1 TSEL GSEL0..GSEL7 D1N D1P IB1
+* instance A, with VG as OTA1's own virtual ground
 XA vdda 0 vin vcm vrefp vrefn vga v1a ts gs0 gs1 gs2 gs3 gs4 gs5 gs6 gs7 d1n d1p iba afe
-* DC feedback fixture: one res_high_po unit from V1 to VG, with a 0 V ammeter for the VG-node current
+* DC feedback fixture, one res_high_po unit from V1 to VG, with a 0 V ammeter for the VG-node current
 XRF   v1a  fba 0 sky130_fd_pr__res_high_po w=2.2 l=134.29
 Vama  fba  vga 0
 
-* instance B: test mode, G = 7, DAC parked; VG held 100 mV below VCM by a fixture source (ammeter)
+* instance B in test mode, G = 7, DAC parked
+* VG is held 100 mV below VCM by a fixture source (ammeter), so that a known current flows through
+* Szero and one ladder unit.
 XB vdda 0 vin vcm vrefp vrefn vgb v1b hi lo lo lo lo lo lo lo hi lo hi ibb afe
 Vgb   vgb  0 {vcm - 0.1}
 
@@ -65,16 +62,16 @@ set vp1 = "$&vcmp1"
 set vm1 = "$&vcmm1"
 set vp4 = "$&vcmp4"
 set vm4 = "$&vcmm4"
-* Szero: (VCM - LT) over the current that flows from VCM through Szero and one unit into VG
+* measure Szero as (VCM - LT) over the current that flows from VCM through Szero and one unit into VG
 let szero = (v(vcm) - v(xb.lt))/abs(i(vgb))
 echo "szero_ohm = $&szero"
 
-* DAC1 NMOS: D1N high, D1P high (PMOS off): current VG -> R2 -> DN -> VREFN
+* measure the DAC1 NMOS with D1N and D1P high (PMOS off), current VG -> R2 -> DN -> VREFN
 alter vdn dc=$vddv
 op
 let rdn = (v(xa.dn) - v(vrefn))/abs(i(vrn))
 echo "dac1n_ohm = $&rdn"
-* DAC1 PMOS: D1N low, D1P low: current VREFP -> DN -> R2 -> VG
+* measure the DAC1 PMOS with D1N and D1P low, current VREFP -> DN -> R2 -> VG
 alter vdn dc=0
 alter vdp dc=0
 op
@@ -82,7 +79,8 @@ let rdp = (v(vrefp) - v(xa.dn))/abs(i(vrp))
 echo "dac1p_ohm = $&rdp"
 alter vdp dc=$vddv
 
-* Stest at G=0 over VIN 0.5..1.3 V: small-signal (V(VIN) - V(LT)) / I(VIN source) at 10 Hz
+* find the worst Stest resistance at G=0 over VIN 0.5..1.3 V
+* It is the small-signal (V(VIN) - V(LT)) / I(VIN source) at 10 Hz.
 alter vin acmag=1
 set rmax = 0
 foreach vv 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3
@@ -97,11 +95,12 @@ foreach vv 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3
 end
 echo "stest_ohm = $rmax"
 
-* gain switches: VIN at VCM, AC on VIN; r(G)/R1(G) = (V(tap) - V(VG)) / (V(LT) - V(tap)),
-* tap = t(8-G): the same current flows through the (8-G) units above the tap and through Sg(G)
+* find the worst gain switch r in % of its R1 = (8-G) R
+* With VIN at VCM and AC on VIN, r(G)/R1(G) = (V(tap) - V(VG)) / (V(LT) - V(tap)) at tap = t(8-G),
+* because the same current flows through the (8-G) units above the tap and through Sg(G).
 alter vin dc=$vcmv
 set gmax = 0
-* G = 0: Sg0 joins t8 to VG
+* G = 0, Sg0 joins t8 to VG
 alter vg0 dc=$vddv
 alter vg1 dc=0
 alter vg2 dc=0
@@ -118,7 +117,7 @@ let gold = $gmax
 if gp > gold
   set gmax = "$&gp"
 end
-* G = 1: Sg1 joins t7 to VG
+* G = 1, Sg1 joins t7 to VG
 alter vg0 dc=0
 alter vg1 dc=$vddv
 alter vg2 dc=0
@@ -135,7 +134,7 @@ let gold = $gmax
 if gp > gold
   set gmax = "$&gp"
 end
-* G = 2: Sg2 joins t6 to VG
+* G = 2, Sg2 joins t6 to VG
 alter vg0 dc=0
 alter vg1 dc=0
 alter vg2 dc=$vddv
@@ -152,7 +151,7 @@ let gold = $gmax
 if gp > gold
   set gmax = "$&gp"
 end
-* G = 3: Sg3 joins t5 to VG
+* G = 3, Sg3 joins t5 to VG
 alter vg0 dc=0
 alter vg1 dc=0
 alter vg2 dc=0
@@ -169,7 +168,7 @@ let gold = $gmax
 if gp > gold
   set gmax = "$&gp"
 end
-* G = 4: Sg4 joins t4 to VG
+* G = 4, Sg4 joins t4 to VG
 alter vg0 dc=0
 alter vg1 dc=0
 alter vg2 dc=0
@@ -186,7 +185,7 @@ let gold = $gmax
 if gp > gold
   set gmax = "$&gp"
 end
-* G = 5: Sg5 joins t3 to VG
+* G = 5, Sg5 joins t3 to VG
 alter vg0 dc=0
 alter vg1 dc=0
 alter vg2 dc=0
@@ -203,7 +202,7 @@ let gold = $gmax
 if gp > gold
   set gmax = "$&gp"
 end
-* G = 6: Sg6 joins t2 to VG
+* G = 6, Sg6 joins t2 to VG
 alter vg0 dc=0
 alter vg1 dc=0
 alter vg2 dc=0
@@ -220,7 +219,7 @@ let gold = $gmax
 if gp > gold
   set gmax = "$&gp"
 end
-* G = 7: Sg7 joins t1 to VG
+* G = 7, Sg7 joins t1 to VG
 alter vg0 dc=0
 alter vg1 dc=0
 alter vg2 dc=0
@@ -239,11 +238,12 @@ if gp > gold
 end
 echo "gsw_pct = $gmax"
 
-* leakage at G=0. Without leakage the VG-node current is linear in (V(VIN source) - V(VG)): the
-* resistors have no voltage coefficient and Sg0 carries <= 2.5 uA. Its conductance g0 is taken from
-* VIN = VCM +-1 mV; the error at VIN = VCM +-400 mV is I - g0 (V(vins) - V(VG)), which holds the
-* leakage at VCM and its change over the range (only a leakage slope exactly linear in VIN would be
-* taken for gain, not error). Input-referred: err/g0, in % of FS(0) = 0.4 V.
+* measure the leakage into VG at G=0
+* Without leakage the VG-node current is linear in (V(VIN source) - V(VG)), because the resistors have
+* no voltage coefficient and Sg0 carries <= 2.5 uA. Its conductance g0 is taken from VIN = VCM +-1 mV.
+* The error at VIN = VCM +-400 mV is I - g0 (V(vins) - V(VG)), which holds the leakage at VCM and its
+* change over the range (only a leakage slope exactly linear in VIN would be taken for gain, not
+* error). It is referred to the input as err/g0, in % of FS(0) = 0.4 V.
 alter vin acmag=0
 alter vg7 dc=0
 alter vg0 dc=$vddv

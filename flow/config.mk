@@ -1,4 +1,4 @@
-# Tutsig logic: OpenROAD flow settings
+# Tutsig logic flow settings
 
 FLOW_CONFIG_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 RTL_DIR := $(abspath $(FLOW_CONFIG_DIR)/../rtl)

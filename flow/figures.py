@@ -1,4 +1,4 @@
-"""Tutsig logic: flow figures from the routed design's reports"""
+"""Flow figures of the routed logic."""
 
 import json
 import math

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Tutsig logic: OpenROAD flow and routed timing
+# Tutsig logic flow and routed timing
 set -euo pipefail
 
 root=$PWD

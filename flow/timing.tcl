@@ -1,5 +1,6 @@
-# Tutsig logic: routed timing at one library corner
+# Routed timing at one library corner
 
+# Check the settings
 foreach name {TIMING_CORNER TIMING_LIBERTY TIMING_ODB TIMING_SPEF TIMING_SDC TIMING_REPORT} {
   if {![info exists ::env($name)] || $::env($name) eq ""} {
     puts stderr "timing: $name is not set"

@@ -1,4 +1,4 @@
-* afe: the front end, afe_core with its switches
+* Analog front end
 
 .include afe_core.sp
 .include afe_switches.sp

@@ -1,4 +1,4 @@
-# afe_core layout
+"""afe_core layout."""
 
 import math
 import sys
@@ -81,7 +81,7 @@ def label(layer, x, y, text):
 
 
 class Row:
-    """Elements on one side of a channel; pins leave toward the channel."""
+    """Elements on one side of a channel, with pins leaving toward the channel."""
 
     def __init__(self, y0, sense):
         self.frame = Frame(y0, sense)
@@ -100,7 +100,7 @@ def strip_contacts(f, cx, y1, y2):
 
 
 def mos(row, x, kind, w, l, strips, gates, lvt=False, guard=None):
-    """Fingers side by side; gates on the near bar, or on the far bar where marked '^'."""
+    """Fingers side by side, gated from the near bar, or from the far bar where marked '^'."""
     f = row.frame
     if guard:
         x += 2.1
@@ -252,7 +252,7 @@ def gain_switch(row, x, tap_net, gate, gate_bar, wn, wp):
 
 
 def resistor(row, x, w, l, bottom, top_net, top_kind="m1"):
-    """Vertical res_high_po with slotted heads; returns the y of its top end."""
+    """Vertical res_high_po with slotted heads, returning the y of its top end."""
     f = row.frame
     ya = 1.0
     yb = ya + HEAD
@@ -363,9 +363,8 @@ class Channel:
         return yc
 
 
-
 def mim(row, x, side, top_net, bottom_net):
-    """cap_mim_m3_1, square; both plates reach the channel on met3."""
+    """Square cap_mim_m3_1 with both plates brought to the channel on met3."""
     f = row.frame
     yc = 4.0
     f.box("met3", x - 0.2, yc - 0.2, x + side + 0.2, yc + side + 0.2)
@@ -440,7 +439,7 @@ ORDER = ["D", "R7", "L7", "R5", "L5", "R3", "L3", "R1", "L1", "L2", "R2", "L4", 
 
 
 def unit_ends():
-    """(bottom, top) nets of every unit; the strings zigzag between the channels."""
+    """(bottom, top) nets of every unit, the strings zigzagging between the channels."""
     ends = {"D": ("VSSA", "VSSA")}
     for k in range(1, 9):
         a, b = ("LT" if k == 1 else "t%d" % (k - 1)), "t%d" % k

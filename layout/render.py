@@ -1,4 +1,4 @@
-# afe_core layout picture
+"""afe_core layout picture."""
 
 import os
 import sys

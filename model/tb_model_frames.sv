@@ -1,4 +1,4 @@
-// Tutsig model frames: the control logic and the model converting a list of frames
+// Model frame testbench
 
 `timescale 1ns / 1fs
 
@@ -20,7 +20,7 @@ module tb_model_frames;
 
   always #50 clk = ~clk;
 
-  // Frame list: one line a frame, "G TEST VIN" (VIN in V at the pin)
+  // Frame list, one line a frame as "G TEST VIN" (VIN in V at the pin)
   integer frames = 0, file, status, out, m, k;
   integer frame_g[0:4095], frame_test[0:4095];
   real frame_vin[0:4095];
@@ -42,14 +42,14 @@ module tb_model_frames;
     if (frames == 0) $fatal(1, "%s holds no frame", list_name);
     out = $fopen(out_name, "w");
 
-    // Power-up: pins for the first frame, reset released at 120 ns
+    // Set the first frame's pins and release reset at 120 ns
     g = frame_g[0];
     test = frame_test[0];
     vin = frame_vin[0];
     #120 rst_n = 1'b1;
 
     for (m = 0; m < frames; m++) begin
-      // Edge 0 of the frame: two edges after count 130 (read before this edge's update)
+      // Read the state before edge 0, two edges after count 130
       do @(posedge clk); while (ctrl.count != 8'd130);
       #(100.0 - LEAD);
       model.observe();
@@ -58,7 +58,7 @@ module tb_model_frames;
       span_start = model.span_area;
       t_start = model.t_now;
 
-      // The decisions: Q after each of edges 0..127, sampled on the next edge
+      // Sample Q after each of edges 0..127
       for (k = 0; k < 128; k++) begin
         @(posedge clk);
         #1;
@@ -66,7 +66,7 @@ module tb_model_frames;
         #(49);
         bits[127-k] = q;
 
-        // Next frame's pins, well before the boundary's synchronisers
+        // Set the next frame's pins well before the boundary's synchronisers
         if (k == 100 && m + 1 < frames) begin
           g = frame_g[m+1];
           test = frame_test[m+1];
@@ -78,7 +78,7 @@ module tb_model_frames;
               m, gsel_index(gsel), tsel, vin, bits, v1_start, v2_start, v1, v2,
               (model.span_area - span_start) / (model.t_now - t_start));
 
-      // Next frame's input, during the reset clocks
+      // Set the next frame's input during the reset clocks
       @(posedge clk);
       #1;
       if (m + 1 < frames) vin = frame_vin[m+1];

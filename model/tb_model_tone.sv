@@ -1,4 +1,4 @@
-// Tutsig model tone: the loop running continuously on a sine input
+// Model sine-tone testbench
 
 `timescale 1ns / 1fs
 
@@ -29,13 +29,13 @@ module tb_model_tone;
     if (!$value$plusargs("out=%s", out_name)) $fatal(1, "no +out=FILE");
     gsel = 8'b1 << range_g;
 
-    // One reset, then the loop runs with no frame resets
+    // Reset once, then run the loop with no frame resets
     #75 rsti = 1'b0;
     az = 1'b0;
     #50 park = 1'b0;
   end
 
-  // Input: a sine about VCM from the first decision on
+  // Drive a sine about VCM from the first decision on
   initial begin
     #125;
     forever begin
@@ -45,7 +45,7 @@ module tb_model_tone;
     end
   end
 
-  // Decisions, one a clock, after the settling clocks
+  // Write one decision a clock after the settling clocks
   initial begin
     out = $fopen(out_name, "w");
     @(negedge park);

@@ -3,7 +3,7 @@
 `timescale 1ns / 1fs
 
 module tutsig_model #(
-    // Input path: ladder, gain and test switches from the VIN pin to VG, for G = 0..7
+    // Input path from the VIN pin to VG (ladder, gain and test switches) for G = 0..7
     parameter real R1_0 = 160e3,
     parameter real R1_1 = 140e3,
     parameter real R1_2 = 120e3,
@@ -15,7 +15,7 @@ module tutsig_model #(
     parameter real R_SOURCE = 20.0,  // the monitor's buffer
     parameter real R_REF = 100.0,  // VREFP and VREFN from the chip's reference
 
-    // Integrators; each DAC's resistance to VREFP and to VREFN with its switch, settled
+    // Integrators, with each DAC's settled resistance to VREFP and to VREFN through its switch
     parameter real R2_P = 160e3,
     parameter real R2_N = 160e3,
     parameter real C1 = 4e-12,
@@ -24,11 +24,11 @@ module tutsig_model #(
     parameter real R4_N = 200e3,
     parameter real C2 = 4e-12,
 
-    // C1's reset switch: on-resistance, and the charge it leaves on VG as it opens
+    // C1 reset switch on-resistance and the charge it leaves on VG as it opens
     parameter real R_RST1 = 0.0,
     parameter real Q_RST1 = 0.0,
 
-    // Clock edge to DAC edge; SKEW is the step to y = +1 less the step to y = -1
+    // Clock edge to DAC edge, with SKEW the step to y = +1 less the step to y = -1
     parameter real TAU1 = 4.5e-9,
     parameter real TAU2 = 4.5e-9,
     parameter real SKEW1 = 0.0,
@@ -39,12 +39,12 @@ module tutsig_model #(
     parameter real UGF = 0.0,
     parameter real VOS1 = 0.0,
 
-    // amp2 (A2 = 0: infinite), its autozero residue at X, and the quantizer's offset at V2
+    // amp2 (A2 = 0 for infinite), its autozero residue at X, and the quantizer's offset at V2
     parameter real A2 = 0.0,
     parameter real AZ2 = 0.0,
     parameter real VOSQ = 0.0,
 
-    // Noise: OTA1 input-referred (white equivalent), resistors 4kT/R; SEED 0 turns noise off
+    // Noise of OTA1 input-referred (white equivalent) and resistors 4kT/R, off at SEED 0
     parameter real EN1 = 0.0,
     parameter real TEMP_C = 27.0,
     parameter integer SEED = 0,
@@ -58,7 +58,7 @@ module tutsig_model #(
     input  logic       clk,
     input  logic       rsti,
     input  logic       az,
-    input  logic       clr,  // amp2 clears C2 at the first reset clock: the autozero covers it here
+    input  logic       clr,  // amp2 clears C2 at the first reset clock, which the autozero covers here
     input  logic       park,
     input  logic       tsel,
     input  logic [7:0] gsel,
@@ -69,14 +69,15 @@ module tutsig_model #(
 
   localparam real K_BOLTZMANN = 1.380649e-23;
   localparam real TWO_PI = 6.283185307179586;
-  localparam real V2_AZ = 0.9;  // amp2's output at its trip point; the quantizer autozeroes to it
+  localparam real V2_AZ = 0.9;  // amp2's output at its trip point, which the quantizer autozeroes to
 
-  // Longest integration step: 0.15/UGF puts 0.94 rad of OTA1's pole in a step, where fourth-order
-  // Runge-Kutta is 0.3% off its decay. With an ideal OTA1 the state is a polynomial in time, which
+  // Longest integration step
+  // 0.15/UGF puts 0.94 rad of OTA1's pole in a step, where fourth-order Runge-Kutta is 0.3% off its
+  // decay. With an ideal OTA1 the state is a polynomial in time, which
   // one step a piece integrates exactly.
   localparam real STEP = (UGF > 0.0) ? 0.15 / UGF : T_CLK;
 
-  // Loop state: C1's and C2's voltages, and OTA1's output when its bandwidth is finite
+  // Loop state, C1's and C2's voltages and OTA1's output when its bandwidth is finite
   real q1 = 0.0, q2 = 0.0, v1_ota = 0.9, x_az = 0.9;
   real t_now = 0.0;  // s, integrated to
 
@@ -85,7 +86,7 @@ module tutsig_model #(
   logic reset_held = 1'b1, az_held = 1'b1, test_held = 1'b0;
   real r1_held = R1_0;
 
-  // DAC states: decision (+1, -1) and whether driven (parked: no current)
+  // DAC states, decision (+1, -1) and whether driven (no current when parked)
   real y1 = -1.0, y2 = -1.0;
   logic dac1_on = 1'b0, dac2_on = 1'b0;
   logic parked_before = 1'b1;
@@ -107,11 +108,11 @@ module tutsig_model #(
       8'b0010_0000: r1_of = R1_5;
       8'b0100_0000: r1_of = R1_6;
       8'b1000_0000: r1_of = R1_7;
-      default: r1_of = 0.0;  // no range, or several: the ladder is open
+      default: r1_of = 0.0;  // no range, or several, leaves the ladder open
     endcase
   endfunction
 
-  // A reference node loaded by the DACs connected to it: node = (vs/Rs + sum v/R) / (1/Rs + sum 1/R)
+  // Reference node loaded by the DACs connected to it, node = (vs/Rs + sum v/R) / (1/Rs + sum 1/R)
   function automatic real reference(input real source, input logic on1, input real r_dac1, input real v_far1,
                                     input logic on2, input real r_dac2, input real v_far2);
     real conductance, current;
@@ -129,9 +130,9 @@ module tutsig_model #(
     return current / conductance;
   endfunction
 
-  // DAC levels, set at each event: the reference nodes carry the DAC currents through R_REF. VG and
-  // X move by millivolts, which moves those currents by 1e-6 of the reference, so they are taken at
-  // their reset levels here.
+  // DAC levels, set at each event
+  // The reference nodes carry the DAC currents through R_REF. VG and X move by millivolts, which moves
+  // those currents by 1e-6 of the reference, so they are taken at their reset levels here.
   real vdac1 = 1.4, vdac2 = 0.4, r_dac1 = R2_P, r_dac2 = R4_N, span_now = 1.0;
 
   task levels;
@@ -148,7 +149,7 @@ module tutsig_model #(
     span_now = vrp - vrn;
   endtask
 
-  // Node voltages from the state (c1, ota, c2): VG, V1, X, V2
+  // Node voltages VG, V1, X, V2 from the state (c1, ota, c2)
   real c1, ota, c2, vg, out1, x, out2, vp, error2;
 
   task nodes;
@@ -176,17 +177,17 @@ module tutsig_model #(
   task slopes;
     nodes();
 
-    // Integrator 1: currents into VG charge C1
+    // Integrator 1, currents into VG charge C1
     d_c1 = (r1_held > 0.0 ? (vin_path - vg) / (r1_held + R_SOURCE) : 0.0)
            + (dac1_on ? (vdac1 - vg) / r_dac1 : 0.0) + i_noise;
     d_c1 = reset_held ? 0.0 : d_c1 / C1;
 
-    // OTA1: one pole, dV1/dt = -wu (VG - vp) - (wu/A0) (V1 - Vref)
+    // OTA1 with one pole, dV1/dt = -wu (VG - vp) - (wu/A0) (V1 - Vref)
     if (UGF > 0.0 && !reset_held)
       d_ota = -TWO_PI * UGF * (vg - vp) - (A0 > 0.0 ? TWO_PI * UGF / A0 * (ota - (vcm_held + VOS1)) : 0.0);
     else d_ota = 0.0;
 
-    // Integrator 2: currents into X charge C2
+    // Integrator 2, currents into X charge C2
     d_c2 = az_held ? 0.0 : ((out1 - x) / R3 + (dac2_on ? (vdac2 - x) / r_dac2 : 0.0)) / C2;
   endtask
 
@@ -225,7 +226,7 @@ module tutsig_model #(
     v2 = out2;
   endtask
 
-  // Reset: C1 shorted (OTA1 a follower at VCM + VOS1); autozero: amp2 trips at X = V1 + AZ2
+  // Reset shorts C1 (OTA1 a follower at VCM + VOS1), and in autozero amp2 trips at X = V1 + AZ2
   task hold_resets;
     if (reset_held) begin
       q1 = R_RST1 * ((r1_held > 0.0 ? (vin_path - (vcm_held + VOS1)) / (r1_held + R_SOURCE) : 0.0)
@@ -249,7 +250,7 @@ module tutsig_model #(
     vrefn_held = vrefn;
     vin_path = test_held ? vcm_held : vin_held;
 
-    // The reset switch opens: its channel charge splits, Q_RST1 of it onto VG's plate
+    // Put Q_RST1 of the reset switch's channel charge onto VG's plate as it opens
     if (reset_held && rsti === 1'b0) q1 += Q_RST1 / C1;
     reset_held = (rsti !== 1'b0);
     az_held = (az !== 1'b0);
@@ -278,7 +279,7 @@ module tutsig_model #(
     take_inputs();
   end
 
-  // Quantizer: decide at CLK rising; the DACs follow tau later. A parked edge presets y = -1.
+  // Quantizer decides at CLK rising and the DACs follow tau later. A parked edge presets y = -1.
   always @(posedge clk) begin
     real decision, delay1, delay2;
     logic parking, first;

@@ -1,7 +1,4 @@
-// Self-checking Icarus bench of tutsig_ctrl: reset (no unknown output), the frame's phases, G and
-// TEST sampling at the frame boundary (also a word changing bit by bit across the boundary), VALID
-// and the frame's G and TEST, and the test-mode bitstream. It prints one line per failed check and a
-// closing 'ctrl: N passed, N failed' line, and ends with $fatal when anything failed.
+// tutsig_ctrl testbench
 
 `timescale 1ns / 1ps
 
@@ -25,7 +22,7 @@ module tb_tutsig_ctrl;
     end
   endtask
 
-  // Every output is known from the first clock edge after reset assertion onwards.
+  // Check that every output is known from the first clock edge after reset assertion
   bit  watch_x = 1'b0;
   always @(negedge clk)
     if (watch_x && ^{rsti, az, clr, park, gsel, tsel, valid, gout, tout, bs} === 1'bx) begin
@@ -33,7 +30,7 @@ module tb_tutsig_ctrl;
       $display("FAIL at %0t: unknown output after reset", $time);
     end
 
-  // park changes only on falling edges; the others only on rising edges or at reset.
+  // Check that park changes only on falling edges and the others only on rising edges or at reset
   always @(park)
     if (watch_x && rst_n && clk !== 1'b0) begin
       failed++;
@@ -45,7 +42,7 @@ module tb_tutsig_ctrl;
       $display("FAIL at %0t: rsti, az, clr or valid changed while the clock was low", $time);
     end
 
-  // The phase bits of one frame, recorded just after each falling edge.
+  // Record the phase bits of one frame just after each falling edge
   task automatic record_frame(output bit [131:0] r, a, p, v, l);
     for (int k = 0; k < 132; k++) begin
       @(negedge clk);
@@ -58,7 +55,7 @@ module tb_tutsig_ctrl;
     end
   endtask
 
-  // Wait until the clock after rsti falls: the first conversion clock (count 0).
+  // Wait for the first conversion clock (count 0), the clock after rsti falls
   task automatic to_frame_start;
     @(negedge clk);
     while (!rsti) @(negedge clk);
@@ -71,23 +68,23 @@ module tb_tutsig_ctrl;
 
   initial begin
     $timeformat(-9, 1, " ns", 0);
-    // Reset: outputs known and in the reset state right after assertion.
+    // check the reset state right after assertion
     #1 watch_x = 1'b1;
     repeat (3) @(posedge clk);
     #1;
     check(rsti && az && park, "reset holds rsti, az and park high");
     check(gsel == 8'b1 && !tsel && !valid, "reset state of gsel, tsel and valid");
 
-    // The pins say G = 6 before release: the first frame already converts at G = 6.
+    // check that G = 6 on the pins before release applies to the first frame
     g = 3'd6;
     @(negedge clk) rst_n = 1'b1;
     to_frame_start;
     check(gsel == 8'b0100_0000, $sformatf("first frame after reset uses the pins' G (gsel %b)", gsel));
 
-    // Phases of a whole frame, from count 0 (the clock after rsti falls).
+    // check the phases of a whole frame from count 0
     record_frame(r, a, p, v, l);
     for (int k = 0; k < 132; k++) begin
-      // k counts clocks from count 1 (the first falling edge after the start): count = (k + 1) % 132.
+      // k counts clocks from count 1 (the first falling edge after the start), so count = (k + 1) % 132
       c = (k + 1) % 132;
       check(r[k] == (c >= 128), $sformatf("rsti at count %0d", c));
       check(a[k] == (c >= 128 && c <= 130), $sformatf("az at count %0d", c));
@@ -96,15 +93,15 @@ module tb_tutsig_ctrl;
       check(l[k] == (c == 128), $sformatf("clr at count %0d", c));
     end
 
-    // VALID carries the frame's own G and TEST.
+    // check that VALID carries the frame's own G and TEST
     to_frame_start;
-    g = 3'd2;  // changed mid-frame: takes effect at the next boundary, not now
+    g = 3'd2;  // changed mid-frame, takes effect at the next boundary
     while (!valid) @(negedge clk);
     check(gout == 3'd6 && !tout, $sformatf("valid carries the frame's G = 6 (gout %0d)", gout));
     check(gsel == 8'b0000_0100, $sformatf("G = 2 taken at the boundary (gsel %b)", gsel));
 
-    // A word that changes bit by bit across the boundary, 3 -> 4 (011 -> 100), at every phase of the
-    // change against the boundary: never a range that is neither 3 nor 4.
+    // change a word bit by bit across the boundary, 3 -> 4 (011 -> 100), at every phase against it
+    // A range that is neither 3 nor 4 must never appear.
     for (int shift = 0; shift < 8; shift++) begin
       g = 3'd3;
       to_frame_start;
@@ -123,7 +120,7 @@ module tb_tutsig_ctrl;
       check(gsel == 8'b0001_0000, $sformatf("G = 4 in force one frame later (shift %0d)", shift));
     end
 
-    // TEST: tsel at the boundary; bs follows q one clock later in test mode only.
+    // check TEST at the boundary and bs following q one clock later in test mode only
     test = 1'b1;
     to_frame_start;
     to_frame_start;
@@ -145,7 +142,7 @@ module tb_tutsig_ctrl;
     repeat (3) @(negedge clk);
     check(!tsel && bs === 1'b0, "bs is 0 outside test mode");
 
-    // One VALID per frame over ten frames.
+    // count one VALID per frame over ten frames
     n_valid = 0;
     repeat (1320) begin
       @(negedge clk);
@@ -153,7 +150,7 @@ module tb_tutsig_ctrl;
     end
     check(n_valid == 10, $sformatf("one valid per 132 clocks (%0d in 1320)", n_valid));
 
-    // Reset asserted mid-frame: back to the reset state at once.
+    // assert reset mid-frame, which must restore the reset state at once
     repeat (40) @(negedge clk);
     #7 rst_n = 1'b0;
     #1;

@@ -6,7 +6,7 @@ module tb_tutsig_logic;
   localparam int N = 128;
   localparam int WORDS = 16;
   localparam real VCM = 0.9;
-  localparam real TOLERANCE_PCT = 0.25;  // % FS: the model's 0.1% and the residue's 0.07%, with margin
+  localparam real TOLERANCE_PCT = 0.25;  // % FS, the model's 0.1% and the residue's 0.07%, with margin
   localparam longint DOUT_MAX = 2047;
 
   // Pins
@@ -71,14 +71,14 @@ module tb_tutsig_logic;
     $display("FAIL at %0t: %s", $time, what);
   endtask
 
-  // Frame plan: range, mode and input (fraction of full scale) of each frame, and a DOUT before the
+  // Frame plan with the range, mode and input (fraction of full scale) of each frame, and a DOUT before the
   // clamp that the frame's gain word is set to reach from the previous frame's RES (0 for none)
   int plan_range[$];
   bit plan_test[$];
   real plan_x[$];
   int plan_aim[$];
 
-  // Trim writes: word address and value, issued early in the given frame
+  // Trim writes by word address and value, issued early in the given frame
   int write_frame[$], write_address[$], write_value[$];
 
   int reset_frame = -1;  // the frame that a mid-frame reset aborts
@@ -139,7 +139,7 @@ module tb_tutsig_logic;
     end
     if (garbled) fail($sformatf("frame %0d has an unknown decision", frame_index));
 
-    // Exact decode: RES = floor((8 S2 + 19 S1 + 2) / 4)
+    // Check the exact decode, RES = floor((8 S2 + 19 S1 + 2) / 4)
     m = 8 * s2 + 19 * s1;
     code = floor_div(m + 2, 4);
     wide = expected_wide(code, range);
@@ -154,7 +154,7 @@ module tb_tutsig_logic;
     pending = 1'b1;
     pending_frame = frame_index;
 
-    // Near the input: the test mode converts the internal zero
+    // Check the result near the input, or the internal zero in test mode
     reading = real'(code) / 16384.0 / 0.8;
     error_pct = (reading - (mode ? 0.0 : x)) * 100.0;
     $display("frame %2d G=%0d %s in %+8.3f %%FS: S1 %+4d S2 %+6d RES %+6d (%+8.3f %%FS, error %+.4f) DOUT %+5d%s",
@@ -314,7 +314,7 @@ module tb_tutsig_logic;
     add(5, 0, -1.5);
     add(5, 0, -0.4);
 
-    // Test mode: the input is away, the internal zero is converted
+    // Test mode converts the internal zero with the input away
     add(2, 1, 0.6);
     add(2, 0, 0.6);
     add(7, 1, -0.5);
@@ -372,7 +372,7 @@ module tb_tutsig_logic;
     rst_n = 1'b1;
 
     // Run the plan frame by frame
-    // The frame at reset_frame is cut at decision 80 by a reset and gives no result; the next one is
+    // The frame at reset_frame is cut at decision 80 by a reset and gives no result. The next one is
     // the first after the reset, with the pins applied before it.
     for (int frame = 0; frame < plan_x.size(); frame++) begin
       wait_bit(frame, 8);

@@ -1,33 +1,4 @@
-// Tutsig conversion control: the 132-clock frame of the incremental modulator.
-//
-// A frame is 128 conversion clocks (count 0..127) and 4 reset clocks (count 128..131). Every output
-// is a register, so nothing glitches into the analog switches:
-//   rsti  count 128..131  C1 shorted (OTA1 a follower)
-//   az    count 128..130  amp2 and the quantizer's gain stage autozero (released one clock before
-//                         rsti, so their release steps settle before the frame starts)
-//   clr   count 128       amp2 shorts C2 and holds X off V1 for the first autozero clock, so it
-//                         recovers from a saturated V2 (an overranged frame) within the autozero
-//   park  count 127..130  the DACs park, and the quantizer presets its decision to y = -1
-// park is a falling-edge register (high from 127.5 to 131.5), because the quantizer's flip-flops
-// sample it a few ns after CLK rises and must see count n's value at edge n+1: the DACs park from
-// edge 128 + tau to edge 0 + tau, and the decision is the preset from edge 129 + tau to edge 1 + tau,
-// so the frame's first decision is always the same. The quantizer closes its autozero switches on
-// az and its own retimed park (128 + tau to 131 plus this logic's delay); amp2 takes az as it is.
-// Timing: rsti, az and the other outputs change on CLK rising, park on CLK falling, and each must
-// settle within about 45 ns of its edge (park before the quantizer samples it, 3-7 ns after the
-// next CLK rising).
-//   gsel  one-hot gain range, tsel test mode: both change only at edge 128 (the start of the reset
-//         clocks), from values sampled at that frame boundary, so the next frame converts with them.
-//   valid one clock at count 128 after each whole frame; gout and tout are the range and mode that
-//         the frame just ended was converted with, so each result carries its own G and TEST.
-//   bs    the raw bitstream (q sampled each clock) in test mode, 0 otherwise.
-// G and TEST are asynchronous: each bit passes two flip-flops, and a new value is accepted only when
-// two successive synchronised samples agree, so a word that changes near a boundary is never taken
-// half-changed (one bit resolved, another not yet).
-// rst_n asserts asynchronously and releases through a two-flip-flop synchroniser. From reset the
-// modulator is held in its reset state (rsti, az, park high) until the first frame boundary, which
-// comes five clocks after the release, once the synchronisers hold the pins' G and TEST: so the first
-// frame already converts with them.
+// Tutsig conversion control
 
 `timescale 1ns / 1ps
 
@@ -49,11 +20,15 @@ module tutsig_ctrl (
     output logic       bs
 );
 
+  // Frame of 128 conversion clocks (count 0..127) and 4 reset clocks (count 128..131)
   localparam int unsigned NCONV = 128;  // conversion clocks, each ends in one decision
   localparam int unsigned NRST = 4;  // reset clocks
   localparam int unsigned NFRAME = NCONV + NRST;
 
-  // Reset synchroniser: asynchronous assert, synchronous release.
+  // Reset synchroniser, asynchronous assert and synchronous release
+  // From reset the modulator is held in its reset state (rsti, az, park high) until the first frame
+  // boundary. It comes five clocks after the release, once the synchronisers hold the pins' G and
+  // TEST, so the first frame already converts with them.
   logic [1:0] rst_sync;
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) rst_sync <= 2'b00;
@@ -61,7 +36,10 @@ module tutsig_ctrl (
   end
   wire rst_i = ~rst_sync[1];
 
-  // Two-flip-flop synchronisers for G and TEST, and a third stage to compare successive samples.
+  // Synchronise G and TEST
+  // Each asynchronous bit passes two flip-flops, and a third stage compares successive samples. A new
+  // value is accepted only when two samples agree, so a word that changes near a boundary is never
+  // taken half-changed (one bit resolved, another not yet).
   logic [3:0] cfg_s1, cfg_s2, cfg_s3, cfg_ok;
   always_ff @(posedge clk or posedge rst_i) begin
     if (rst_i) begin
@@ -77,6 +55,18 @@ module tutsig_ctrl (
     end
   end
 
+  // Sequence the frame
+  // Every output is a register, so nothing glitches into the analog switches. Each must settle within
+  // about 45 ns of its edge.
+  //   rsti  count 128..131  C1 shorted (OTA1 a follower)
+  //   az    count 128..130  amp2 and the quantizer's gain stage autozero, released one clock before
+  //                         rsti so their release steps settle before the frame starts
+  //   clr   count 128       amp2 shorts C2 and holds X off V1 for the first autozero clock, so it
+  //                         recovers from a saturated V2 (an overranged frame) within the autozero
+  // gsel (one-hot range) and tsel (test mode) change only at edge 128, from values sampled at that
+  // frame boundary, so the next frame converts with them. valid is high for one clock at count 128
+  // after each whole frame, and gout and tout carry the range and mode that frame was converted with.
+  // bs is the raw bitstream (q sampled each clock) in test mode and 0 otherwise.
   logic [7:0] count;
   wire  [7:0] count_next = (count == NFRAME - 1) ? 8'd0 : count + 8'd1;
   wire        boundary = (count_next == NCONV);  // the next edge starts the reset clocks
@@ -119,6 +109,12 @@ module tutsig_ctrl (
   end
 
   // Park on the falling edge, from the count of the clock in progress
+  // park is high from 127.5 to 131.5, and the DACs park and the quantizer presets y = -1 while it is.
+  // The quantizer's flip-flops sample it 3-7 ns after CLK rises and must see count n's value at edge
+  // n+1, so the DACs park from edge 128 + tau to edge 0 + tau, the decision is the preset from edge
+  // 129 + tau to edge 1 + tau, and the frame's first decision is always the same. The quantizer closes
+  // its autozero switches on az and its own retimed park (128 + tau to 131 plus this logic's delay),
+  // while amp2 takes az as it is.
   always_ff @(negedge clk or posedge rst_i) begin
     if (rst_i) park <= 1'b1;
     else park <= !started || (count >= NCONV - 1) && (count <= NFRAME - 2);

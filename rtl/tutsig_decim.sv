@@ -38,7 +38,7 @@ module tutsig_decim (
     end
   end
 
-  // RES: 8 (S2 + w S1) with w = 19/8, halves rounded up
+  // Form RES = 8 (S2 + w S1) with w = 19/8, halves rounded up
   wire signed [17:0] weighted = 18'sd8 * sum2 + 18'sd19 * sum1;
   wire signed [17:0] rounded = weighted + 18'sd2;
   wire signed [15:0] code = 16'(rounded >>> 2);

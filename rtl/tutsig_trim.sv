@@ -19,7 +19,7 @@ module tutsig_trim (
   // Word 2 G is range G's offset, word 2 G + 1 its gain
   logic [15:0][15:0] words;
 
-  // A write beyond the word's +-20% saturates to the limit.
+  // Saturate a write beyond the word's +-20% to the limit
   wire signed [15:0] limit = cfg_addr[0] ? GAIN_LIMIT : OFFSET_LIMIT;
   wire signed [15:0] saturated = cfg_wdata > limit ? limit : cfg_wdata < -limit ? -limit : cfg_wdata;
 

@@ -1,3 +1,5 @@
+"""Test setup."""
+
 import sys
 from pathlib import Path
 

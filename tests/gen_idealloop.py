@@ -1,35 +1,23 @@
-"""Generator of the ideal-loop cases: bitstreams of an ideal continuous-time loop at known DC inputs.
+"""Ideal-loop case generator.
 
-This is a simulation of the loop's physics, written apart from the decimator (it imports nothing of
-tutsig): two ideal integrators in units of the DAC level and the clock period T,
-
-    dx1/dt = u - d(t),    dx2/dt = x1 - a d(t),    a = a2/(b1 c2) (1.92 nominal),
-
-integrated exactly over each piece where the DAC value d is constant. Decisions are taken at clock edges
-t = 1 .. N-1 as y_k = sign(x2(k)); each reaches the DAC tau after its edge (0.045 T nominal) and holds
-for one period. The first decision of a frame is the quantizer's preset y_0 = -1, which the DAC applies
-from tau (it is parked over [0, tau)). The frame integrates over [0, N] from x1 = x2 = 0.
-
-    python3 tests/gen_idealloop.py > tests/cases/idealloop.txt
-        u, the end state x2(N) (in units of b1 c2), and the 128 decisions as Q bits (1 for y = +1)
-    python3 tests/gen_idealloop.py corners > tests/cases/idealloop_corners.txt
-        at a = 1.50 and 2.40 and tau/T = 0.04 and 0.07: a, tau/T, u, x1 and x2 a lead of 0.002 T before
-        edge N (0.2 ns at 100 ns), x2(N), and the bits
-    python3 tests/gen_idealloop.py partial > tests/cases/idealloop_partial.txt
-        the same columns for frames read only to edge 64 (the offset bench's read)
+    python3 tests/gen_idealloop.py [corners | partial] > tests/cases/idealloop[_corners | _partial].txt
 """
 
 import sys
 
+# The loop is simulated apart from the decimator and imports nothing of tutsig.
 N = 128
-A = 1.92
-TAU = 0.045
-LEAD = 0.002
+A = 1.92  # a2/(b1 c2)
+TAU = 0.045  # tau/T
+LEAD = 0.002  # T, 0.2 ns at 100 ns
 CORNERS = [(1.50, 0.04), (1.50, 0.07), (2.40, 0.04), (2.40, 0.07)]
 
 
 def frame(u, a=A, tau=TAU, n=N, lead=0.0):
     """(bits, x2(N), x1 and x2 at N - lead) of one frame at input u."""
+    # Integrate dx1/dt = u - d, dx2/dt = x1 - a d exactly over each piece where the DAC value d is
+    # constant, in units of the DAC level and the clock period, over [0, N] from x1 = x2 = 0. Each
+    # decision y_k = sign(x2(k)) reaches the DAC tau after its edge and holds for one period.
     x1 = x2 = 0.0
     bits = []
 
@@ -40,6 +28,7 @@ def frame(u, a=A, tau=TAU, n=N, lead=0.0):
 
     previous = 0.0  # parked before the first DAC edge
     for k in range(n):
+        # the first decision is the quantizer's preset, y_0 = -1
         y = -1.0 if k == 0 else (1.0 if x2 > 0 else -1.0)
         bits.append(1 if y > 0 else 0)
         hold(previous, tau)  # the DAC still holds the last value until tau after the edge
@@ -75,6 +64,7 @@ def corners(n=N, mode="corners"):
 if __name__ == "__main__":
     if sys.argv[1:] == ["corners"]:
         corners()
+    # frames read only to edge 64, as the offset bench reads them
     elif sys.argv[1:] == ["partial"]:
         corners(64, "partial")
     else:

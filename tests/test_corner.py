@@ -1,5 +1,4 @@
-"""The loop-constant measurement: its deck from a run deck, and its analysis of records with known
-answers, garbled or short."""
+"""Loop-constant measurement tests."""
 
 import math
 
@@ -125,7 +124,7 @@ def test_rise_and_fall_both_count(tmp_path):
 
 
 def test_settling_tail_counts_in_the_step_time_not_the_level(tmp_path):
-    # A tail of 1% of the step decaying in 15 ns carries 0.15 ns of step charge; the levels are the
+    # A tail of 1% of the step decaying in 15 ns carries 0.15 ns of step charge. The levels are the
     # settled ones.
     measured = corner.analyse(record(tmp_path / "c.txt", tail=0.01), VDD, SPAN)
     assert measured.tau1 == pytest.approx(11.25e-9 + 0.15e-9, abs=0.02e-9)

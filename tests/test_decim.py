@@ -1,4 +1,4 @@
-"""The decimator against an independent ideal-loop simulation, and on cases with known answers."""
+"""Decimator tests."""
 
 from pathlib import Path
 
@@ -44,8 +44,8 @@ def test_decode_meets_the_loop_identity(u, x2, bits):
 
 @pytest.mark.parametrize("u, x2, bits", ideal_cases())
 def test_residue_bound(u, x2, bits):
-    # Within full scale the dropped residue stays under 0.07% FS (0.063% seen at +-FS); beyond full
-    # scale, up to 0.9 of the DAC level, under 0.15% FS.
+    # Within full scale the dropped residue stays under 0.07% FS (0.063% seen at +-FS). Beyond full
+    # scale, up to 0.9 of the DAC level, it stays under 0.15% FS.
     limit = 0.07 if abs(u) <= U_FS + 1e-9 else 0.15
     assert abs(decode(bits).res - u) / U_FS * 100 < limit
 
@@ -114,7 +114,7 @@ def test_dout_rule_known_codes():
     assert dout_of_code(-8192) == (-1279, False)
     assert dout_of_code(3) == (0, False) and dout_of_code(4) == (1, False)
     assert dout_of_code(-3) == (0, False) and dout_of_code(-4) == (-1, False)
-    # The clamp: 13110 reads 2047.44; 13111 reads 2047.59, so 2048 before the clamp, and OVR.
+    # At the clamp 13110 reads 2047.44, and 13111 reads 2047.59, so 2048 before the clamp, and OVR.
     assert dout_of_code(13110) == (DOUT_MAX, False) and dout_of_code(13111) == (DOUT_MAX, True)
     assert dout_of_code(-13110) == (-DOUT_MAX, False) and dout_of_code(-13111) == (-DOUT_MAX, True)
 

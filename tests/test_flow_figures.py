@@ -1,4 +1,4 @@
-"""The flow's figures from routed reports with known answers, garbled or missing."""
+"""Flow figure tests."""
 
 import importlib.util
 import json

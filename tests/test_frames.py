@@ -1,5 +1,4 @@
-"""Frames and bench figures from sampled records: known answers, worst picks in both orders, and
-missing or garbled records."""
+"""Frame and bench figure tests."""
 
 import pytest
 
@@ -74,8 +73,8 @@ def test_ramp_figures_known_answer(tmp_path):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_ramp_picks_the_worst_in_either_order(tmp_path, order):
-    # One frame reads 6.25% FS high (its bits are those of a larger input); the worst error finds it
-    # wherever it stands.
+    # One frame reads 6.25% FS high (its bits are those of a larger input), and the worst error finds
+    # it wherever it stands.
     points = [-1.0, -0.5, 0.0, 0.5, 0.75][::order]
     plan = frame_plan(0, points) + frame_plan(7, [-1.0, -0.5, 0.0, 0.5, 0.75])
     bad = points.index(0.75)
@@ -107,8 +106,8 @@ def test_first_frames_known_answer(tmp_path, worst):
 
     plan = [(g, test, x, ideal_bits(0.0)) for g, test, x in PLANS["first_frames"]]
     found = framing.split(framing.read(record(tmp_path / "r.txt", plan)), VDD)
-    # Corrected estimates: each first frame is off, this one by 0.001 of the DAC level (2.56 LSB), the
-    # others by a fifth of that, of either sign; the second frames are exact.
+    # In the corrected estimates each first frame is off, this one by 0.001 of the DAC level (2.56 LSB)
+    # and the others by a fifth of that, of either sign. The second frames are exact.
     pairs = first_frames(PLANS["first_frames"])
     corrected = [0.0] * len(found)
     for kind, (first, _) in pairs.items():
@@ -129,7 +128,7 @@ def test_first_frames_of_a_plan():
     plan = [(0, test, 0.0)] * 2 + [(0, normal, 0.0), (0, normal, 0.5), (3, normal, 0.5), (3, normal, 0.5),
                                    (3, test, 0.0), (3, test, 0.0)]
     assert first_frames(plan) == {"power_up": (0, 1), "range_change": (4, 5), "test_entry": (6, 7)}
-    # A frame that is like its predecessor is no first frame; two pairs of one kind are refused.
+    # A frame that is like its predecessor is no first frame, and two pairs of one kind are refused.
     assert first_frames([(0, normal, 0.0)] * 3) == {"power_up": (0, 1)}
     with pytest.raises(ValueError):
         first_frames([(0, normal, 0.0)] * 2 + [(7, normal, 0.0)] * 2 + [(0, normal, 0.0)] * 2)
@@ -217,7 +216,7 @@ def test_last_frame_read_to_an_edge(tmp_path):
     path = record(tmp_path / "r.txt", early, tail=False)
     found = framing.split(framing.read(path), VDD, 64)
     assert [len(frame.bits) for frame in found] == [N, 64]
-    # The same record read as whole frames, or to another edge, fails; so does an early frame that
+    # The same record read as whole frames or to another edge fails, and so does an early frame that
     # is not the last.
     for clocks in (N, 63, 65):
         with pytest.raises(DecodeError):

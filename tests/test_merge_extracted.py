@@ -1,4 +1,4 @@
-"""Merging an extracted netlist's parallel fingers keeps each device's total size and every capacitor."""
+"""Finger merge tests."""
 
 from pathlib import Path
 

@@ -1,4 +1,4 @@
-"""The real-number model's own equations: ideal loops bit for bit, DC inputs, OTA1's finite gain."""
+"""Real-number model tests."""
 
 import shutil
 from pathlib import Path

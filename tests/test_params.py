@@ -1,5 +1,4 @@
-"""The model parameters: their decks from a netlist, and their analysis of records with known answers,
-garbled or short."""
+"""Model parameter tests."""
 
 import cmath
 import math
@@ -219,7 +218,7 @@ def write_complex(path, scale, vectors):
 
 
 def test_known_input_resistances(tmp_path):
-    # R1 = (8 - G) 20 k (1 + 0.001 G); I flows into the VIN pin, so the source's current is negative
+    # R1 = (8 - G) 20 k (1 + 0.001 G). I flows into the VIN pin, so the source's current is negative.
     values = [(8 - g) * 20e3 * (1 + 0.001 * g) for g in range(8)]
     rows = [[g, 1.1, 0.9, -0.2 / r] for g, r in enumerate(values)]
     path = write(tmp_path / "r.txt", ["v-sweep", "v(r_vin)", "v(r_vg)", "i(vr_vin)"], rows)

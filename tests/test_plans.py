@@ -1,5 +1,4 @@
-"""The converting decks are what their generator writes from the plans, and every plan's frames go
-through its bench's post-processing."""
+"""Converting deck and plan tests."""
 
 import importlib.util
 from pathlib import Path
@@ -28,7 +27,7 @@ def test_committed_deck_is_generated(name):
 
 @pytest.mark.parametrize("name", sorted(PLANS))
 def test_plan_goes_through_post(tmp_path, name):
-    # Each frame's bits are the ideal loop's for its input (clamped inside the loop's range); a bench
+    # Each frame's bits are the ideal loop's for its input (clamped inside the loop's range). A bench
     # that reads its last frame early gets the first decisions of it.
     from tutsig.plans import CLOCKS
 

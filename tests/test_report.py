@@ -1,4 +1,4 @@
-"""The README table's source column: which rows ran the extracted cell."""
+"""Results table source tests."""
 
 import pytest
 

@@ -1,4 +1,4 @@
-"""The residue correction against ideal loops at other corners' constants, and on bad input."""
+"""Residue correction tests."""
 
 import math
 from pathlib import Path

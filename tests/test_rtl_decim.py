@@ -1,4 +1,4 @@
-"""The decimator and trim RTL against the Python decimator, on the ideal-loop bitstreams."""
+"""Decimator and trim RTL tests."""
 
 import shutil
 import subprocess

@@ -1,4 +1,4 @@
-"""SNDR from a windowed FFT, on records with a known answer."""
+"""SNDR tests."""
 
 import math
 
@@ -20,7 +20,7 @@ def record(amplitude, noise_rms, seed=3, harmonic=0.0):
 
 
 def expected_db(amplitude, noise_rms, harmonic=0.0):
-    # White noise spreads over COUNT/2 bins; the band holds its share less the DC and tone bins
+    # White noise spreads over COUNT/2 bins, and the band holds its share less the DC and tone bins
     share = (BAND + 1 - spectrum.DC_BINS - (2 * spectrum.SIDE_BINS + 1)) / (COUNT / 2)
     return 10 * math.log10((amplitude ** 2 / 2) / (noise_rms ** 2 * share + harmonic ** 2 / 2))
 

@@ -1,4 +1,4 @@
-"""Run times and frame counts from run folders."""
+"""Run time tests."""
 
 import os
 

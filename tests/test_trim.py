@@ -1,4 +1,4 @@
-"""The tester's procedure with a known bow and known quantization (design review DR-8)."""
+"""Trim procedure tests (design review DR-8)."""
 
 import pytest
 
@@ -50,9 +50,9 @@ def test_bow_sign_follows_the_curve():
 
 
 def test_sub_lsb_steps_average_quantization():
-    # Quantized to 1 LSB: one tester voltage can be half an LSB off; averaging over steps a quarter
+    # Quantized to 1 LSB, one tester voltage can be half an LSB off, and averaging over steps a quarter
     # LSB apart brings the point within a few hundredths of an LSB. The zero, converted in test mode,
-    # can't be stepped: here it lies on a code, so only the stepped points' quantization is seen.
+    # can't be stepped. Here it lies on a code, so only the stepped points' quantization is seen.
     read = converter(1 / DOUT_MAX, 1.0007, 0.0, step=1.0)
     _, single = trim.procedure(*points(read, steps=(0.4,)))
     _, averaged = trim.procedure(*points(read, steps=(-0.375, -0.125, 0.125, 0.375)))
@@ -85,7 +85,7 @@ def test_missing_point_fails():
 
 
 def test_trimmed_dout_known_answer():
-    # Code 8192 reads 1279.375 LSB; less 10 LSB (160 sixteenths) and times 1 + 1638/16384:
+    # Code 8192 reads 1279.375 LSB, so less 10 LSB (160 sixteenths) and times 1 + 1638/16384 it is
     # 1269.375 x 1.0999756 = 1396.28.
     assert trim.trimmed_dout(8192, 160, 1638) == (1396, False)
     assert trim.trimmed_dout(-8192, -160, 1638) == (-1396, False)
@@ -113,7 +113,7 @@ def test_trimmed_dout_follows_the_float_trim():
 
 
 def test_trimmed_dout_clamps_with_ovr():
-    # 13000 reads 2030.2; a -10% offset lifts it over full scale, a +10% gain too.
+    # 13000 reads 2030.2, and a -10% offset lifts it over full scale, as does a +10% gain.
     assert trim.trimmed_dout(13000, 0, 0) == (2030, False)
     assert trim.trimmed_dout(13000, -3275, 0) == (DOUT_MAX, True)
     assert trim.trimmed_dout(-13000, 0, 1638) == (-DOUT_MAX, True)

@@ -1,5 +1,4 @@
-"""The tester's procedure on ideal-loop frames over offsets, gains and the corners' loop constants
-(design review DR-13): the quantization term of the trimmed third point."""
+"""Trim quantization grid tests (design review DR-13)."""
 
 import itertools
 

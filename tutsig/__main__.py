@@ -1,4 +1,4 @@
-"""python3 -m tutsig: the full-scale table and the decode constants."""
+"""Full-scale table and decode constants (python3 -m tutsig)."""
 
 from .decim import K, N, U_FS, W, fs_mv
 

@@ -1,25 +1,4 @@
-"""Loop constants of the netlist under test, measured beside a converting bench's run.
-
-    python3 -m tutsig.corner [FOLDER]
-
-FOLDER (default $SIGNOFF_DIR) holds the run's run.sp. A short deck, constants.sp, is written there
-from run.sp's own model header and subcircuits, so it simulates exactly the netlist of the run (an
-extracted afe_core included), and is run with `ngspice -b` on one thread. Its fixture holds copies of
-the top level's own lines, by instance name:
-
-- DAC1 and DAC2 as in the converter: xafe (afe_core and its switches), xq (the quantizer, clocked as
-  in the converter, its input stepped so that the decisions come in runs of two), xmdn, xmdp and
-  xr4* (DAC2), and xw (the wire loads). VG and R4's far end X are held at VCM by sources whose
-  currents are recorded.
-- xr3* between fixed levels (R3), xc1 and xc2 under a voltage ramp (C1, C2).
-
-From the record: the DAC levels, read in the second clock of each run where they have settled, give
-R2' = (VREFP - VREFN)/(I(-1) - I(+1)) with the switches in series, each state's own resistance, and
-likewise R4'. tau is the DAC current's charge-equivalent step time after each CLK edge: the time at
-which an ideal step to the settled level would carry the same charge, averaged over rising and
-falling steps. This is the delay that the loop identity holds, and it takes in the switches'
-thresholds and R2's own capacitance, which a gate edge alone does not.
-"""
+"""Loop constants of the netlist under test."""
 
 import dataclasses
 import math
@@ -42,7 +21,7 @@ VECTORS = ["v(k_clk)", "i(vvg)", "i(vx)", "i(vr3o)", "i(vc1b)", "i(vc2b)", "v(k_
 
 
 class ConstantsError(ResidueError):
-    """A constant that can't be measured: a missing netlist, a failed simulation or a garbled record."""
+    """A constant that can't be measured (a missing netlist, a failed simulation or a garbled record)."""
 
 
 def _join(text):
@@ -58,7 +37,7 @@ def _join(text):
 
 
 def split_run(text):
-    """(header, subcircuits, top) of a run.sp: the lines up to `.include cells.spice`, every
+    """(header, subcircuits, top) of a run.sp, from the lines up to `.include cells.spice`, every
     .subckt block, and the body lines of subckt tutsig."""
     lines = _join(text)
     try:
@@ -112,6 +91,11 @@ def deck(run_text):
 
 
 def deck_of(header, subcircuits, top):
+    """The constants deck from a run deck's model header, subcircuits and top level."""
+    # Copy the top level's own lines by instance name, so that the deck simulates exactly the run's
+    # netlist (an extracted afe_core included). xq is clocked as in the converter, with its input
+    # stepped so that the decisions come in runs of two. VG and R4's far end X are held at VCM by
+    # sources whose currents are recorded, and R3, C1 and C2 get copies of their own.
     fixture = copy_lines(top, ["xafe", "xq", "xmdn", "xmdp", "xr4*", "xw"], "k")
     rising = " ".join(f"{t}n {v}" for t, v in ((0, "{vcm}"), (RAMP[0] * 1e9, "{vcm}"), (RAMP[1] * 1e9, f"{{vcm+{RAMP[2]}}}")))
     lines = [
@@ -220,18 +204,21 @@ def _edges(time, clock, level):
 
 def dac_step(time, current, edges, span):
     """DacStep of a DAC whose decisions come in runs of two at `edges` (each run's first edge, then
-    its second, and so on).
-
-    A DAC's current settles over about a clock after each step (DAC1 to within 0.2% only after 100 ns),
-    so a pattern that steps every clock reads levels that a run of like decisions never holds. The
-    levels are read in each run's second clock, and each step's charge-equivalent time is taken
-    against the level that follows it, over two clocks."""
+    its second, and so on)."""
     if len(edges) < 6 or len(edges) % 2:
         raise ConstantsError("the DAC's record holds too few whole runs of two decisions")
     starts, seconds = edges[0::2], edges[1::2]
+
+    # Read the levels in each run's second clock. A DAC's current settles over about a clock after each
+    # step (DAC1 to within 0.2% only after 100 ns), so a pattern that steps every clock reads levels
+    # that a run of like decisions never holds.
     levels = [_mean(time, current, t + 40e-9, t + 90e-9) for t in seconds]
     delays, signs = [], []
     early = 10e-9
+
+    # Take each step's charge-equivalent time against the level that follows it, over two clocks. This
+    # is the time at which an ideal step would carry the same charge, the delay that the loop identity
+    # holds, and it takes in the switches' thresholds and R2's own capacitance as a gate edge does not.
     for k in range(1, len(starts)):
         before, after = levels[k - 1], levels[k]
         step = before - after
@@ -249,7 +236,7 @@ def dac_step(time, current, edges, span):
     low = statistics.fmean(level for level, up in zip(levels[1:], signs) if up)
     rises = [d for d, up in zip(delays, signs) if up]
     falls = [d for d, up in zip(delays, signs) if not up]
-    tau = (statistics.fmean(rises) + statistics.fmean(falls)) / 2
+    tau = (statistics.fmean(rises) + statistics.fmean(falls)) / 2  # mean of rising and falling steps
     if not 0 < tau < PERIOD / 2:
         raise ConstantsError(f"a DAC step time of {tau * 1e9:.2f} ns is outside the first half clock")
     return DacStep(span / abs(high - low), high, low, tau, statistics.fmean(rises) - statistics.fmean(falls))
@@ -257,7 +244,7 @@ def dac_step(time, current, edges, span):
 
 @dataclasses.dataclass(frozen=True)
 class DacStep:
-    resistance: float  # the reference span over the two settled levels' difference, ohm
+    resistance: float  # the reference span over the settled levels' difference, switches in series, ohm
     high: float  # settled current levels, A
     low: float
     tau: float  # charge-equivalent step time after the edge, s
@@ -296,8 +283,10 @@ class Measured:
 
 
 def analyse(record, vdd, span, halves=None):
-    """Measured of a constants record; `halves` are VREFP - VCM and VCM - VREFN (span/2 each if not
-    given), for the DACs' resistances to each reference."""
+    """Measured of a constants record.
+
+    `halves` are VREFP - VCM and VCM - VREFN (span/2 each if not given), for the DACs' resistances to
+    each reference."""
     upper, lower = halves if halves is not None else (span / 2, span / 2)
     columns = _read(record)
     time = columns["time"]
@@ -313,7 +302,7 @@ def analyse(record, vdd, span, halves=None):
     slope = RAMP[2] / (RAMP[1] - RAMP[0])
     c1 = abs(_mean(time, columns["i(vc1b)"], *RAMP_WINDOW)) / slope
     c2 = abs(_mean(time, columns["i(vc2b)"], *RAMP_WINDOW)) / slope
-    # Current into VG is positive from VREFP (y = -1); into X, from VREFP (y = +1)
+    # Current into VG is positive from VREFP (y = -1), and into X from VREFP (y = +1)
     return Measured(dac1.resistance, dac2.resistance, r3, c1, c2, dac1.tau, dac2.tau, dac1.down_less_up,
                     -dac2.down_less_up, upper / abs(dac1.high), lower / abs(dac1.low), upper / abs(dac2.high),
                     lower / abs(dac2.low))
@@ -335,7 +324,7 @@ def _parameter(header, name):
 
 
 def measure(folder):
-    """The Measured constants of the run in `folder`; runs ngspice there."""
+    """The Measured constants of the run in `folder`, from an ngspice run there."""
     folder = Path(folder)
     run = folder / "run.sp"
     if not run.is_file():
@@ -344,10 +333,12 @@ def measure(folder):
 
 
 def measure_parts(folder, header, subcircuits, top):
-    """The Measured constants of a netlist given as a run deck's parts; runs ngspice in `folder`."""
+    """The Measured constants of a netlist given as a run deck's parts, from an ngspice run in `folder`."""
     folder = Path(folder)
     vdd, span = _parameter(header, "vdd"), _parameter(header, "vrefp") - _parameter(header, "vrefn")
     halves = (_parameter(header, "vrefp") - _parameter(header, "vcm"), _parameter(header, "vcm") - _parameter(header, "vrefn"))
+
+    # write and run constants.sp
     (folder / "constants.sp").write_text(deck_of(header, subcircuits, top))
     (folder / "constants.txt").unlink(missing_ok=True)
     with open(folder / "constants.log", "w") as log:

@@ -1,13 +1,4 @@
-"""Frames from a transistor bench's sampled waveforms.
-
-A converting deck runs its transient with a 100 ns step, linearizes the saved vectors onto that grid
-(one sample 49.5 ns after each clock edge, when the decision Q of that edge has settled), and writes
-them with wrdata (single time scale, vector names in the header). Each frame is a run of exactly 128
-samples with RSTI low: decisions y_0 (the preset) to y_127. Its gain range comes from the one-hot GSEL
-lines, its mode from TSEL, and its input from the sources behind the input and VCM impedances. A deck
-may stop its last frame early, at edge n: that frame then has n decisions and only a residue-corrected
-result (tutsig.residue).
-"""
+"""Frames from a converting bench's sampled waveforms."""
 
 import dataclasses
 import math
@@ -15,6 +6,8 @@ from pathlib import Path
 
 from .decim import N, Conversion, DecodeError, decode, fs_v
 
+# Decks sample these 49.5 ns after each clock edge, when that edge's decision Q has settled. The range
+# comes from the one-hot GSEL lines, and the input from the sources behind the input and VCM impedances.
 DIGITAL = ["q", "rsti", "tsel"] + [f"gsel{k}" for k in range(8)]
 ANALOG = ["vin_src", "vcm_src", "vcm"]
 
@@ -83,8 +76,10 @@ def _name(word):
 
 
 def split(columns, vdd, clocks=N):
-    """The frames in the record, in order: whole frames, and last one read to edge `clocks` when that is
-    under N. A frame that is cut short otherwise or has no one range fails."""
+    """The record's frames in order, the last read to edge `clocks` when that is under N.
+
+    A frame read early has only a residue-corrected result (tutsig.residue). A frame that is cut short
+    otherwise or has no single range raises DecodeError."""
     if isinstance(clocks, bool) or not isinstance(clocks, int) or not 0 < clocks <= N:
         raise DecodeError(f"a frame is read to an edge 1..{N}, not {clocks!r}")
     half = vdd / 2
@@ -95,6 +90,7 @@ def split(columns, vdd, clocks=N):
     rsti, frames, k, count = level["rsti"], [], 0, len(columns["time"])
     while k < count and not rsti[k]:  # before the first reset state the outputs are not yet defined
         k += 1
+    # each frame is a run of samples with RSTI low, decisions y_0 (the preset) to y_127
     while k < count:
         while k < count and rsti[k]:
             k += 1

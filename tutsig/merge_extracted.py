@@ -1,14 +1,5 @@
 """Extracted netlist with its parallel fingers merged.
 
-Magic's capacitance-only extraction of afe_core (``signoff extract``) lists every drawn finger as
-its own transistor: 169 of them against the schematic's 73 devices, which doubled a modulator
-frame's time. Fingers that share drain, gate, source, body, model, width and length are in
-parallel, so they are written here as one instance with ``m`` and ``mult`` set to their count:
-``m`` multiplies the current and charge, and the kit's mismatch term (sigma over sqrt(l w mult))
-then draws the spread of the average of that many fingers. Per-finger diffusion areas and
-perimeters are the mean of the merged fingers, so their sum is kept. Resistor dummies whose
-terminals are all on one net carry no current and are left out. Every capacitor is kept.
-
 Usage: python3 -m tutsig.merge_extracted IN.spice OUT.spice
 """
 
@@ -29,6 +20,9 @@ def _params(tokens):
 
 def merge(lines):
     """Return the merged netlist's lines and a count of (fingers in, instances out)."""
+    # Magic's capacitance-only extraction of afe_core lists every drawn finger as its own transistor
+    # (169 against the schematic's 73 devices), which doubled a modulator frame's time. Fingers that
+    # share drain, gate, source, body, model, width and length are in parallel and become one instance.
     head, body, tail = [], [], []
     groups = OrderedDict()
     fingers = 0
@@ -54,15 +48,19 @@ def merge(lines):
             key = (model, d, g, s, b, p["w"], p["l"])
             groups.setdefault(key, []).append(p)
             continue
+        # drop resistor dummies with every terminal on one net, which carry no current
         if tokens[0][0] in "Xx" and "res_" in line and len(set(tokens[1:4])) == 1:
             continue
         body.append(line)
     out = list(head)
     for n, ((model, d, g, s, b, w, l), plist) in enumerate(groups.items()):
         k = len(plist)
+        # per-finger areas and perimeters are the mean, so their sum is kept
         geo = {}
         for name in ("ad", "as", "pd", "ps"):
             geo[name] = sum(float(p.get(name, "0")) for p in plist) / k
+        # m multiplies the current and charge, and mult makes the kit's mismatch term (sigma over
+        # sqrt(l w mult)) draw the spread of the average of that many fingers
         extra = f" m={k} mult={k}" if k > 1 else ""
         out.append(
             f"Xmf{n} {d} {g} {s} {b} {model} ad={geo['ad']:.6g} pd={geo['pd']:.6g} "

@@ -1,10 +1,4 @@
-"""Runs of the real-number model (model/tutsig_model.sv) in Icarus, and the figures read from them.
-
-The model converts frames under the control logic (model/tb_model_frames.sv: each frame's 128
-decisions and its end state, as the transistor benches record them) or runs continuously on a sine
-(model/tb_model_tone.sv: the bitstream, for the spectrum). Its parameters are an override list of
-model/tutsig_model.sv's parameters, from block simulations at the corner (tutsig.params).
-"""
+"""Real-number model runs in Icarus."""
 
 import dataclasses
 import math
@@ -15,6 +9,8 @@ from . import residue
 from .decim import N, U_FS, DecodeError, decode, fs_v
 
 ROOT = Path(__file__).resolve().parent.parent
+# The frames bench converts under the control logic and records each frame's decisions and end state,
+# as the transistor benches do. The tone bench runs the loop continuously on a sine for the spectrum.
 SOURCES = {
     "frames": ["rtl/tutsig_ctrl.sv", "model/tutsig_model.sv", "model/tb_model_frames.sv"],
     "tone": ["model/tutsig_model.sv", "model/tb_model_tone.sv"],
@@ -28,7 +24,9 @@ class ModelError(DecodeError):
 
 
 def overrides(parameters):
-    """A parameter override list for tutsig_model from {name: value} (or such a list as it is)."""
+    """An override list of tutsig_model's parameters from {name: value} (or such a list as it is).
+
+    The values come from block simulations at the corner (tutsig.params)."""
     if isinstance(parameters, str):
         return parameters
     if not parameters:

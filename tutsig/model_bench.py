@@ -1,13 +1,4 @@
-"""The model bench: block simulations at the corner, then the model's records.
-
-    python3 -m tutsig.model_bench
-
-A signoff command bench (it runs once for each corner, in $SIGNOFF_DIR). The model's parameters come
-from block simulations of the netlist under test at the corner (tutsig.params); the model then gives
-the SNDR of a tone at G=0 and G=7 with the loop running continuously, the tester's trim on all eight
-ranges, and the G=7 trim with OTA1's offset moved by 3 sigma either way. Noise is the .noise estimate
-of OTA1 and the resistors' 4kT/R, as a seeded sequence.
-"""
+"""Model bench at one corner."""
 
 import math
 import os
@@ -42,6 +33,7 @@ def trim_range(frames_of_range):
 
 
 def trims(folder, parameters, ranges):
+    """{G: (words, third-point error)} of the tester's trim on the model."""
     plan = [frame for g in ranges for frame in trim_plan(g)]
     found = model.frames(folder, parameters, plan)
     results = {}
@@ -57,9 +49,10 @@ def worst(values):
 
 def run(folder, parameters):
     figures = {}
+    # seed the noise, which is OTA1's .noise estimate and the resistors' 4kT/R
     noisy = dict(parameters, SEED=SEED)
 
-    # Spectrum at G=0 and G=7
+    # Spectrum at G=0 and G=7, the loop running continuously
     sndr = {}
     for g in (0, 7):
         bits = model.tone(Path(folder, f"tone_g{g}"), noisy, g, LEVEL_DBFS, TONE_BIN, CLOCKS)
@@ -97,6 +90,7 @@ def main(argv):
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise DecodeError("SIGNOFF_DIR is not set: not run by signoff")
+        # measure the parameters on the netlist under test at the corner
         blocks = params.from_command()
         print("\n".join(blocks.lines()))
         figures = run(folder, blocks.model_parameters())

@@ -39,7 +39,7 @@ FAILED = ("transient op", "timestep too small")  # log lines that mean a failed 
 
 
 class ParametersError(ResidueError):
-    """A model parameter that can't be measured: a missing netlist, a failed simulation or a garbled record."""
+    """A model parameter that can't be measured (a missing netlist, a failed simulation or a garbled record)."""
 
 
 @dataclasses.dataclass(frozen=True)
@@ -142,7 +142,7 @@ def _temperature(header):
 
 
 def _rename(line, old, new):
-    """An instance line with net `old` renamed `new`; the net must be there."""
+    """An instance line with net `old` renamed `new` (ParametersError if it has no such net)."""
     words = line.split()
     if old not in words[1:]:
         raise ParametersError(f"instance {words[0]} has no net {old}")
@@ -317,8 +317,9 @@ def amp2_deck(netlist, vdd):
 # Records
 
 def read_record(path, names, rows=1):
-    """(header, columns) of a wrdata record whose header is the scale and then `names` (each twice
-    for a complex vector: real, imaginary); at least `rows` rows, all finite."""
+    """(header, columns) of a wrdata record of at least `rows` finite rows.
+
+    Its header is the scale and then `names`, each twice (real, imaginary) for a complex vector."""
     path = Path(path)
     if not path.is_file():
         raise ParametersError(f"no record {path}")
@@ -555,8 +556,10 @@ def noise_estimate(path, left_out):
 
 
 def left_out_resistors(netlist, fixture_top):
-    """Instance paths in the OTA1 deck of the resistors that the model adds by hand: the ladder and
-    R2 (the poly resistors that join afe_core's LT or VG through resistors) and R3."""
+    """Instance paths in the OTA1 deck of the resistors that the model adds by hand.
+
+    These are the ladder and R2 (the poly resistors joined to afe_core's LT or VG through resistors)
+    and R3."""
     afe = _blocks(netlist.subcircuits).get("afe")
     if afe is None:
         raise ParametersError("the netlist has no subckt afe")
@@ -597,7 +600,7 @@ def left_out_resistors(netlist, fixture_top):
 # Runs
 
 def _simulate(folder, deck_name, text):
-    """Write and run one deck in folder; its CPU seconds."""
+    """Write and run one deck in folder, and return its CPU seconds."""
     folder = Path(folder)
     (folder / deck_name).write_text(text)
     log = folder / (Path(deck_name).stem + ".log")
@@ -682,8 +685,9 @@ class Parameters:
 
 
 def measure(folder, netlist, constants=None):
-    """The Parameters of `netlist`, simulated in folder (which the decks and records go to); the loop
-    constants are measured too unless given (a post script that has them already)."""
+    """The Parameters of `netlist`, with its decks and records in `folder`.
+
+    The loop constants are measured too unless given (a post script that has them already)."""
     folder = Path(folder)
     if not folder.is_dir():
         raise ParametersError(f"no folder {folder}")

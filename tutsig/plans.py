@@ -1,14 +1,9 @@
-"""Frame plans of the converting transistor benches: for each frame its gain range G, its mode (TEST)
-and its input as a fraction of the range's full scale about VCM. benches/gen_decks.py writes the decks
-from these plans, and tutsig.post reads the frames back in the same order. Every frame is read by a
-figure, the first after power-up too: the offset bench, run once for each mismatch sample at every
-corner, converts its one frame straight after the power-up reset clocks.
-"""
+"""Frame plans of the converting benches."""
 
 from .decim import DOUT_MAX, N
 
-# Frame timing of the logic (tutsig_ctrl) under the decks' stimulus: CLK rises at 50.5 ns + k 100 ns,
-# RST_N is released at 120 ns, and the first frame's count 0 falls on the clock edge at 1150.5 ns.
+# Frame timing of tutsig_ctrl under the decks' stimulus. CLK rises at 50.5 ns + k 100 ns and RST_N is
+# released at 120 ns, so the first frame's count 0 falls on the clock edge at 1150.5 ns.
 T_CLK = 100e-9
 FRAME_CLOCKS = 132
 T_FIRST = 1150.5e-9
@@ -19,7 +14,6 @@ STEPS = (-1 / 4, 1 / 4)  # the tester's sub-LSB steps about a point, in LSB
 
 NORMAL, TEST = False, True
 
-
 INL_POINTS = (-1.0, -0.5, 0.0, 0.5, 1.0)
 
 
@@ -28,10 +22,15 @@ def _tester_points(g):
     return [(g, NORMAL, 0.75 + s * LSB) for s in STEPS] + [(g, NORMAL, -0.75 + s * LSB) for s in STEPS]
 
 
+# Each frame is (G, TEST, input as a fraction of FS(G) about VCM). benches/gen_decks.py writes the
+# decks from these plans and tutsig.post reads the frames back in the same order, so every frame is
+# read by a figure, the first after power-up too.
 PLANS = {
     # Five points across each range's full scale, at G=0 and G=7 (untrimmed error and INL).
     "ramp": [(0, NORMAL, x) for x in INL_POINTS] + [(7, NORMAL, x) for x in INL_POINTS],
-    # One conversion of VCM itself at G=0 (input-referred offset, over mismatch).
+    # One conversion of VCM itself at G=0 (input-referred offset, over mismatch). The bench runs once
+    # for each mismatch sample at every corner and converts this frame straight after the power-up
+    # reset clocks.
     "offset": [(0, NORMAL, 0.0)],
     # The tester's procedure at G=0 and G=7. Each range opens with two test-mode zeros: the tester
     # takes the first (at G=0 the first frame after power-up, at G=7 the first after the change of
@@ -42,16 +41,17 @@ PLANS = {
     # The trim bench's first frames alone, at VCM: power-up, a change of range, a change of mode.
     "first_frames": [(0, TEST, 0.0)] * 2 + [(7, TEST, 0.0)] * 2 + [(7, NORMAL, 0.0)] * 2,
     # One frame at a mid-scale input for the analog power, then inputs beyond full scale, each followed
-    # by a frame in range (clamp, OVR, recovery; and the same input after frames that end in either
+    # by a frame in range (clamp, OVR and recovery, and the same input after frames that end in either
     # decision). The bad-input frames ride on the power run because it is the one typical-only run
-    # that signoff starts early; a run of their own would start after every locked run.
+    # that signoff starts early. A run of their own would start after every locked run.
     "power": [(0, NORMAL, 0.375), (0, NORMAL, 1.5), (0, NORMAL, 0.375), (0, NORMAL, -1.5), (0, NORMAL, 0.375)],
 }
 
 
 def first_frames(plan):
-    """The plan's first frames after power-up or a change, each followed by a like frame:
-    {kind: (first, second)}, kind one of power_up, range_change, test_entry, test_exit."""
+    """{kind: (first, second)} of the frames after power-up or a change that a like frame follows.
+
+    kind is power_up, range_change, test_entry or test_exit. Two pairs of one kind raise ValueError."""
     found = {}
     for m, (g, test, x) in enumerate(plan[:-1]):
         if plan[m + 1] != (g, test, x):
@@ -70,12 +70,12 @@ def first_frames(plan):
     return found
 
 
-# Edge at which a bench stops its last frame. The offset bench, 60 runs a CI pass, reads its frame at
-# edge 64 with the residue (tutsig.residue): half the run, and a gain error of at most 2 (w - 19/8)/64,
-# about 1% of the offset itself, from the nominal loop constants at a corner's own.
+# Edge at which each bench stops its last frame. The offset bench (60 runs a CI pass) reads its frame
+# at edge 64 with the residue (tutsig.residue), which halves the run. The nominal loop constants then
+# leave a gain error of at most 2 (w - 19/8)/64 at a corner's own, about 1% of the offset itself.
 CLOCKS = {name: 64 if name == "offset" else N for name in PLANS}
-# Such a frame's end state is read 2 ns before that edge and the transient stops 0.5 ns later, short of
-# 50 ns past the edge: linearize's 100 ns grid then ends with the frame's last decision.
+# Read such a frame's end state 2 ns before that edge and stop the transient 0.5 ns later, short of
+# 50 ns past the edge, so that linearize's 100 ns grid ends with the frame's last decision.
 EARLY_LEAD = 2e-9
 
 

@@ -1,12 +1,6 @@
-"""The datasheet's plots, from a whole signoff run's folder.
+"""Datasheet plots from a whole signoff run.
 
     python3 -m tutsig.plots [build/signoff/tutsig]      (`make plots`)
-
-Transfer error and INL come from the ramp bench's post logs (transistors, extracted core) at every
-corner, and power by block from spec/values.csv. The model's plots rerun the model at the typical
-corner with the parameters that the run's model bench measured (its model_parameters.svh): the
-spectrum at -3 dBFS, SNDR against input level at G=0, and the SNDR and dynamic range of every range.
-Each plot names the run: the date of report.json and its commit.
 """
 
 import csv
@@ -38,6 +32,7 @@ def run_name(folder):
 
 
 def ramp_points(folder, corner):
+    """{G: [(input, error)]} in % FS from the ramp bench's post log at a corner."""
     log = folder / "spec" / "ramp" / corner / "post.log"
     points = {0: [], 7: []}
     for line in log.read_text().splitlines():
@@ -57,6 +52,7 @@ def inl(points):
 
 
 def plot_transfer(folder, name):
+    """Transfer error and INL of the transistors with the extracted core, at every corner."""
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
     for corner in CORNERS:
         points = ramp_points(folder, corner)
@@ -77,6 +73,7 @@ def plot_transfer(folder, name):
 
 
 def plot_power(folder, name):
+    """Analog power by block at tt, from spec/values.csv."""
     values = {}
     with open(folder / "spec" / "values.csv") as file:
         for row in csv.DictReader(file):
@@ -89,7 +86,7 @@ def plot_power(folder, name):
     except KeyError as missing:
         raise SystemExit(f"Error: values.csv lacks the typical value of {missing.args[0]}") from None
     # The block benches each hold one block at its own operating point, so their sum is not the
-    # converter's; the power bench gives the whole converter while converting.
+    # converter's. The power bench gives the whole converter while converting.
     shares["whole converter"] = total
     figure, axis = plt.subplots(figsize=(5.5, 2.8))
     colours = ["tab:blue"] * (len(shares) - 1) + ["tab:green"]
@@ -103,6 +100,7 @@ def plot_power(folder, name):
 
 
 def model_parameters(folder):
+    """The parameters that the run's model bench measured at tt."""
     path = folder / "spec" / "model" / "tt" / "tone_g0" / "model_parameters.svh"
     match = re.search(r"`define TUTSIG_MODEL_PARAMETERS (.*)", path.read_text()) if path.is_file() else None
     if not match:
@@ -111,6 +109,7 @@ def model_parameters(folder):
 
 
 def plot_model(folder, name):
+    """Spectrum, SNDR against level and dynamic range by range, from the model rerun at tt."""
     parameters = model_parameters(folder)
     scratch = ROOT / "build" / "plots"
 
@@ -119,6 +118,7 @@ def plot_model(folder, name):
         print(f"plots: model tone G={g} at {level} dBFS done", flush=True)
         return bits
 
+    # run the tones
     jobs = [(0, level) for level in LEVELS] + [(g, -3) for g in range(1, 8)]
     with ThreadPoolExecutor(max_workers=4) as pool:
         records = dict(zip(jobs, pool.map(lambda job: tone(*job), jobs)))
@@ -138,7 +138,7 @@ def plot_model(folder, name):
     figure.tight_layout()
     figure.savefig(OUT / "spectrum.png", dpi=110)
 
-    # SNDR against level at G=0; SNDR and dynamic range of every range
+    # SNDR against level at G=0, SNDR and dynamic range of every range
     sndr_level = [spectrum.sndr_db(records[(0, level)], model_bench.TONE_BIN, model_bench.BAND_BINS) for level in LEVELS]
     sndr_range = [spectrum.sndr_db(records[(g, -3)], model_bench.TONE_BIN, model_bench.BAND_BINS) for g in range(8)]
     noise_uv = [fs_mv(g) * 1e3 * 10 ** (-3 / 20) / math.sqrt(2) / 10 ** (s / 20) for g, s in enumerate(sndr_range)]

@@ -1,20 +1,4 @@
-"""Figures of the converting transistor benches, from the sampled waveforms that their decks write.
-
-    python3 -m tutsig.post BENCH [RECORD]
-
-reads RECORD (default $SIGNOFF_DIR/frames.txt), splits it into frames, decodes each, prints one line for
-each frame (range, mode, input, code, error) and then the bench's figures as 'name = value' lines.
-Any missing, garbled or short record, or a frame count that differs from the deck's plan, exits
-non-zero.
-
-On the trim, first_frames and power benches each frame's residue-corrected estimate is printed beside
-the raw one: the loop constants are measured on the run's own netlist (tutsig.corner, in the record's
-folder) and the frames' end states read from the deck's ends.txt. The bows, the first-frame comparisons
-and the last-bit comparison come from the corrected estimates. Every other figure is the decimator's
-raw result, as the product gives it, except the offset. The offset bench, run 20 times a corner, stops
-its frame at edge 64 and reads it with its residue and the nominal loop constants
-(tutsig.plans.CLOCKS), which saves both the second half of the frame and the constants run's 50 s.
-"""
+"""Figures of the converting benches from their sampled waveforms."""
 
 import dataclasses
 import os
@@ -74,14 +58,14 @@ def ramp(frames, corrected=None):
 
 
 def agreement(frames, corrected, folder, measured):
-    """The model against the transistors on the ramp's own five G=0 frames (DR-9, DR-12, DR-14).
-
-    The model takes its parameters from block simulations of this run's netlist at its corner, converts
-    the same inputs from power-up, and both sides are residue-corrected with the corner's constants."""
+    """The model against the transistors on the ramp's own five G=0 frames (DR-9, DR-12, DR-14)."""
     plan = PLANS["ramp"][:5]
     used = frames[:5]
     if [(frame.g, frame.test) for frame in used] != [(g, test) for g, test, _ in plan]:
         raise DecodeError("ramp: the first five frames are not the plan's G=0 frames")
+
+    # Take the model's parameters from block simulations of this run's netlist at its corner, convert
+    # the same inputs from power-up, and correct both sides with the corner's constants.
     blocks = params.from_run(folder, measured)
     print("\n".join(blocks.lines()))
     modelled = model.frames(Path(folder, "model"), blocks.model_parameters(), plan)
@@ -116,9 +100,8 @@ def _estimates(frames, corrected, bench):
 
 
 def _first_frame_figures(frames, estimate, bench):
-    """Each first frame after power-up or a change against the like frame after it, in LSB.
-
-    Residue-corrected estimates are compared: one frame's residue alone can move a code by an LSB."""
+    """Each first frame after power-up or a change against the like frame after it, in LSB."""
+    # Compare residue-corrected estimates, because one frame's residue alone can move a code by an LSB.
     pairs = first_frames(PLANS[bench])
     for first, second in pairs.values():
         if (frames[first].g, frames[first].test) != (frames[second].g, frames[second].test):
@@ -127,8 +110,8 @@ def _first_frame_figures(frames, estimate, bench):
             for kind, (first, second) in pairs.items()}
 
 
-# The trim deck, per range: two test-mode zeros (the tester takes the first), one or two normal zeros
-# (the bow takes the last), two +75% FS and two -75% FS frames half an LSB apart about the point.
+# Trim deck frames per range. There are two test-mode zeros (the tester takes the first), one or two
+# normal zeros (the bow takes the last), and two frames half an LSB apart at each of +75% and -75% FS.
 TRIM_FRAMES = {0: 7, 7: 8}
 
 
@@ -173,7 +156,7 @@ def first_frame_figures(frames, corrected=None):
 
 
 def power(frames, corrected=None):
-    """The bad-input figures of the power bench; the deck measures the power over its first frame."""
+    """The bad-input figures of the power bench (its deck measures the power over the first frame)."""
     first, over, after_over, under, after_under = _used(frames, 5, "power")
     if first.test or abs(first.applied - 0.375) > 1e-9:
         raise DecodeError("power: the first frame is not the normal +37.5% FS frame")
@@ -194,9 +177,12 @@ def power(frames, corrected=None):
 
 
 BENCHES = {"ramp": ramp, "offset": offset, "trim": trim_figures, "first_frames": first_frame_figures, "power": power}
-# Benches whose figures need the corrected values (the ramp's for the model's agreement). The others
-# print raw values only: each correction runs the corner's constants deck, about a CPU-minute. The
-# offset bench's read uses the nominal constants instead (tutsig.plans.CLOCKS).
+# Benches whose figures need the corrected values (the ramp's for the model's agreement). Their bows,
+# first-frame and last-bit figures come from the corrected estimates, and every other figure is the
+# decimator's raw result, as the product gives it. The other benches print raw values only, because
+# each correction runs the corner's constants deck, about a CPU-minute. The offset bench, run 20 times
+# a corner, reads its frame at edge 64 with the nominal constants instead (tutsig.plans.CLOCKS), which
+# saves both the second half of the frame and the constants run's 50 s.
 CORRECTED = {"trim", "first_frames", "power", "ramp"}
 NOMINAL_CONSTANTS = {"offset"}
 
@@ -212,6 +198,7 @@ def main(argv):
         folder = os.environ.get("SIGNOFF_DIR", "")
         record = Path(argv[1]) if len(argv) > 1 else Path(folder or ".", "frames.txt")
         found = framing.split(framing.read(record), vdd, CLOCKS[argv[0]])
+        # correct the frames from their end states in the deck's ends.txt
         corrected = None
         if argv[0] in NOMINAL_CONSTANTS:
             states = residue.read_ends(record.parent / "ends.txt", len(found))
@@ -220,7 +207,7 @@ def main(argv):
             corrected = [residue.correct(frame.bits, state, residue.NOMINAL).corrected for frame, state in zip(found, states)]
         if argv[0] in CORRECTED:
             states = residue.read_ends(record.parent / "ends.txt", len(found))
-            measured = corner.measure(record.parent)
+            measured = corner.measure(record.parent)  # on the run's own netlist
             print("\n".join(measured.lines()))
             constants = measured.constants()
             corrected = [residue.correct(frame.bits, state, constants).corrected for frame, state in zip(found, states)]

@@ -1,13 +1,6 @@
-"""Writes the table of results into the README and the datasheet, from signoff's report of a whole run.
+"""Results table for the README and the datasheet.
 
     python3 -m tutsig.report [build/signoff/tutsig]      (`make results`)
-
-It reads report.json and spec/values.csv from the run's folder, and the rows (limits, units, corners)
-from signoff/tutsig.toml and the limits it includes, and replaces the part of README.md and
-doc/datasheet.md between the markers '<!-- results -->' and '<!-- /results -->'. Every row of the
-configuration gets a line: its worst value and where, its limit, and whether the value comes from the schematic, an extracted layout
-or the model; a row with no value says why. The table names the run: signoff's verdict line, the date
-of report.json, and the commit that the run's tree was at.
 """
 
 import csv
@@ -24,6 +17,7 @@ START, END = "<!-- results -->", "<!-- /results -->"
 
 
 def rows(config=ROOT / "signoff/tutsig.toml"):
+    """Spec rows of the configuration and the limits that it includes, each name once."""
     found, seen = [], set()
 
     def read(path):
@@ -52,9 +46,7 @@ def _limit(row):
 
 
 def drawn_cells(config=ROOT / "signoff/tutsig.toml"):
-    """{cell: first device line of its extracted netlist} for each cell that the configuration
-    simulates from its layout. signoff's values.csv labels those runs by the configuration's kind, so
-    the run folders' netlists tell which rows came from the extracted cell."""
+    """{cell: first device line of its extracted netlist} of each cell simulated from its layout."""
     found = {}
     for cell in tomllib.loads(Path(config).read_text()).get("cell", []):
         if "layout" not in cell:
@@ -77,6 +69,8 @@ def _source(row, netlist, folder=None, drawn=None):
     if row["figure"] == "ramp.agree_pct":
         return "model against the extracted core"
     source = {"schematic": "schematic", "configured": "schematic", "layout": "extracted layout"}.get(netlist, netlist)
+    # values.csv labels runs by the configuration's kind, so the run folder's netlist tells which
+    # rows came from an extracted cell
     bench = row["figure"].split(".")[0]
     runs = sorted(Path(folder).glob(f"spec/{bench}/*/cells.spice")) if folder else []
     used = [name for name, marker in (drawn or {}).items() if runs and marker in runs[0].read_text()]
@@ -84,7 +78,10 @@ def _source(row, netlist, folder=None, drawn=None):
 
 
 def table(folder):
+    """The results table in Markdown, headed by the run's name."""
     folder = Path(folder)
+
+    # read the run's report and values
     report = json.loads((folder / "report.json").read_text())
     values = {}
     with open(folder / "spec" / "values.csv", newline="") as stream:
@@ -92,6 +89,8 @@ def table(folder):
             values.setdefault(entry["row"], []).append(entry)
     items = {item["name"]: item for item in report["checks"].get("spec", {}).get("items", [])}
     drawn = drawn_cells()
+
+    # one line a row, and a row with no value says why
     lines = ["| Row | What | Worst value | Limit | Worst at | Corners run | From | Status |", "|---|---|---|---|---|---|---|---|"]
     for row in rows():
         name, item = row["name"], items.get(row["name"], {})
@@ -109,7 +108,8 @@ def table(folder):
             reason = item.get("text", "not measured")
             lines.append(f"| {name} | {row.get('about', '')} | - | {_limit(row)} {row.get('unit', '')} | - | - | - | "
                          f"{status or 'stretch'}: {reason[:160]} |")
-    # The commit of the tree that ran: the run folder lies inside that tree's build/ folder.
+
+    # name the run by its verdict, date and commit
     stamp, commit = run_stamp(folder)
     head = (f"From `signoff run signoff/tutsig.toml` of {stamp}, on the tree of commit {commit} "
             f"(verdict: SIGNOFF {report['verdict']}). Written by `python3 -m tutsig.report` from signoff's "
@@ -121,6 +121,7 @@ def run_stamp(folder):
     """The run's date (report.json's) and the commit of its tree."""
     folder = Path(folder)
     stamp = datetime.fromtimestamp((folder / "report.json").stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    # the run folder lies inside that tree's build/ folder
     commit = subprocess.run(["git", "-C", str(folder), "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     return stamp, commit or "unknown"
 
@@ -131,6 +132,8 @@ def main(argv):
         print(f"Error: no report.json in {folder}: run `signoff run signoff/tutsig.toml` first", file=sys.stderr)
         return 1
     written = table(folder)
+
+    # replace the part between the markers
     for document in (ROOT / "README.md", ROOT / "doc" / "datasheet.md"):
         text = document.read_text()
         if START not in text or END not in text:

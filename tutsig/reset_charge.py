@@ -1,16 +1,4 @@
-"""C1's reset switch at the corner: its on-resistance and the charge that it leaves on VG as it opens.
-
-In reset the input current flows through the switch, so V1 starts a frame at VG - I_in R_RST1 and not
-at VG, and as RSTI falls the switch's channel charge splits between VG and V1. The model takes both.
-The deck copies the run's own instances of afe_core (with its switches and OTA1), C1, the reset switch
-and its driver, R3 and the wire loads, twice: at VIN = VCM and at VIN = VCM + 0.2 V, each with its
-DACs parked, X held at VCM and RSTI falling at 1 us. From the record:
-
-    R_RST1   = (V(VG) - V(V1)) / I_in in reset (the +0.2 V copy, less the VCM copy's reading),
-    Q_RST1   = -C1 (V1(t0) - V1 before the release), V1's line over 30..300 ns extrapolated to t0,
-
-where Q_RST1 is the charge into VG's side of C1 (the sign of an input current's charge).
-"""
+"""C1 reset switch at the corner."""
 
 import dataclasses
 import math
@@ -23,10 +11,12 @@ STOP = 1.35e-6
 FIT = (30e-9, 300e-9)  # after the release
 STEP_V = 0.2
 VECTORS = ["v(a_vg)", "v(a_v1)", "v(b_vg)", "v(b_v1)", "i(vbin)"]
+# the run's own afe_core, C1, reset switch and its driver, R3 and wire loads
 INSTANCES = ["xafe", "xc1", "xrst", "xmd1n", "xmd1p", "xmd2n", "xmd2p", "xr3*", "xw"]
 
 
 def deck(header, subcircuits, top):
+    """Deck of two copies at VIN = VCM and VCM + 0.2 V, each with its DACs parked and X at VCM."""
     lines = ["Tutsig C1 reset switch: on-resistance and charge injection", *header, *subcircuits, ""]
     for prefix, offset in (("a", ""), ("b", f"+{STEP_V}")):
         lines += [f"* Copy {prefix}: VIN at VCM{offset}", *copy_lines(top, INSTANCES, prefix)]
@@ -103,10 +93,12 @@ def _line_at_release(time, values):
     return mv - slope * mt
 
 
+# In reset the input current flows through the switch, so V1 starts a frame at VG - I_in R_RST1 and not
+# at VG, and as RSTI falls the switch's channel charge splits between VG and V1. The model takes both.
 @dataclasses.dataclass(frozen=True)
 class ResetSwitch:
     resistance: float  # ohm
-    charge: float  # C into VG's side of C1, at VIN = VCM
+    charge: float  # C into VG's side of C1 (an input current's sign), at VIN = VCM
     charge_high: float  # the same at VIN = VCM + 0.2 V
 
 
@@ -114,11 +106,15 @@ def analyse(record, c1):
     columns = _read(record)
     time = columns["time"]
     before = RELEASE - 5e-9
+
+    # R_RST1 = (V(VG) - V(V1)) / I_in in reset, the +0.2 V copy less the VCM copy
     current = -_at(time, columns["i(vbin)"], before)  # into the ladder from VIN
     drop = _at(time, columns["v(b_vg)"], before) - _at(time, columns["v(b_v1)"], before)
     drop -= _at(time, columns["v(a_vg)"], before) - _at(time, columns["v(a_v1)"], before)
     if not current > 0:
         raise ConstantsError(f"no input current in reset ({current:g} A)")
+
+    # Q_RST1 = -C1 (V1(t0) - V1 before the release), V1's line over the fit window taken back to t0
     charges = []
     for prefix in ("a", "b"):
         v1 = columns[f"v({prefix}_v1)"]

@@ -1,44 +1,4 @@
-"""Residue correction of a frame's result, with the corner's own loop constants.
-
-Units. Time is in clock periods T, the input u and the DAC levels in units of the DAC1 current, and the
-two integrator states x1, x2 in units of b1 and b1 c2. In the circuit both integrators invert, and
-DAC1 and DAC2 both push the inverted state back against the decision y, so
-
-    x1 = -(V1 - V1(0)) / b1,              b1    = Vd T / (R2 C1),
-    x2 = +(V2 - V2(0)) / (b1 c2),         b1 c2 = Vd T^2 / (R2 C1 R3 C2),
-    a  = a2 / (b1 c2) = R2 C1 R3 / (R4 T),
-
-with Vd = (VREFP - VREFN)/2, the DAC swing about its middle. V1(0) and V2(0) are read just before the
-frame's edge 0, while both integrators still hold their reset levels; the quantizer decides y = +1 when
-x2 is above zero.
-
-Loop. Over a frame of N clocks, starting from x1 = x2 = 0,
-
-    dx1/dt = u - d(t),    dx2/dt = x1 - a d(t),
-
-where decision y_k is taken at edge k and drives both DACs from k + tau to k + 1 + tau. The DACs are
-parked (d = 0) over [0, tau), and y_0 is the quantizer's preset.
-
-Identity. Integrating twice over [0, N], with the last decision acting only over [N - 1 + tau, N],
-
-    integral of d       = S1 - tau y_{N-1},
-    integral of x1      = u N^2/2 - S2 - (1/2 - tau) S1 - (tau^2/2) y_{N-1},
-    x2(N)               = integral of x1 - a (S1 - tau y_{N-1}),
-
-so that, exactly,
-
-    u N^2/2 = S2 + w S1 + x2(N) + tau (tau/2 - a) y_{N-1},    w = a + 1/2 - tau,
-
-with S1 = sum_k y_k and S2 = sum_k y_k (N - 1 - k). The decimator keeps the first two terms with the
-nominal w = 19/8; the corrected estimate keeps all four with the corner's a and tau.
-
-Reading instant. V1 and V2 are read a lead L = 0.2 ns before edge N, because amp2 and C1 go into reset
-from edge N. Over that lead the last decision holds, so
-
-    x2(N) = x2(N - L) + L x1(N - L) - a L y_{N-1} + (L^2/2)(u - y_{N-1}).
-
-The last term is below 1e-6 of the DAC level at L = 0.002 T and is left out.
-"""
+"""Residue correction with the corner's own loop constants."""
 
 import dataclasses
 import math
@@ -50,7 +10,7 @@ MIN_CLOCKS = 16  # the shortest read that the correction takes
 
 
 class ResidueError(DecodeError):
-    """A residue correction that can't be made: a missing, garbled or out-of-range input."""
+    """A residue correction that can't be made (a missing, garbled or out-of-range input)."""
 
 
 def _finite(name, value, positive=False):
@@ -71,6 +31,8 @@ def _finite(name, value, positive=False):
 class Constants:
     """The loop's constants at one corner, as measured on the netlist under test."""
 
+    # Time is in clock periods T, the input u and the DAC levels in units of the DAC1 current, and the
+    # integrator states x1, x2 in units of b1 and b1 c2.
     r2c1: float  # s
     r3c2: float  # s
     r3_r4: float  # R3/R4
@@ -85,7 +47,7 @@ class Constants:
 
     @property
     def a(self):
-        """a2/(b1 c2) = R2 C1 R3 / (R4 T)."""
+        """a = a2/(b1 c2) = R2 C1 R3 / (R4 T)."""
         return self.r2c1 * self.r3_r4 / self.period
 
     @property
@@ -97,11 +59,11 @@ class Constants:
         return self.a + 0.5 - self.tau_t
 
     def b1(self, span):
-        """Integrator 1's step a clock for a unit input, in V, with a reference span VREFP - VREFN."""
+        """Integrator 1's step a clock for a unit input, Vd T / (R2 C1) in V, Vd = (VREFP - VREFN)/2."""
         return _finite("reference span", span, positive=True) / 2 * self.period / self.r2c1
 
     def b1c2(self, span):
-        """x2's scale, in V."""
+        """x2's scale b1 c2 = Vd T^2 / (R2 C1 R3 C2), in V."""
         return self.b1(span) * self.period / self.r3c2
 
 
@@ -110,7 +72,7 @@ NOMINAL = Constants(r2c1=160e3 * 4e-12, r3c2=60e3 * 4e-12, r3_r4=0.3, tau=4.5e-9
 
 @dataclasses.dataclass(frozen=True)
 class EndState:
-    """V1 and V2 of a frame just before edge 0 and a lead before edge N, in V."""
+    """V1 and V2 of a frame just before edge 0 (the reset levels) and a lead before edge N, in V."""
 
     v1_start: float
     v2_start: float
@@ -159,7 +121,7 @@ def _sums(bits):
 def estimate(bits, x1_lead, x2_lead, a, tau_t, lead_t=0.0):
     """The identity's u from the n decisions Q (first the preset) and the normalised states x1, x2
     read lead_t clock periods before edge n, for a loop of constants a and tau_t. A whole frame has
-    n = N; a frame read only to edge n (MIN_CLOCKS <= n < N) gives the same u with its own K."""
+    n = N, and a frame read only to edge n (MIN_CLOCKS <= n < N) gives the same u with its own K."""
     if bits is None:
         raise ResidueError("no bitstream")
     s1, s2, k = _sums(bits)
@@ -167,8 +129,24 @@ def estimate(bits, x1_lead, x2_lead, a, tau_t, lead_t=0.0):
     a, tau_t, lead_t = _finite("a", a, positive=True), _finite("tau/T", tau_t, positive=True), _finite("lead", lead_t)
     if not 0 <= lead_t < 1 - tau_t:
         raise ResidueError(f"a lead of {lead_t:g} T does not fall inside the last decision")
+
+    # Step x2 over the lead L to edge N with the last decision held. The lead is there because amp2
+    # and C1 go into reset from edge N. The term (L^2/2)(u - y_{N-1}) is below 1e-6 of the DAC level at
+    # L = 0.002 T and is left out.
     last = 2 * int(bits[-1]) - 1
     x2 = x2_lead + lead_t * x1_lead - a * lead_t * last
+
+    # The loop dx1/dt = u - d, dx2/dt = x1 - a d, with y_k driving both DACs from k + tau to k + 1 + tau
+    # and the DACs parked over [0, tau), integrates twice over [0, N] from x1 = x2 = 0, the last decision
+    # acting only over [N - 1 + tau, N], to
+    #
+    #     integral of d   = S1 - tau y_{N-1},
+    #     integral of x1  = u N^2/2 - S2 - (1/2 - tau) S1 - (tau^2/2) y_{N-1},
+    #     x2(N)           = integral of x1 - a (S1 - tau y_{N-1}),
+    #
+    # so that, exactly, u N^2/2 = S2 + w S1 + x2(N) + tau (tau/2 - a) y_{N-1} with w = a + 1/2 - tau.
+    # The decimator keeps the first two terms with the nominal w = 19/8, and this estimate keeps all four
+    # with the corner's a and tau.
     w = a + 0.5 - tau_t
     u = (s2 + w * s1 + x2 + tau_t * (tau_t / 2 - a) * last) / k
     return Corrected(float((s2 + W * s1) / k), u, x1_lead, x2)
@@ -181,6 +159,8 @@ def correct(bits, state, constants):
         raise ResidueError("no end state for the frame")
     if not isinstance(constants, Constants):
         raise ResidueError("no loop constants for the corner")
+    # Both integrators invert, and both DACs push the inverted state back against y, so that
+    # x1 = -(V1 - V1(0)) / b1 and x2 = +(V2 - V2(0)) / (b1 c2). The quantizer decides y = +1 for x2 above 0.
     x1 = -(state.v1_end - state.v1_start) / constants.b1(state.span)
     x2 = (state.v2_end - state.v2_start) / constants.b1c2(state.span)
     return estimate(bits, x1, x2, constants.a, constants.tau_t, state.lead / constants.period)

@@ -1,4 +1,4 @@
-"""SNDR of a modulator bitstream: a windowed FFT, the tone's bins against every other bin of the band."""
+"""SNDR of a modulator bitstream."""
 
 import math
 
@@ -11,12 +11,12 @@ DC_BINS = 3
 
 
 class SpectrumError(DecodeError):
-    """A record that can't give an SNDR: too short, not a power of two, or no tone in the band."""
+    """A record that can't give an SNDR (too short, not a power of two, or no tone in the band)."""
 
 
 def power_spectrum(samples):
-    """One-sided power per bin of a Hann-windowed record, normalised so that a full-scale sine of
-    amplitude A sums to A^2/2 over its bins."""
+    """One-sided power per bin of a Hann-windowed record, scaled so that a sine of amplitude A sums to
+    A^2/2 over its bins."""
     values = numpy.asarray(samples, dtype=float)
     count = len(values)
     if count < 1024 or count & (count - 1):

@@ -1,13 +1,6 @@
-"""CPU time of a whole sign-off run, by configuration and bench, from signoff's run folders.
+"""CPU time of a sign-off run by configuration and bench.
 
     python3 -m tutsig.timing [build/signoff]
-
-Each simulation run leaves its deck (run.sp, written when the run starts), its log (run.log, written
-to the end) and its post script's log (post.log, if it has one) in a folder
-build/signoff/CONFIG/spec/BENCH/CORNER[_sample_N]/; a command bench leaves command.log.cmd when it
-starts and command.log when it ends. One run is one process on one thread, so the last log's time
-less the first file's is its CPU time. A run of the whole modulator (a deck that instantiates the
-tutsig top level) counts its transient in frame-equivalents of 13.2 us. Prints a Markdown table.
 """
 
 import re
@@ -23,7 +16,7 @@ _SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
 def frames(deck_text):
-    """Frame-equivalents of a deck's transient if it simulates the whole modulator, else 0."""
+    """Frame-equivalents (13.2 us each) of a deck's transient if it instantiates tutsig, else 0."""
     if not _TOP.search(deck_text):
         return 0.0
     found = _TRAN.search(deck_text)
@@ -37,6 +30,9 @@ def frames(deck_text):
 
 def _span(folder):
     """(seconds, deck text or '') of one run folder."""
+    # A run is one process on one thread, so the last log's time less the first file's is its CPU
+    # time. run.sp is written as a run starts, run.log and post.log as it ends. A command bench
+    # writes command.log.cmd and command.log instead.
     deck, command = folder / "run.sp", folder / "command.log.cmd"
     if deck.is_file():
         ends = [path for path in (folder / "run.log", folder / "post.log") if path.is_file()]
@@ -54,6 +50,7 @@ def _span(folder):
 def collect(root):
     """{(configuration, bench): [runs, frame-equivalents, CPU seconds, longest run's seconds]}"""
     totals = defaultdict(lambda: [0, 0.0, 0.0, 0.0])
+    # run folders are CONFIG/spec/BENCH/CORNER[_sample_N]
     folders = {path.parent for pattern in ("*/spec/*/*/run.sp", "*/spec/*/*/command.log.cmd")
                for path in Path(root).glob(pattern)}
     for folder in sorted(folders):

@@ -1,41 +1,30 @@
-"""The tester's trim procedure, one range at a time (the plan's test mode and after-trim budget, DR-5
-and DR-8).
-
-For range G the tester converts the internal zero in test mode (TEST high: Stest open, the ladder top
-tied to VCM), then a voltage at +75% FS above VCM, and computes an offset word and a gain word; it then
-converts a voltage at -75% FS and checks the trimmed result. Every point is taken from the
-full-precision result RES (not the 12-bit word) and averaged over several tester voltages a fraction of
-an LSB apart, so the quantization of one frame does not enter whole. The tester refers its voltages to
-VCM (the converter's zero is VCM itself).
-
-Words (in LSB = FS/2047, the DOUT step):
-- offset word: the zero's reading in 1/16 LSB, within +-20% FS;
-- gain word: (gain correction - 1) in units of 2^-14, within +-20%.
-The trimmed result of a reading r (in LSB) is (r - offset) * gain. The logic applies it to the RES code
-in exact integers and rounds a half up, like the untrimmed DOUT (trimmed_dout).
-"""
+"""Tester's trim procedure, one range at a time."""
 
 import dataclasses
 import statistics
 
 from .decim import CODE_BITS, DOUT_MAX, DOUT_SCALE, DOUT_SHIFT, U_FS, DecodeError, clamp
 
-OFFSET_STEPS = 16  # offset word resolution: 1/16 LSB
-GAIN_BITS = 14  # gain word resolution: 2^-14
+# Words are in LSB = FS/2047, the DOUT step. The offset word is the zero's reading in 1/16 LSB, and
+# the gain word is (gain correction - 1) in units of 2^-14.
+OFFSET_STEPS = 16
+GAIN_BITS = 14
 TRIM_RANGE = 0.20  # each word covers +-20% of full scale
 OFFSET_LIMIT = round(TRIM_RANGE * DOUT_MAX * OFFSET_STEPS)  # 6550
 GAIN_LIMIT = round(TRIM_RANGE * 2 ** GAIN_BITS)  # 3277
 
 
 class TrimError(ValueError):
-    """The range can't be trimmed: a point is missing, or a word falls outside its +-20% range."""
+    """The range can't be trimmed, because a point is missing or a word falls outside its +-20% range."""
 
 
 @dataclasses.dataclass(frozen=True)
 class Point:
     """One tester point: readings (RES in u) at tester voltages (fractions of FS from VCM)."""
 
-    applied: tuple  # fractions of full scale, one per conversion
+    # Take each point from the full-precision RES, not the 12-bit word, and average it over tester
+    # voltages a fraction of an LSB apart, so that one frame's quantization does not enter whole.
+    applied: tuple  # fractions of full scale from VCM (the converter's zero), one per conversion
     res: tuple  # RES of each conversion, in units of the DAC level
 
     def _check(self):
@@ -75,6 +64,7 @@ class Trim:
         return 1 + self.gain_word / 2 ** GAIN_BITS
 
     def apply(self, reading_lsb):
+        """Trimmed result (r - offset) * gain of a reading r in LSB."""
         return (reading_lsb - self.offset_lsb) * self.gain
 
 
@@ -95,8 +85,10 @@ def compute(zero, plus):
 
 
 def trimmed_dout(code, offset_word, gain_word):
-    """DOUT and OVR of a RES code trimmed by a range's two words, as the logic computes them:
-    floor(((code x 10235 - offset x 4096) (16384 + gain) + 2^29) / 2^30), clamped to +-2047."""
+    """DOUT and OVR of a RES code trimmed by a range's two words, in the logic's exact integers.
+
+    DOUT = floor(((code x 10235 - offset x 4096) (16384 + gain) + 2^29) / 2^30), clamped to +-2047, so
+    a half rounds up as in the untrimmed DOUT."""
     top = 1 << (CODE_BITS - 1)
     for name, value, low, high in (("RES code", code, -top, top - 1), ("offset word", offset_word, -OFFSET_LIMIT, OFFSET_LIMIT),
                                    ("gain word", gain_word, -GAIN_LIMIT, GAIN_LIMIT)):
@@ -120,7 +112,10 @@ def bow_pct(zero_or_mid, plus, minus):
 
 
 def procedure(zero, plus, minus):
-    """The whole per-range procedure: (trim, third-point error in % FS)."""
+    """(trim, third-point error in % FS) of one range (DR-5, DR-8).
+
+    The zero is converted in test mode (Stest open, the ladder top tied to VCM), the words are
+    computed from it and the +75% FS point, and the -75% FS point checks the trimmed result."""
     for name, point in (("zero", zero), ("+75%", plus), ("-75%", minus)):
         if point is None:
             raise TrimError(f"the {name} point is missing")

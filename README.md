@@ -1,17 +1,18 @@
 # Tutsig
 
 Tutsig is the received-power monitor ADC of an optical-transceiver chip. It converts the photodiode
-monitor voltage VIN, about the chip's 0.9 V zero VCM, into a 12-bit two's-complement word over eight
-gain ranges (full scale FS(G) = 400 (8-G)/8 mV: +-400 mV at G=0 to +-50 mV at G=7), and has a
-production test mode from which the tester derives a per-range offset and gain trim. It is an
-incremental second-order continuous-time sigma-delta converter with resistive input on SKY130, 1.8 V
-devices only (VDD 1.62-1.98 V, -20 to 85 C): 128 decisions at 10 MHz and 4 reset clocks a frame,
-75.8 kS/s.
+monitor voltage VIN, taken about the chip's 0.9 V zero VCM, into a 12-bit two's-complement word over
+eight gain ranges. Full scale is FS(G) = 400 (8-G)/8 mV, from +-400 mV at G=0 to +-50 mV at G=7. A
+production test mode lets the tester derive a per-range offset and gain trim. The converter is an
+incremental second-order continuous-time sigma-delta converter with resistive input on SKY130. It uses
+1.8 V devices only and works from VDD 1.62-1.98 V over -20 to 85 C. Each frame is 128 decisions at
+10 MHz followed by 4 reset clocks, which gives 75.8 kS/s.
 
-The two techniques that set it apart: the programmable input resistor R1 = (8-G) R, a front-end gain
-that costs no power and leaves the loop's dynamics the same at every G; and the second integrator's
-autozeroed class-AB inverter, whose PMOS gate bias is stored from a mirror of IBIAS and whose NMOS gate
-is autozeroed on a capacitor, so its current follows IBIAS at every supply with no device stacked on it.
+Two techniques set it apart. The programmable input resistor R1 = (8-G) R is a front-end gain that
+costs no power and leaves the loop's dynamics the same at every G. The second integrator's amplifier
+is an autozeroed class-AB inverter. Its PMOS gate bias is stored from a mirror of IBIAS and its NMOS
+gate is autozeroed on a capacitor, so its current follows IBIAS at every supply with no device
+stacked on it.
 
 ```
           20 ohm    afe_core                                        C1 4 pF (reset by RSTI)
@@ -32,35 +33,73 @@ is autozeroed on a capacitor, so its current follows IBIAS at every supply with 
  model/tutsig_model.sv: the real-number model, parameters from block simulations at the corner
 ```
 
-## Results
+## Drawn core
 
-Every row of the specification and of the project's own configuration, as signoff judged it, with its
-worst value over the corners (and mismatch samples) and where it came from. The benches of
-`signoff/tutsig.toml` simulate the drawn afe_core from its extracted netlist (capacitance only, its
-parallel fingers merged by `make extracted`) and the other blocks from their SPICE netlists in `ip/`,
-with junction areas and estimated wire loads between blocks. The model's rows come from the
-real-number model (`model/tutsig_model.sv`), whose parameters block simulations of the same netlists
-measure at each corner, and the model is held to the transistors on the ramp's five G=0 frames
-(model_agree). The logic rows come from the self-checking Icarus bench and the OpenROAD flow. Rows
-still open stand in `signoff/pending` with their reasons; `make test` prints that list. Only
-`SIGNOFF PASS` is signed off. The datasheet (`doc/datasheet.md`) describes how to use the converter,
-with the same table and its plots.
-
-The tester takes each range's zero from the first frame after power-up or after a change of range,
-so the first frames are held to 1/4 LSB of the next like frame (rows dr17_power_up,
-dr16_range_change and dr4_first_frame). The trim bench's frames show them at tt, ss and ff, and the
-`first_frames` bench, the same first frames alone, ran at the crossings of supply and process
-(`doc/crossings.md`).
-
-afe_core is drawn (`layout/afe_core.py`). Its own configuration, `signoff/afe_core.toml`, checks the
-layout (DRC with KLayout's deck and Magic's full rules, LVS with Magic and Netgen, capacitance
-extraction) and holds the extracted core's gain ratios to +-1% over 30 mismatch samples and OTA1's
-loop (unity-gain frequency and phase margin) at every corner.
+afe_core is drawn by `layout/afe_core.py`. Its own configuration, `signoff/afe_core.toml`, checks the
+layout with DRC (KLayout's deck and Magic's full rules), LVS (Magic and Netgen) and capacitance
+extraction. It also holds the extracted core's gain ratios to +-1% over 30 mismatch samples, and
+OTA1's loop (unity-gain frequency and phase margin) at every corner.
 
 ![afe_core as drawn](doc/afe_core.png)
 
-The run in the table below ran on commit 949389f, whose DAC switches were cells with local drivers;
-those were taken back afterwards because of the dr17_power_up row at ss, and the tree as it stands
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | Runs the main job, the five-point conversions at G=0 and G=7 at the typical corner on transistors (with the extracted core), and prints each input, code and error. |
+| `make test` | The test command, which `.ci/run` calls. It runs the Python tests, the control logic's own Icarus bench, the layout, and `signoff run` whole on each configuration in `signoff/` (the drawn core's `afe_core.toml`, then `tutsig.toml`, whose benches include the model, the logic bench and the OpenROAD flow). It then prints the pending list. It fails when a test fails or signoff says FAIL. |
+| `make layout` | Draws afe_core into `build/gds/afe_core.gds`. |
+| `make picture` | Renders the drawn core into `doc/afe_core.png`. |
+| `make decks` | Rewrites the converting benches from their frame plans (`tutsig/plans.py`). |
+| `make rtl` | Compiles the logic for d_cosim. |
+| `make results` | Rewrites the results table below, and the datasheet's, from the last whole run. |
+| `make plots` | Draws the datasheet's plots from the last whole run. |
+| `make logic`, `make flow` | Run the logic bench and the flow alone. |
+| `make crossings` | Runs each block's shortest bench at the crossings of the specification's ranges (`corners/crossings.toml`). CI does not run it. Its last results are in *Crossings of the specification's ranges*. |
+
+## Tools the project needs
+
+You need the following tools:
+
+- `signoff`, the project's sign-off command (`signoff help`). The last line it prints is the verdict,
+  and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
+  pending list (`signoff/pending`), which `make test` prints. `SIGNOFF FAIL` fails the test command.
+- ngspice 45 with XSPICE d_cosim and Icarus Verilog's ivlng library.
+- Icarus Verilog (iverilog, vvp), which also runs the real-number model and the logic bench.
+- OpenROAD-flow-scripts under `FLOW_HOME` with the sky130hd platform, OpenROAD and Yosys, for the
+  logic's flow (`flow/run.sh`).
+- The SKY130 kit (sky130A) under `PDK_ROOT`.
+- KLayout's Python module (`$PYTHON_EXE`), Magic and Netgen, for the drawn core's checks.
+- Python 3.11 with pytest and NumPy (installed by `.ci/run`), and GNU make.
+- matplotlib, for `make plots`.
+
+## Results
+
+The table below gives every row of the specification and of the project's own configuration as
+signoff judged it. Each row shows its worst value over the corners (and mismatch samples) and where
+the figure came from.
+
+- The benches of `signoff/tutsig.toml` simulate the drawn afe_core from its extracted netlist and the
+  other blocks from their SPICE netlists in `ip/`, with junction areas and estimated wire loads
+  between blocks. The extraction is capacitance only, and `make extracted` merges its parallel
+  fingers.
+- The model's rows come from the real-number model (`model/tutsig_model.sv`). Its parameters are
+  measured at each corner by block simulations of the same netlists. The model is held to the
+  transistors on the ramp's five G=0 frames (row model_agree).
+- The logic rows come from the self-checking Icarus bench and the OpenROAD flow.
+
+Rows that are still open are listed with their reasons in `signoff/pending`, and `make test` prints
+that list. Only `SIGNOFF PASS` is signed off. The *Tutsig datasheet* describes how you use the
+converter, with the same table and its plots.
+
+The tester takes each range's zero from the first frame after power-up or after a change of range.
+The first frames are therefore held to 1/4 LSB of the next like frame (rows dr17_power_up,
+dr16_range_change and dr4_first_frame). The trim bench's frames show them at tt, ss and ff. The
+`first_frames` bench, which runs the same first frames alone, ran at the crossings of supply and
+process (*Crossings of the specification's ranges*).
+
+The run in the table below ran on commit 949389f, whose DAC switches were cells with local drivers.
+Those cells were taken back afterwards because of the dr17_power_up row at ss. The tree as it stands
 has not been run as a whole.
 
 <!-- results -->
@@ -129,60 +168,23 @@ From `signoff run signoff/tutsig.toml` of 2026-12-23 11:05 UTC, on the tree of c
 | dr4_vcm | DR-4: VCM's mean deviation over a converting frame | 3.29325 uV | <= 10 uV | ff | ff, ss, tt | schematic, extracted afe_core | pass |
 <!-- /results -->
 
-## Commands
-
-- `make` runs the main job: the five-point conversions at G=0 and G=7 at the typical corner on
-  transistors (with the extracted core), printing each input, code and error.
-- `make test` is the test command, which `.ci/run` calls: the Python tests, the control logic's own
-  Icarus bench, the layout, `signoff run` whole on each configuration in `signoff/` (the drawn core's
-  `afe_core.toml`, then `tutsig.toml`, whose benches include the model, the logic bench and the
-  OpenROAD flow), then the pending list. It fails when a test fails or signoff says FAIL.
-
-Other targets: `make layout` draws afe_core into `build/gds/afe_core.gds`, `make picture` renders it
-into `doc/afe_core.png`, `make decks` rewrites the converting benches from their frame plans
-(`tutsig/plans.py`), `make rtl` compiles the logic for d_cosim, `make results` rewrites the table above
-and the datasheet's from the last whole run, `make plots` draws the datasheet's plots from it,
-`make logic` and `make flow` run the logic bench and the flow alone, and `make crossings` runs each block's shortest bench at the crossings of the
-specification's ranges (`corners/crossings.toml`, outside CI; its last results are in
-`doc/crossings.md`).
-
-## Tools the project needs
-
-- `signoff`, the project's sign-off command (`signoff help`). Its last line is the verdict: only
-  `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list
-  (`signoff/pending`), which `make test` prints; `SIGNOFF FAIL` fails the test command.
-- ngspice 45 with XSPICE d_cosim and Icarus Verilog's ivlng library; Icarus Verilog (iverilog, vvp),
-  which also runs the real-number model and the logic bench.
-- OpenROAD-flow-scripts under `FLOW_HOME` with the sky130hd platform, OpenROAD and Yosys, for the
-  logic's flow (`flow/run.sh`).
-- The SKY130 kit (sky130A) under `PDK_ROOT`; KLayout's Python module (`$PYTHON_EXE`), Magic and
-  Netgen for the drawn core's checks.
-- Python 3.11 with pytest and NumPy (installed by `.ci/run`), GNU make; matplotlib for `make plots`.
-
 ## Run times
 
-The CPU time of the whole CI run, counted by bench, and the run that made it are in `doc/timing.md`.
+The CPU time of the whole CI run, counted by bench, and the run that produced it are given in *Run
+times*.
 
-## Layout of the repository
+## Repository layout
 
-- `ip/`: one block a file. `afe_core.sp` is the drawn core (ladder, gain switches, R2, and OTA1 from
-  `ota1.sp`); `afe_switches.sp` holds the test and DAC1 switches and the switch drivers; `afe.sp` joins
-  the two; `amp2.sp`, `quantizer.sp`, `bias.sp`. `tutsig.sp` is the level above (C1, C2, R3, R4, DAC2,
-  reset switch, reference decoupling) and `wires/` the estimated routes between blocks.
-- `layout/`: the klayout.db script that draws afe_core, and its renderer.
-- `benches/`: plain ngspice decks; the converting ones are written by `benches/gen_decks.py`.
-- `rtl/`: the logic: `tutsig_ctrl.sv` (the frame, also run beside the transistors by d_cosim),
-  `tutsig_decim.sv`, `tutsig_trim.sv`, `tutsig_top.sv`, and their self-checking Icarus benches.
-- `model/`: the real-number model of the modulator and its two Icarus benches (frames, tone).
-- `flow/`: the logic's OpenROAD flow: its configuration, constraints and script.
-- `tutsig/`: the Python measurement package (full scale, the decimator, the residue correction and the
-  loop constants of a corner, the tester's trim, the benches' post-processing, the model's parameters
-  from block simulations, its runs and the model bench, the spectrum, the results, plots and run-time
-  tables).
-- `tests/`: Python tests; `tests/cases/` holds inputs the project writes (with their generators),
-  `tests/faults/` the planted faults' patches.
-- `signoff/`: the configurations, the copies of the specification's locked limits, the pending list.
-- `corners/`: the crossings configuration, outside CI.
-- `doc/`: the datasheet (`datasheet.md`) and its plots, the review table of the design reviews
-  (`design_review.rst`), design notes (`design-notes.md`), run times (`timing.md`), the crossings
-  (`crossings.md`) and the drawn core's picture.
+| Folder | Contents |
+|---|---|
+| `ip/` | The circuits, one block a file. `afe_core.sp` is the drawn core (the ladder, gain switches, R2, and OTA1 from `ota1.sp`). `afe_switches.sp` holds the test and DAC1 switches and the switch drivers, and `afe.sp` joins the two. `amp2.sp`, `quantizer.sp` and `bias.sp` are the other blocks. `tutsig.sp` is the level above (C1, C2, R3, R4, DAC2, the reset switch and the reference decoupling), and `wires/` holds the estimated routes between blocks. |
+| `layout/` | The klayout.db script that draws afe_core, and its renderer. |
+| `benches/` | Plain ngspice decks. The converting ones are written by `benches/gen_decks.py`. |
+| `rtl/` | The logic and its self-checking Icarus benches. `tutsig_ctrl.sv` holds the frame and is also run beside the transistors by d_cosim. The others are `tutsig_decim.sv`, `tutsig_trim.sv` and `tutsig_top.sv`. |
+| `model/` | The real-number model of the modulator and its two Icarus benches (frames, tone). |
+| `flow/` | The logic's OpenROAD flow, with its configuration, constraints and script. |
+| `tutsig/` | The Python measurement package. It covers full scale, the decimator, the residue correction and the loop constants of a corner, the tester's trim, the benches' post-processing, the model's parameters from block simulations, its runs and the model bench, the spectrum, and the results, plots and run-time tables. |
+| `tests/` | Python tests. `tests/cases/` holds inputs that the project writes (with their generators), and `tests/faults/` the planted faults' patches. |
+| `signoff/` | The configurations, the copies of the specification's locked limits, and the pending list. |
+| `corners/` | The crossings configuration, outside CI. |
+| `doc/` | The datasheet (`datasheet.md`) and its plots, the review table of the design reviews (`design_review.rst`), the design notes (`design-notes.md`), the run times (`timing.md`), the crossings (`crossings.md`) and the drawn core's picture. |

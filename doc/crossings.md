@@ -4,7 +4,8 @@ The signed-off corners are typical, slow (1.62 V, -20 C, resistors and capacitor
 (1.98 V, 85 C, resistors and capacitors low). The crossings below combine the same ranges the other
 way round: slow devices cold at the top of the supply range, fast devices hot at the bottom,
 passives against transistors, and typical devices at both ends of the temperature range. They are
-in `corners/crossings.toml`, which CI does not run; `make crossings` runs the whole configuration.
+defined in `corners/crossings.toml`, which CI does not run. You run the whole configuration with
+`make crossings`.
 
 | Crossing | Process | VDD | Temperature | Resistors, capacitors | IBIAS |
 |---|---|---|---|---|---|
@@ -17,19 +18,20 @@ in `corners/crossings.toml`, which CI does not run; `make crossings` runs the wh
 
 ## Results
 
-Each block's shortest bench was run once at each crossing with `signoff sim corners/crossings.toml
-BENCH --corner CROSSING` (nominal, no mismatch samples) on the extracted afe_core, on 2026-12-22:
-switches, dc_gain, ota1_loop and amp2_loop on the tree of commit b0b7e5e, quant and dac_skew on the
-tree of commit 4db2365 (the DAC switch and driver sizes of the release). Each figure is held to the
-same limit as its row in `signoff/tutsig.toml`. The DAC asymmetry bench was not run at the two
-typical-process crossings (tt_cold, tt_hot) for lack of time.
+Each block's shortest bench was run once at each crossing on the extracted afe_core on 2026-12-22,
+with `signoff sim corners/crossings.toml BENCH --corner CROSSING` (nominal, no mismatch samples). The
+switches, dc_gain, ota1_loop and amp2_loop benches ran on the tree of commit b0b7e5e. The quant and
+dac_skew benches ran on the tree of commit 4db2365 (the DAC switch and driver sizes of the release).
+Each figure is held to the same limit as its row in `signoff/tutsig.toml`. The DAC asymmetry bench
+was not run at the two typical-process crossings (tt_cold, tt_hot) for lack of time.
 
-The first_frames bench (the trim bench's first frames at VCM: power-up, a change from G=0 to G=7,
-and the change out of test mode, each against the like frame after it, in LSB of residue-corrected
-estimates, limit 0.25) ran at the two crossings of supply and process, where the well ties of the
-gain switches are weakest (slow and cold at 1.98 V) and leakiest (fast and hot at 1.62 V), on the
-tree of commit c7e25c8 on 2026-12-23. The other benches above ran before the tie change of that
-commit, which moved no switch figure at tt, ss or ff.
+The first_frames bench repeats the trim bench's first frames at VCM. These are the frame after
+power-up, the frame after a change from G=0 to G=7 and the frame after the change out of test mode,
+each compared with the like frame after it in LSB of residue-corrected estimates (limit 0.25). It ran
+on the tree of commit c7e25c8 on 2026-12-23, at the two crossings of supply and process. There the
+well ties of the gain switches are weakest (slow and cold at 1.98 V) and leakiest (fast and hot at
+1.62 V). The other benches above ran before the tie change of that commit, which moved no switch
+figure at tt, ss or ff.
 
 | Bench | Row | ss_cold_hv | ff_hot_lv | ss_rclow | ff_rchigh | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|
@@ -62,5 +64,5 @@ commit, which moved no switch figure at tt, ss or ff.
 The DAC charge asymmetry (DR-7) misses its +-30 ps at two crossings: DAC1 reads +70.9 ps with slow
 devices at 1.98 V and -48.0 ps with fast devices at 1.62 V, where DAC2 reads +35.6 ps. The DAC
 switches and their drivers were balanced at the three signed-off corners, where the switches'
-overdrives move together with the supply; at these crossings they move apart. The miss is listed in
+overdrives move together with the supply. At these crossings they move apart. The miss is listed in
 `signoff/pending` (dr7_crossings) and is not mended yet. Every other row is met at every crossing.

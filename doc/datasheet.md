@@ -53,15 +53,15 @@ scale gives the clamped code with OVR set, and the next frame in range reads nor
 | VALID | output | | one clock when DOUT, RES and OVR change |
 | BS | output | | the raw bitstream, in test mode only |
 
-VCM, VREFP and VREFN must come from the same reference that the monitor front end uses: the
-converter's zero is VCM itself, and it has no divider of its own.
+VCM, VREFP and VREFN must come from the same reference that the monitor front end uses, because the
+converter's zero is VCM itself and it has no divider of its own.
 
 ## Frame timing
 
 | Clock of the frame | Converter | Logic |
 |---|---|---|
-| 0 to 127 | converts, one decision a clock (the first is the quantizer's preset) | accumulates the decisions; the previous frame's trim is applied over clocks 0 to 27 |
-| 28 | | VALID high for this clock: DOUT, RES and OVR of the previous frame |
+| 0 to 127 | converts, one decision a clock (the first is the quantizer's preset) | accumulates the decisions, and applies the previous frame's trim over clocks 0 to 27 |
+| 28 | | VALID is high for this clock, with DOUT, RES and OVR of the previous frame |
 | 128 | C1 shorted, both DACs parked, amp2 clears C2 and starts its autozero | takes G and TEST for the next frame, and the frame's sums and trim words |
 | 129, 130 | autozero | |
 | 131 | autozero released, C1 still shorted | |
@@ -78,8 +78,8 @@ counting frames from the change. After RST_N is released the first frame starts 
 ## Test mode and trim
 
 With TEST high, the input switch opens VIN from the ladder and the ladder's top is tied to VCM, so
-the converter reads its own zero; BS then carries the raw decisions. The tester derives the trim per
-range:
+the converter reads its own zero. BS then carries the raw decisions. The tester derives the trim of
+each range in four steps:
 
 1. Convert the zero in test mode and read RES.
 2. Convert a tester voltage at VCM + 75% FS, as two voltages 1/2 LSB apart, and average their RES.
@@ -87,11 +87,11 @@ range:
    2^-14), and write both.
 4. Convert VCM - 75% FS the same way and check the trimmed result.
 
-Take every point from RES, not from DOUT: RES carries the conversion's full precision. Refer the
-tester voltages to VCM as the converter sees it. The zero may be the first frame after power-up or
-after a change of range: those frames read within 1/4 LSB of the next.
+Take every point from RES, not from DOUT, because RES carries the conversion's full precision.
+Refer the tester voltages to VCM as the converter sees it. The zero may be the first frame after
+power-up or after a change of range, since those frames read within 1/4 LSB of the next.
 
-Trim registers, written with cfg_we high on a CLK rising edge:
+You write the trim registers with cfg_we high on a CLK rising edge:
 
 | cfg_addr | Word | Unit | Range |
 |---|---|---|---|
@@ -120,8 +120,8 @@ same netlists measured at the same corner. Noise comes from ngspice's `.noise` f
 resistors' 4kT/R added by hand because the kit's poly resistors are noiseless in ngspice, so the
 SNDR rows are estimates.
 
-The run in the table below ran on commit 949389f, whose DAC switches were cells with local drivers;
-those were taken back afterwards because of the dr17_power_up row at ss, and the tree as it stands
+The run in the table below ran on commit 949389f, whose DAC switches were cells with local drivers.
+Those cells were taken back afterwards because of the dr17_power_up row at ss. The tree as it stands
 has not been run as a whole.
 
 <!-- results -->
