@@ -49,6 +49,7 @@ OTA1's loop (unity-gain frequency and phase margin) at every corner.
 | `make` | Runs the main job, the five-point conversions at G=0 and G=7 at the typical corner on transistors (with the extracted core), and prints each input, code and error. |
 | `make test` | The test command, which `.ci/run` calls. It runs the Python tests, the control logic's own Icarus bench, the layout, and `signoff run` whole on each configuration in `signoff/` (the drawn core's `afe_core.toml`, then `tutsig.toml`, whose benches include the model, the logic bench and the OpenROAD flow). It then prints the pending list. It fails when a test fails or signoff says FAIL. |
 | `make layout` | Draws afe_core into `build/gds/afe_core.gds`. |
+| `make extracted` | Extracts afe_core and merges its parallel fingers into `build/extracted/afe_core.merged.spice`, the netlist that the modulator benches simulate. |
 | `make picture` | Renders the drawn core into `doc/afe_core.png`. |
 | `make decks` | Rewrites the converting benches from their frame plans (`tutsig/plans.py`). |
 | `make rtl` | Compiles the logic for d_cosim. |

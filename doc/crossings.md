@@ -37,7 +37,7 @@ figure at tt, ss or ff.
 |---|---|---|---|---|---|---|---|
 | switches | dr1_stest | 17.02 | 14.59 | 18.63 | 13.69 | 16.43 | 15.19 |
 | switches | dr2_gain_switch | 0.1294 | 0.2953 | 0.6715 | 0.09954 | 0.1652 | 0.1838 |
-| switches | body_leak | 0.002704 | 0.007418 | 0.01491 | 0.002686 | 0.002378 | 0.004479 |
+| switches | body_leak | 0.00286 | 0.007418 | 0.01491 | 0.002686 | 0.002378 | 0.004479 |
 | dc_gain | gain_ratio_g7 | -0.1121 | -0.1604 | -0.2144 | -0.09482 | -0.121 | -0.1209 |
 | dc_gain | gain_ratio_g1 | -0.009915 | -0.007324 | -0.06784 | 0.004005 | -0.01793 | -0.003006 |
 | ota1_loop | ota1_pm | 74.64 | 68.93 | 65.65 | 80.13 | 79.84 | 73.39 |
@@ -65,4 +65,5 @@ The DAC charge asymmetry (DR-7) misses its +-30 ps at two crossings: DAC1 reads 
 devices at 1.98 V and -48.0 ps with fast devices at 1.62 V, where DAC2 reads +35.6 ps. The DAC
 switches and their drivers were balanced at the three signed-off corners, where the switches'
 overdrives move together with the supply. At these crossings they move apart. The miss is listed in
-`signoff/pending` (dr7_crossings) and is not mended yet. Every other row is met at every crossing.
+`signoff/pending` (dr7_crossings) after three attempts. Every other row is met at every crossing where
+its bench ran.

@@ -117,8 +117,9 @@ Every row below is a figure that the sign-off run judged, with its worst value o
 modulator benches simulate the drawn afe_core from its extracted netlist and the other blocks from
 their schematics, with wire loads. Rows from the model use parameters that block simulations of the
 same netlists measured at the same corner. Noise comes from ngspice's `.noise` for OTA1, with the
-resistors' 4kT/R added by hand because the kit's poly resistors are noiseless in ngspice, so the
-SNDR rows are estimates.
+resistors' 4kT/R added by hand. The kit's poly resistors do make noise in this ngspice, so the OTA1
+figure sums only OTA1's own devices, to avoid counting the resistors twice. ngspice has no periodic
+noise analysis, so the SNDR rows are estimates.
 
 The run in the table below ran on commit 949389f, whose DAC switches were cells with local drivers.
 Those cells were taken back afterwards because of the dr17_power_up row at ss. The tree as it stands

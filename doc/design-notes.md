@@ -367,7 +367,7 @@ amp2_autozero and dr3_amp2_current show.
   - Sources in place of the 32 gain-select buffer devices saved 8% of the time, so the time follows
     the device count, static devices included.
 - Not met: A frame takes about 170 s alone on the later machine (about 70 s on the earlier one), and
-  frame_time stands in the pending list.
+  frame_time stood in the pending list at the time.
 
 ## The first frame after a test-mode change compared raw codes (test_switch, tt)
 - Seen: The first and the next frame after a change read 0.62 LSB apart, from RES codes that differ
@@ -385,7 +385,8 @@ amp2_autozero and dr3_amp2_current show.
   bows stay under 0.006% FS. The tester takes the offset from the test-mode zero, so the third point
   carries the difference. Which path carries it (Szero and the VCM node against Stest and the input
   source, at the ladder's lowest resistance) is not yet shown.
-- Open: trim_g7 stands in the pending list (attempt 1).
+- Open at the time: trim_g7 stood in the pending list (attempt 1). The note on the first frame after a
+  change into G=7, below, gives the cause that was found later.
 
 ## ota1_vos read 0.79 to 1.32 mV over 20 samples for one design (ota1_vos, tt)
 - Seen: sigma(Vos) read 1.316 mV on the schematic, 1.306 mV on signoff's own extraction and 0.788 mV
@@ -518,3 +519,16 @@ signoff starts early.
   covers the boundary.
 - Also: Yosys's read_slang rejected implicit .name connections between signed and unsigned ports in
   tutsig_top, so the instances connect by name explicitly.
+
+## The leakage figure read 205% FS at ss, 1.98 V, -20 C (switches, a crossing)
+- Seen: At that crossing the switches bench read body_leak as 205% FS, against 0.0026-0.0101% FS at
+  tt, ss and ff. The two operating points at VCM +-1 mV failed Newton, gmin and source stepping and
+  fell back to a transient op.
+- Cause: The transient op stops with the capacitors' currents not yet settled. It read the VG-node
+  current as +2.2 nA and +6.4 nA where the resistor's voltage gave -6.2 nA and +6.2 nA, so the
+  conductance that the figure divides by was wrong in sign and size. The circuit was not at fault.
+- Fix: The bench runs at reltol 1e-6 instead of 1e-7, as the DC gain bench already did. Every point
+  then converges as an operating point, the crossing reads 0.0029% FS, and ss and ff read the same
+  figures as before to all printed digits (signoff sim of the switches bench at the six crossings and
+  at tt, ss and ff, 2026-12-23). The worst crossing is now ss at 1.62 V with low passives, at 0.0149%
+  FS.
