@@ -131,7 +131,7 @@ def plot_model(folder, name):
     axis.semilogx(frequency[1:], 10 * numpy.log10(power[1:] / (U_FS ** 2 / 2) + 1e-30), linewidth=0.6)
     axis.axvline(50e3, color="grey", linestyle=":")
     sndr = spectrum.sndr_db(bits, model_bench.TONE_BIN, model_bench.BAND_BINS)
-    axis.set_title(f"Model output spectrum, G=0, -3 dBFS, tt: SNDR {sndr:.1f} dB in 50 kHz ({name})", fontsize=8)
+    axis.set_title(f"Model output spectrum, G=0, -3 dBFS, tt, SNDR {sndr:.1f} dB in 50 kHz\n({name})", fontsize=8)
     axis.set_xlabel("Hz")
     axis.set_ylabel("dB of a full-scale sine")
     axis.grid(True, alpha=0.3)
@@ -149,7 +149,7 @@ def plot_model(folder, name):
     axes[0].set_title("SNDR against level, G=0", fontsize=8)
     axes[1].bar(range(8), noise_uv, color="tab:orange")
     axes[1].set_xlabel("Range G")
-    axes[1].set_ylabel("Input-referred noise + distortion (uV rms)")
+    axes[1].set_ylabel("Noise + distortion (uV rms, input)")
     for g, value in enumerate(noise_uv):
         axes[1].text(g, value, f"{20 * math.log10(fs_mv(g) * 1e3 / math.sqrt(2) / value):.0f} dB", ha="center", fontsize=6)
     axes[1].set_title("Noise in 50 kHz and dynamic range by range", fontsize=8)
