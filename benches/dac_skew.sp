@@ -17,8 +17,8 @@ xr4g r4f r4g VSSA sky130_fd_pr__res_high_po w=1 l=60.3
 xr4h r4g r4h VSSA sky130_fd_pr__res_high_po w=1 l=60.3
 xr4i r4h r4i VSSA sky130_fd_pr__res_high_po w=1 l=60.3
 xr4j r4i X VSSA sky130_fd_pr__res_high_po w=1 l=60.3
-xmdn D2O D2N VREFN VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, as DAC1's (DR-7)
-xmdp D2O D2P VREFP VREFP sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ as DAC1's
+xmdn D2O D2N VREFN VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, as DAC1's (DR-7)
+xmdp D2O D2P VREFP VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as DAC1's
 .ends dac2_fixture
 
 * supplies, and the references through 100 ohm each as in the converter

@@ -7,8 +7,8 @@ Quantizer and bias block
 * DAC switch pair as in afe_core and the top level
 * Its R goes to a virtual ground held at VCM, and MIM caps stand for 30 fF of wire on each gate line.
 .subckt tb_dac VDDA VSSA GN GP VREFP VREFN VGND
-XMsn dn GN VREFN VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ DAC switch to VREFN
-XMsp dn GP VREFP VREFP sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ DAC switch to VREFP
+XMsn dn GN VREFN VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ DAC switch to VREFN
+XMsp dn GP VREFP VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ DAC switch to VREFP
 XR1 dn VGND VSSA sky130_fd_pr__res_high_po w=1.41 l=86 $ 20 k unit, one of R2's eight, enough as a load
 XCwn GN VSSA sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ ~30 fF wire
 XCwp GP VSSA sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ ~30 fF wire

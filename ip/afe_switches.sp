@@ -71,9 +71,8 @@ XIG7b GB7 G7 VDDA VSSA sw_inv
 * DAC1 switches
 * They slew DN's capacitance (R2's body, about 2.4 times the narrow units') at each transition, and
 * the DAC state starts when they turn on, so the charge per transition pair (DR-7) follows the
-* difference of their resistances. The nfet's gate swings to VDDA, so it grows stronger with the
-* supply. At 2 um (nfet) and 7.5 um (pfet) that gave +71 ps at ss, 1.98 V and -48 ps at ff, 1.62 V.
-* Both are 4 times wider, which leaves a quarter of that swing.
-XMDN DN D1N VREFN VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, on early and strong at ss, Vgs -0.4 V when off
-XMDP DN D1P VREFP VREFP sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ well on its source, so no body effect moves it with VDDA
+* difference. A standard nfet to VREFN turns on late and weakly at ss (gate near 75% of 1.62 V). With
+* a 7.5 um pfet, +1 lost 66 ps a pair against -1 there, and with the 4 um pfet +1 gained 76 ps at tt.
+XMDN DN D1N VREFN VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, on early and strong at ss, Vgs -0.4 V when off
+XMDP DN D1P VREFP VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 7.5 um balances the lvt nfet's edges over corners (4 um +76 ps at tt, 9 um -33)
 .ends afe_switches

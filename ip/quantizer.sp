@@ -156,8 +156,8 @@ Xfp pkd ckd ckdb2 fps fpx VDDA VSSA qz_dff $ park flip-flop, PARKq, identical
 * complementary outputs, each one inverter from a slave node (S = !D, X = D)
 * Loads are balanced, so each slave node drives one keeper inside the flip-flop and two inverters
 * outside. The remaining rise/fall balance of the DAC states is set by these driver sizes (DR-7).
-Xoq fqs qd VDDA VSSA qz_inv wn=2.25 wp=4 $ qd = Q, to the DAC1 gates (~25 fF), wp trims rise against fall (DR-7), 3 um read DAC1 -17 ps at tt, 4.5 um +12 ps
-Xoqb fqx qdb VDDA VSSA qz_inv wn=2.25 wp=4 $ qdb = !Q, to the DAC2 gates, same as Xoq
+Xoq fqs qd VDDA VSSA qz_inv wn=1.5 wp=2 $ qd = Q, to the DAC1 gates (~12 fF), wn/wp trims rise against fall (DR-7)
+Xoqb fqx qdb VDDA VSSA qz_inv wn=1.5 wp=2 $ qdb = !Q, to the DAC2 gates, same as Xoq
 Xoport fqs Q VDDA VSSA qz_inv wn=0.42 wp=0.84 $ Q port (~20 fF of wire to the logic), off the DAC paths
 Xol1 fqx nc3 VDDA VSSA qz_inv wn=0.42 wp=0.84 $ load balance with Xoport on fqs
 Xop fps pk VDDA VSSA qz_inv wn=0.84 wp=1.68 $ pk = PARKq, to the two NOR2 and the preset (not timing-critical within a frame)
@@ -168,14 +168,14 @@ Xol3 fpx nc5 VDDA VSSA qz_inv wn=0.42 wp=0.84 $ load balance
 * DAC drivers
 * D1N = Q & !PARKq, D1P = Q | PARKq, D2N = !Q & !PARKq and D2P = !Q | PARKq, each a NAND2 or NOR2 and
 * a strong driver inverter that loads one switch gate and its wire.
-Xg1n qd pkb d1na VDDA VSSA qz_nand2 wn=3.75 wp=3.75 $ drives Xv1n (~30 fF), series NMOS 2x
-Xg1p qd pk d1pa VDDA VSSA qz_nor2 wn=2.5 wp=10 $ drives Xv1p (~40 fF), series PMOS 4x
-Xg2n qdb pkb d2na VDDA VSSA qz_nand2 wn=3.75 wp=3.75 $ as Xg1n
-Xg2p qdb pk d2pa VDDA VSSA qz_nor2 wn=2.5 wp=10 $ as Xg1p
-* strong drivers, scaled with their loads (about 60 fF on D1N and 100 fF on D1P, 40 fF of it wire) for
-* edges near 50 ps, so that the switches' own thresholds cost few ps of asymmetry (DR-7)
-Xv1n d1na D1N VDDA VSSA qz_inv wn=7.5 wp=15 $ D1N, turns the VREFN switch on by its rise
-Xv1p d1pa D1P VDDA VSSA qz_inv wn=10 wp=20 $ D1P, turns the VREFP switch on by its fall, wider for the 28 um pfet's gate
-Xv2n d2na D2N VDDA VSSA qz_inv wn=7.5 wp=15 $ D2N, as D1N
-Xv2p d2pa D2P VDDA VSSA qz_inv wn=10 wp=20 $ D2P, as D1P
+Xg1n qd pkb d1na VDDA VSSA qz_nand2 wn=3 wp=3 $ drives Xv1n (~25 fF), series NMOS 2x
+Xg1p qd pk d1pa VDDA VSSA qz_nor2 wn=1.5 wp=6 $ drives Xv1p, series PMOS 4x
+Xg2n qdb pkb d2na VDDA VSSA qz_nand2 wn=3 wp=3 $ as Xg1n
+Xg2p qdb pk d2pa VDDA VSSA qz_nor2 wn=1.5 wp=6 $ as Xg1p
+* strong drivers, ~50 ps edges into ~60 fF (40 fF of wire and the 7.5 um pfet switch), so that the
+* switches' own thresholds cost few ps of asymmetry (DR-7)
+Xv1n d1na D1N VDDA VSSA qz_inv wn=6 wp=12 $ D1N, turns the VREFN switch on by its rise
+Xv1p d1pa D1P VDDA VSSA qz_inv wn=6 wp=12 $ D1P, turns the VREFP switch on by its fall, twice the 4 um switch's driver
+Xv2n d2na D2N VDDA VSSA qz_inv wn=6 wp=12 $ D2N, as D1N
+Xv2p d2pa D2P VDDA VSSA qz_inv wn=6 wp=12 $ D2P, as D1P
 .ends quantizer

@@ -59,10 +59,10 @@ xr4j r4i X VSSA sky130_fd_pr__res_high_po w=1 l=60.3
 xc2 X V2 sky130_fd_pr__cap_mim_m3_1 w=44.4 l=44.4
 * DAC2
 * R4's far end goes to VREFP when y = +1 (D2P low), to VREFN when y = -1 (D2N high), and is open when
-* parked. The switches are the sizes of DAC1's, for which the quantizer's drivers are sized, and are
-* well under 0.5% of R4.
-xmdn D2O D2N VREFN VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, as DAC1's (DR-7)
-xmdp D2O D2P VREFP VREFP sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ as DAC1's
+* parked. The switches are the sizes of DAC1's, for which the quantizer's drivers are sized, at
+* 0.45-0.86 kohm, under 0.5% of R4 and alike in both directions.
+xmdn D2O D2N VREFN VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, as DAC1's (DR-7)
+xmdp D2O D2P VREFP VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as DAC1's
 
 * reference decoupling
 * The chip's references arrive through about 100 ohm. 5 pF each holds the DAC steps (3 uA) to well
