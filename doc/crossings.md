@@ -22,6 +22,8 @@ Each block's shortest bench was run once at each crossing on the extracted afe_c
 with `signoff sim corners/crossings.toml BENCH --corner CROSSING` (nominal, no mismatch samples). The
 switches, dc_gain, ota1_loop and amp2_loop benches ran on the tree of commit b0b7e5e. The quant and
 dac_skew benches ran on the tree of commit 4db2365 (the DAC switch and driver sizes of the release).
+The switches bench ran again on the tree of commit c57b7c8 on 2026-12-23, after its tolerance change
+(design notes, the leakage figure at ss, 1.98 V, -20 C). Its figures in the table are from that run.
 Each figure is held to the same limit as its row in `signoff/tutsig.toml`. The DAC asymmetry bench
 was not run at the two typical-process crossings (tt_cold, tt_hot) for lack of time.
 
@@ -37,7 +39,7 @@ figure at tt, ss or ff.
 |---|---|---|---|---|---|---|---|
 | switches | dr1_stest | 17.02 | 14.59 | 18.63 | 13.69 | 16.43 | 15.19 |
 | switches | dr2_gain_switch | 0.1294 | 0.2953 | 0.6715 | 0.09954 | 0.1652 | 0.1838 |
-| switches | body_leak | 0.00286 | 0.007418 | 0.01491 | 0.002686 | 0.002378 | 0.004479 |
+| switches | body_leak | 0.00286 | 0.008202 | 0.01491 | 0.002642 | 0.002378 | 0.00444 |
 | dc_gain | gain_ratio_g7 | -0.1121 | -0.1604 | -0.2144 | -0.09482 | -0.121 | -0.1209 |
 | dc_gain | gain_ratio_g1 | -0.009915 | -0.007324 | -0.06784 | 0.004005 | -0.01793 | -0.003006 |
 | ota1_loop | ota1_pm | 74.64 | 68.93 | 65.65 | 80.13 | 79.84 | 73.39 |
@@ -65,5 +67,7 @@ The DAC charge asymmetry (DR-7) misses its +-30 ps at two crossings: DAC1 reads 
 devices at 1.98 V and -48.0 ps with fast devices at 1.62 V, where DAC2 reads +35.6 ps. The DAC
 switches and their drivers were balanced at the three signed-off corners, where the switches'
 overdrives move together with the supply. At these crossings they move apart. The miss is listed in
-`signoff/pending` (dr7_crossings) after three attempts. Every other row is met at every crossing where
+`signoff/pending` (dr7_crossings) after four attempts. The fourth, with switches four times wider,
+read at most +20.7 ps at these crossings but failed a first-frame row at ss in the whole run, so it
+was taken back (design notes, DAC asymmetry at two crossings of supply and process). Every other row is met at every crossing where
 its bench ran.

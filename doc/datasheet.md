@@ -193,6 +193,8 @@ From `signoff run signoff/tutsig.toml` of 2026-12-23 11:05 UTC, on the tree of c
 
 ![Transfer error and INL at G=0 and G=7](transfer.png)
 
-The model's spectrum and SNDR-against-level plots (`make plots`) were not made for this release.
+![The model's output spectrum at -3 dBFS, G=0, tt](spectrum.png)
+
+![The model's SNDR against input level, and its noise and dynamic range by range](model_sndr.png)
 
 ![Analog power by block](power.png)

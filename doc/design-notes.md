@@ -323,7 +323,26 @@ amp2_autozero and dr3_amp2_current show.
   the first frame after power-up at ss read 0.507 LSB off the second (dr17_power_up, limit 0.25,
   0.138 before), so the change was taken back. The likely cause, not shown, is that the VREFP-powered
   drivers settle from VREFP through its 100 ohm after power-up.
-- Open: This item stays open (dr7_crossings, three attempts).
+- Attempt 4: Both DACs' switches are four times wider (VREFN lvt nfet 8 um, VREFP pfet 28 um with its
+  well on VREFP), and every driver stays on VDDA, scaled with its load. The supply-dependent part of
+  the charge follows the switches' resistance, so the spread between the two crossings of DAC1 fell
+  from about 119 ps to about 31 ps. The 28 um pfet with Xoq's pfet at 3 um left DAC1 at -16.8 ps and
+  DAC2 at +14.9 ps at tt, equal and opposite, which is a timing offset between Q and !Q, not a
+  resistance difference. Xoq and Xoqb at wp = 4 um centre it (3, 4.5 and 6 um were run). DAC1 then
+  reads +4.5, -1.7 and +9.9 ps at tt, ss and ff, +20.7 and -10.0 ps at the two crossings of supply
+  and process and +1.9 and +8.0 ps with passives crossed, and DAC2 -4.6, -10.3, -2.6, -17.5, +6.1, -9.1
+  and -1.7 ps (signoff sim of dac_skew, 2026-12-23). quant_tau moved by under 0.02 ns and quant_power
+  at tt rose from 36.0 to 38.7 uW. The first_frames bench read dr17_power_up 0.149, dr16_range_change
+  0.165 and dr4_first_frame 0.244 LSB at ss, against 0.139, 0.003 and 0.013 on the earlier circuit
+  in the same session, and 0.001, 0.006 and 0.006 at tt. The rise at ss is within the correction's
+  scatter there (see the open question below) and is not shown to be a real shift. The dac_skew bench
+  did not run at tt_cold and tt_hot.
+- Result: In the clean-clone run of commit 9ff55e6 every row held except dr4_first_frame at ss,
+  which read 0.321 LSB against 0.25 (the trim bench's first G=7 normal frame against the next). So
+  attempt 4 was taken back as well. That run's ss reads lie near the correction's scatter at ss, but
+  a row that misses is not waived on that ground.
+- Open: dr7_crossings stays in the pending list after four attempts. A fifth attempt would need the
+  first-frame rows at ss read on more frames a point, to tell a settling error from the scatter.
 
 ## The extracted core in the modulator, fingers merged (attempt 2)
 - Seen: With Magic's extracted afe_core (169 fingers), a frame took about 230 s under CI's load.
