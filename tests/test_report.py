@@ -39,3 +39,15 @@ def test_rows_that_ran_the_extracted_cell(tmp_path):
 def test_missing_extracted_netlist_fails(tmp_path):
     with pytest.raises(SystemExit):
         report.drawn_cells(config(tmp_path, extracted=False))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stretch_worst_against_its_limit(order):
+    found = [{"value": "11.94", "where": "tt"}, {"value": "11.57", "where": "ss"}, {"value": "12.87", "where": "ff"}][::order]
+    assert report.stretch_worst({"min": 15.0, "unit": "dB"}, found) == ("11.57 dB", "ss")
+    assert report.stretch_worst({"max": 10.0, "unit": "dB"}, found) == ("12.87 dB", "ff")
+
+
+def test_stretch_worst_of_a_garbled_value_fails():
+    with pytest.raises(ValueError):
+        report.stretch_worst({"min": 15.0}, [{"value": "n/a", "where": "tt"}])

@@ -77,6 +77,13 @@ def _source(row, netlist, folder=None, drawn=None):
     return f"{source}, extracted {', '.join(used)}" if used and source == "schematic" else source
 
 
+def stretch_worst(row, found):
+    """(value with unit, corner) of the worst of a row's values.csv entries against its limit."""
+    pick = min if "min" in row else max
+    entry = pick(found, key=lambda e: float(e["value"]))
+    return f"{entry['value']} {row.get('unit', '')}".strip(), entry["where"].split(",")[0]
+
+
 def table(folder):
     """The results table in Markdown, headed by the run's name."""
     folder = Path(folder)
@@ -99,8 +106,12 @@ def table(folder):
         found = values.get(name, [])
         if found:
             text = item.get("text", "")
-            worst = text.split(" (")[0] or found[0]["value"]
+            worst = text.split(" (")[0]
             at = re.search(r"\) at ([^;]+)", text)
+            if not worst:
+                # stretch rows have no judged item, so take the worst value against the limit
+                worst, corner = stretch_worst(row, found)
+                at = [None, corner]
             where = sorted({entry["where"].split(",")[0].split(" sample")[0] for entry in found})
             lines.append(f"| {name} | {row.get('about', '')} | {worst} | {_limit(row)} {row.get('unit', '')} | "
                          f"{at[1] if at else '-'} | {', '.join(where)} | {_source(row, found[0]['netlist'], folder, drawn)} | {status or 'stretch'} |")

@@ -99,55 +99,58 @@ dr16_range_change and dr4_first_frame). The trim bench's frames show them at tt,
 `first_frames` bench, which runs the same first frames alone, ran at the crossings of supply and
 process (*Crossings of the specification's ranges*).
 
-The run in the table below ran on commit 949389f, whose DAC switches were cells with local drivers.
-Those cells were taken back afterwards because of the dr17_power_up row at ss. The tree as it stands
-has not been run as a whole.
+The table below comes from the clean-clone `.ci/run` of commit 88252f4 with an empty HOME on
+2026-12-23, which ended with SIGNOFF PASS on both configurations. Every binding row of the specification
+is met. The stretch row for the dynamic-range gain from G=0 to G=7 is not met and gates nothing
+(11.6 to 12.9 dB over the three corners against 15 dB, from the model). The DAC charge asymmetry at two crossings of supply and process, outside CI, stays in
+`signoff/pending` (dr7_crossings) after four attempts, as *Crossings of the specification's ranges*
+explains.
 
 <!-- results -->
-From `signoff run signoff/tutsig.toml` of 2026-12-23 11:05 UTC, on the tree of commit 949389f (verdict: SIGNOFF FAIL). Written by `python3 -m tutsig.report` from signoff's report.json and spec/values.csv; not edited by hand.
+From `signoff run signoff/tutsig.toml` of 2026-12-23 18:49 UTC, on the tree of commit 88252f4 (verdict: SIGNOFF PASS). Written by `python3 -m tutsig.report` from signoff's report.json and spec/values.csv; not edited by hand.
 
 | Row | What | Worst value | Limit | Worst at | Corners run | From | Status |
 |---|---|---|---|---|---|---|---|
-| trim_g0 | Third-point (-75% FS) error after trim at G=0, transistors | 0.0784961 % FS | >= -0.2 and <= 0.2 % FS | ss | ff, ss, tt | schematic, extracted afe_core | pass |
-| trim_g7 | Third-point (-75% FS) error after trim at G=7, transistors | -0.0498201 % FS | >= -0.2 and <= 0.2 % FS | ss | ff, ss, tt | schematic, extracted afe_core | pass |
-| function_tt | Untrimmed conversion error, five points at G=0, typical | 0.254059 % FS | <= 2 % FS | tt | tt | schematic, extracted afe_core | pass |
-| function | Untrimmed conversion error, five points at G=0 | 0.917053 % FS | <= 2 % FS | ss | ff, ss, tt | schematic, extracted afe_core | pass |
-| inl_g0 | INL over five points at G=0, extracted core in the modulator | 0.038147 % FS | <= 0.2 % FS | ff | ff, ss, tt | schematic, extracted afe_core | pass |
-| inl_g7 | INL over five points at G=7, extracted core in the modulator | 0.0507355 % FS | <= 0.2 % FS | tt | ff, ss, tt | schematic, extracted afe_core | pass |
-| model_agree | Model against transistors, five-point ramp at G=0, worst difference | 0.0273687 % FS | <= 0.1 % FS | tt | ff, ss, tt | model against the extracted core | pass |
-| sndr | SNDR, 10 kHz at -3 dBFS, 50 kHz band, OSR 100, G=0, model with noise from .noise | 75.5942 dB | >= 62 dB | ff | ff, ss, tt | model | pass |
-| trim_model | Third-point error after trim, worst of the eight ranges, model | 0.0474219 % FS | >= -0.2 and <= 0.2 % FS | tt | ff, ss, tt | model | pass |
-| sndr_stretch | SNDR at the typical corner, model (stretch) | 77.327 | >= 66 (stretch) dB | - | tt | model | stretch |
-| dr_gain_stretch | Dynamic-range gain from G=0 to G=7, model (stretch) | 11.6249 | >= 15 (stretch) dB | - | ff, ss, tt | model | stretch |
+| trim_g0 | Third-point (-75% FS) error after trim at G=0, transistors | 0.032623 % FS | >= -0.2 and <= 0.2 % FS | tt | ff, ss, tt | schematic, extracted afe_core | pass |
+| trim_g7 | Third-point (-75% FS) error after trim at G=7, transistors | -0.0533956 % FS | >= -0.2 and <= 0.2 % FS | ss | ff, ss, tt | schematic, extracted afe_core | pass |
+| function_tt | Untrimmed conversion error, five points at G=0, typical | 0.376129 % FS | <= 2 % FS | tt | tt | schematic, extracted afe_core | pass |
+| function | Untrimmed conversion error, five points at G=0 | 0.925446 % FS | <= 2 % FS | ff | ff, ss, tt | schematic, extracted afe_core | pass |
+| inl_g0 | INL over five points at G=0, extracted core in the modulator | 0.0289917 % FS | <= 0.2 % FS | tt | ff, ss, tt | schematic, extracted afe_core | pass |
+| inl_g7 | INL over five points at G=7, extracted core in the modulator | 0.0782013 % FS | <= 0.2 % FS | ff | ff, ss, tt | schematic, extracted afe_core | pass |
+| model_agree | Model against transistors, five-point ramp at G=0, worst difference | 0.0330348 % FS | <= 0.1 % FS | ss | ff, ss, tt | model against the extracted core | pass |
+| sndr | SNDR, 10 kHz at -3 dBFS, 50 kHz band, OSR 100, G=0, model with noise from .noise | 75.4036 dB | >= 62 dB | ff | ff, ss, tt | model | pass |
+| trim_model | Third-point error after trim, worst of the eight ranges, model | 0.0626266 % FS | >= -0.2 and <= 0.2 % FS | ss | ff, ss, tt | model | pass |
+| sndr_stretch | SNDR at the typical corner, model (stretch) | 77.4502 dB | >= 66 (stretch) dB | tt | tt | model | stretch |
+| dr_gain_stretch | Dynamic-range gain from G=0 to G=7, model (stretch) | 11.5674 dB | >= 15 (stretch) dB | ss | ff, ss, tt | model | stretch |
 | logic_failures | Self-checking logic bench around the model: failures | 0 | <= 0  | tt | tt | schematic | pass |
 | logic_unknowns | Reset test in Icarus: unknown outputs after reset | 0 | <= 0  | tt | tt | schematic | pass |
 | flow_violations | OpenROAD flow: routing violations | 0 | <= 0  | tt | tt | schematic | pass |
 | flow_setup | OpenROAD flow: worst setup slack, slow and fast corners, 5% derate | 41.176 ns | >= 0 ns | tt | tt | schematic | pass |
 | flow_hold | OpenROAD flow: worst hold slack, slow and fast corners, 5% derate | 0.1321 ns | >= 0 ns | tt | tt | schematic | pass |
-| power | Analog power while converting, transistors | 237.037 uW | <= 600 uW | tt | tt | schematic, extracted afe_core | pass |
-| ota1_pm | First-integrator OTA phase margin in the integrator | 70.0339 deg | >= 60 deg | ff | ff, ss, tt | schematic, extracted afe_core | pass |
+| power | Analog power while converting, transistors | 236.63 uW | <= 600 uW | tt | tt | schematic, extracted afe_core | pass |
+| ota1_pm | First-integrator OTA phase margin in the integrator | 70.0285 deg | >= 60 deg | ff | ff, ss, tt | schematic, extracted afe_core | pass |
 | amp2_pm | Second-integrator amplifier phase margin in the integrator | 89.667 deg | >= 60 deg | ff | ff, ss, tt | schematic | pass |
-| gain_ratio_g1 | Gain ratio G=1 to G=0, error from 8/7, before trim, extracted core | -0.0944329 % | >= -1 and <= 1 (every sample, 30 samples) % | ss sample 24 | ff, ss, tt | schematic, extracted afe_core | pass |
-| gain_ratio_g2 | Gain ratio G=2 to G=0, error from 8/6, before trim, extracted core | -0.0894952 % | >= -1 and <= 1 (every sample, 30 samples) % | ss sample 26 | ff, ss, tt | schematic, extracted afe_core | pass |
-| gain_ratio_g3 | Gain ratio G=3 to G=0, error from 8/5, before trim, extracted core | -0.0799373 % | >= -1 and <= 1 (every sample, 30 samples) % | ss sample 3 | ff, ss, tt | schematic, extracted afe_core | pass |
-| gain_ratio_g4 | Gain ratio G=4 to G=0, error from 8/4, before trim, extracted core | -0.102799 % | >= -1 and <= 1 (every sample, 30 samples) % | ss sample 26 | ff, ss, tt | schematic, extracted afe_core | pass |
-| gain_ratio_g5 | Gain ratio G=5 to G=0, error from 8/3, before trim, extracted core | -0.179595 % | >= -1 and <= 1 (every sample, 30 samples) % | ss sample 26 | ff, ss, tt | schematic, extracted afe_core | pass |
-| gain_ratio_g6 | Gain ratio G=6 to G=0, error from 8/2, before trim, extracted core | -0.222327 % | >= -1 and <= 1 (every sample, 30 samples) % | ss sample 26 | ff, ss, tt | schematic, extracted afe_core | pass |
-| gain_ratio_g7 | Gain ratio G=7 to G=0, error from 8/1, before trim, extracted core | -0.438633 % | >= -1 and <= 1 (every sample, 30 samples) % | ss sample 10 | ff, ss, tt | schematic, extracted afe_core | pass |
-| offset_g0 | Input-referred offset at G=0 before trim, mean +-3 sigma over mismatch | -6.145791 mV | >= -12 and <= 12 (3sigma, 20 samples) mV | ss, 3sigma of 20 samples | ff, ss, tt | schematic, extracted afe_core | pass |
-| g7_offset | G=7 third-point error after trim with OTA1's offset moved by 3 sigma either way, worst, model | 0.0482976 % FS | >= -0.2 and <= 0.2 % FS | tt | ff, ss, tt | model | pass |
+| gain_ratio_g1 | Gain ratio G=1 to G=0, error from 8/7, before trim, extracted core | -0.0818993 % | >= -1 and <= 1 (every sample, 30 samples) % | ss sample 17 | ff, ss, tt | schematic, extracted afe_core | pass |
+| gain_ratio_g2 | Gain ratio G=2 to G=0, error from 8/6, before trim, extracted core | -0.0720664 % | >= -1 and <= 1 (every sample, 30 samples) % | ss sample 8 | ff, ss, tt | schematic, extracted afe_core | pass |
+| gain_ratio_g3 | Gain ratio G=3 to G=0, error from 8/5, before trim, extracted core | -0.0976978 % | >= -1 and <= 1 (every sample, 30 samples) % | ss sample 2 | ff, ss, tt | schematic, extracted afe_core | pass |
+| gain_ratio_g4 | Gain ratio G=4 to G=0, error from 8/4, before trim, extracted core | -0.0908353 % | >= -1 and <= 1 (every sample, 30 samples) % | ss sample 14 | ff, ss, tt | schematic, extracted afe_core | pass |
+| gain_ratio_g5 | Gain ratio G=5 to G=0, error from 8/3, before trim, extracted core | -0.119954 % | >= -1 and <= 1 (every sample, 30 samples) % | ss sample 23 | ff, ss, tt | schematic, extracted afe_core | pass |
+| gain_ratio_g6 | Gain ratio G=6 to G=0, error from 8/2, before trim, extracted core | -0.176768 % | >= -1 and <= 1 (every sample, 30 samples) % | ff sample 18 | ff, ss, tt | schematic, extracted afe_core | pass |
+| gain_ratio_g7 | Gain ratio G=7 to G=0, error from 8/1, before trim, extracted core | -0.366839 % | >= -1 and <= 1 (every sample, 30 samples) % | ss sample 15 | ff, ss, tt | schematic, extracted afe_core | pass |
+| offset_g0 | Input-referred offset at G=0 before trim, mean +-3 sigma over mismatch | -5.806116 mV | >= -12 and <= 12 (3sigma, 20 samples) mV | ss, 3sigma of 20 samples | ff, ss, tt | schematic, extracted afe_core | pass |
+| g7_offset | G=7 third-point error after trim with OTA1's offset moved by 3 sigma either way, worst, model | 0.078734 % FS | >= -0.2 and <= 0.2 % FS | tt | ff, ss, tt | model | pass |
 | overrange_clamp | +-150% FS give the clamped code with OVR; the frames after read in range (1 = yes) | 1 | >= 1  | tt | tt | schematic, extracted afe_core | pass |
-| overrange_next | Untrimmed error of the +37.5% FS frame after an overranged frame (the function row's limit) | 0.0404358 % FS | <= 2 % FS | tt | tt | schematic, extracted afe_core | pass |
-| last_bit | The same input after frames that end in either decision: difference | 0.00491676 % FS | <= 0.05 % FS | tt | tt | schematic, extracted afe_core | pass |
+| overrange_next | Untrimmed error of the +37.5% FS frame after an overranged frame (the function row's limit) | 0.112915 % FS | <= 2 % FS | tt | tt | schematic, extracted afe_core | pass |
+| last_bit | The same input after frames that end in either decision: difference | 0.00515164 % FS | <= 0.05 % FS | tt | tt | schematic, extracted afe_core | pass |
 | last_bit_cases | The frames before the two equal inputs ended in both decisions (2 = both seen) | 2 | >= 2  | tt | tt | schematic, extracted afe_core | pass |
-| dr4_vcm_test | DR-4: VCM's mean deviation over test-mode frames | 3.19468 uV | <= 10 uV | ff | ff, ss, tt | schematic, extracted afe_core | pass |
-| dr17_power_up | DR-17: the tester's G=0 zero, the first frame after power-up, against the second, residue-corrected | 0.507295 LSB | <= 0.25 LSB | ss | ff, ss, tt | schematic, extracted afe_core | fail |
-| dr16_range_change | DR-16: the tester's G=7 zero, the first frame after the change from G=0, against the second | 0.0655764 LSB | <= 0.25 LSB | ss | ff, ss, tt | schematic, extracted afe_core | pass |
-| dr4_first_frame | DR-4, DR-16: the first normal frame after leaving test mode at G=7 against the second | 0.00855458 LSB | <= 0.25 LSB | ff | ff, ss, tt | schematic, extracted afe_core | pass |
-| dr8_bow_g0 | DR-8, DR-13: even-order bow at G=0, (e(+75) + e(-75) - 2 e(0))/2, residue-corrected | 0.00563268 % FS | <= 0.02 % FS | ff | ff, ss, tt | schematic, extracted afe_core | pass |
-| dr8_bow_g7 | DR-8, DR-13: even-order bow at G=7, residue-corrected | 0.00730021 % FS | <= 0.02 % FS | ss | ff, ss, tt | schematic, extracted afe_core | pass |
-| dr7_dac1_asym | DR-7: DAC1 net charge per transition pair, in ps of full DAC current | 4.84126 ps | >= -30 and <= 30 ps | ff | ff, ss, tt | schematic, extracted afe_core | pass |
-| dr7_dac2_asym | DR-7: DAC2 net charge per transition pair, in ps of full DAC current | 2.79595 ps | >= -30 and <= 30 ps | ss | ff, ss, tt | schematic, extracted afe_core | pass |
+| dr4_vcm_test | DR-4: VCM's mean deviation over test-mode frames | 3.20133 uV | <= 10 uV | ff | ff, ss, tt | schematic, extracted afe_core | pass |
+| dr17_power_up | DR-17: the tester's G=0 zero, the first frame after power-up, against the second, residue-corrected | 0.139381 LSB | <= 0.25 LSB | ss | ff, ss, tt | schematic, extracted afe_core | pass |
+| dr16_range_change | DR-16: the tester's G=7 zero, the first frame after the change from G=0, against the second | 0.201227 LSB | <= 0.25 LSB | ss | ff, ss, tt | schematic, extracted afe_core | pass |
+| dr4_first_frame | DR-4, DR-16: the first normal frame after leaving test mode at G=7 against the second | 0.196668 LSB | <= 0.25 LSB | ss | ff, ss, tt | schematic, extracted afe_core | pass |
+| dr8_bow_g0 | DR-8, DR-13: even-order bow at G=0, (e(+75) + e(-75) - 2 e(0))/2, residue-corrected | 0.00429703 % FS | <= 0.02 % FS | tt | ff, ss, tt | schematic, extracted afe_core | pass |
+| dr8_bow_g7 | DR-8, DR-13: even-order bow at G=7, residue-corrected | 0.0072387 % FS | <= 0.02 % FS | ss | ff, ss, tt | schematic, extracted afe_core | pass |
+| dr7_dac1_asym | DR-7: DAC1 net charge per transition pair, in ps of full DAC current | -8.26223 ps | >= -30 and <= 30 ps | ss | ff, ss, tt | schematic, extracted afe_core | pass |
+| dr7_dac2_asym | DR-7: DAC2 net charge per transition pair, in ps of full DAC current | 13.1386 ps | >= -30 and <= 30 ps | ff | ff, ss, tt | schematic, extracted afe_core | pass |
 | dac_skew_patterns | The DAC asymmetry bench's decisions followed both of its patterns (1 = yes) | 1 | >= 1  | tt | ff, ss, tt | schematic, extracted afe_core | pass |
 | quant_tau | Quantizer: clock edge to DAC switch gate edge, worst | 6.797 ns | <= 10 ns | ss | ff, ss, tt | schematic | pass |
 | quant_resolve | Quantizer resolves +-1 mV after autozero (1 = every decision right) | 1 | >= 1  | tt | ff, ss, tt | schematic | pass |
@@ -157,16 +160,16 @@ From `signoff run signoff/tutsig.toml` of 2026-12-23 11:05 UTC, on the tree of c
 | quant_preset | Quantizer decision preset to y = -1 at the first edge of every frame, whatever V2 (1 = yes) | 1 | >= 1  | tt | ff, ss, tt | schematic | pass |
 | dr1_stest | DR-1, DR-2: Stest on-resistance, worst over VIN 0.5-1.3 V | 18.6176 ohm | <= 25 ohm | ss | ff, ss, tt | schematic, extracted afe_core | pass |
 | dr2_gain_switch | DR-2: gain switch resistance as a share of its R1, worst range | 0.503036 % | <= 1 % | ss | ff, ss, tt | schematic, extracted afe_core | pass |
-| body_leak | Off gain switches and their body ties: error from leakage into VG at +-100% FS, G=0 | 0.0101415 % FS | <= 0.02 % FS | ss | ff, ss, tt | schematic, extracted afe_core | pass |
+| body_leak | Off gain switches and their body ties: error from leakage into VG at +-100% FS, G=0 | 0.0101317 % FS | <= 0.02 % FS | ss | ff, ss, tt | schematic, extracted afe_core | pass |
 | ota1_a0 | OTA1 open-loop gain, worst over V1 = VCM +-0.25 V | 82.6411 dB | >= 75 dB | ff | ff, ss, tt | schematic, extracted afe_core | pass |
-| ota1_ugf | OTA1 unity-gain frequency in the integrator | 26.9968 MHz | >= 20 MHz | ff | ff, ss, tt | schematic, extracted afe_core | pass |
-| ota1_power | OTA1 power | 182.742 uW | <= 200 uW | ff | ff, ss, tt | schematic, extracted afe_core | pass |
-| ota1_vos | OTA1 input offset, sigma over mismatch (the offset budget's share) | 0.942654 mV | <= 1.2 (sigma, 20 samples) mV | tt, sigma of 20 samples | tt | schematic, extracted afe_core | pass |
+| ota1_ugf | OTA1 unity-gain frequency in the integrator | 26.9936 MHz | >= 20 MHz | ff | ff, ss, tt | schematic, extracted afe_core | pass |
+| ota1_power | OTA1 power | 182.553 uW | <= 200 uW | ff | ff, ss, tt | schematic, extracted afe_core | pass |
+| ota1_vos | OTA1 input offset, sigma over mismatch (the offset budget's share) | 0.8249956 mV | <= 1.2 (sigma, 20 samples) mV | tt, sigma of 20 samples | tt | schematic, extracted afe_core | pass |
 | dr3_amp2_gain | DR-3: amp2 gain after autozero, IBIAS at its corner value | 45.1674 dB | >= 40 dB | ff | ff, ss, tt | schematic | pass |
 | dr3_amp2_current | DR-3: amp2 quiescent current over its design share of IBIAS | 0.995811 | >= 0.8 and <= 1.25  | ss | ff, ss, tt | schematic | pass |
 | amp2_power | amp2 power | 54.3603 uW | <= 60 uW | ff | ff, ss, tt | schematic | pass |
 | amp2_autozero | amp2 autozero settling error at the end of the autozero clocks | 0.1613 mV | <= 1 mV | ss | ff, ss, tt | schematic | pass |
-| dr4_vcm | DR-4: VCM's mean deviation over a converting frame | 3.29325 uV | <= 10 uV | ff | ff, ss, tt | schematic, extracted afe_core | pass |
+| dr4_vcm | DR-4: VCM's mean deviation over a converting frame | 3.20123 uV | <= 10 uV | ff | ff, ss, tt | schematic, extracted afe_core | pass |
 <!-- /results -->
 
 ## Run times
