@@ -107,14 +107,14 @@ def table(folder):
         if found:
             text = item.get("text", "")
             worst = text.split(" (")[0]
-            at = re.search(r"\) at ([^;]+)", text)
+            match = re.search(r"\) at ([^;]+)", text)
+            corner = match[1] if match else "-"
             if not worst:
                 # stretch rows have no judged item, so take the worst value against the limit
                 worst, corner = stretch_worst(row, found)
-                at = [None, corner]
             where = sorted({entry["where"].split(",")[0].split(" sample")[0] for entry in found})
             lines.append(f"| {name} | {row.get('about', '')} | {worst} | {_limit(row)} {row.get('unit', '')} | "
-                         f"{at[1] if at else '-'} | {', '.join(where)} | {_source(row, found[0]['netlist'], folder, drawn)} | {status or 'stretch'} |")
+                         f"{corner} | {', '.join(where)} | {_source(row, found[0]['netlist'], folder, drawn)} | {status or 'stretch'} |")
         else:
             reason = item.get("text", "not measured")
             lines.append(f"| {name} | {row.get('about', '')} | - | {_limit(row)} {row.get('unit', '')} | - | - | - | "
