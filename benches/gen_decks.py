@@ -15,7 +15,8 @@ HERE = Path(__file__).resolve().parent
 TITLES = {
     "ramp": "five points across full scale at G=0 and G=7, untrimmed error and INL",
     "offset": "VCM at G=0, read at edge 64 with its residue: input-referred offset before trim",
-    "trim": "the tester's trim procedure at G=0 and G=7 on transistors",
+    "trim_g0": "the tester's trim procedure at G=0 on transistors, from power-up",
+    "trim_g7": "the tester's trim procedure at G=7 on transistors, after a G=0 frame",
     "first_frames": "the first frames after power-up, a change of range and a change of mode, at VCM",
     "power": "analog power over one converting frame, then +-150% FS frames, each followed by one at +37.5% FS",
 }

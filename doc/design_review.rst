@@ -51,8 +51,9 @@ a *low* one is a margin or bookkeeping fault.
      - high
      - amp2 autozeroes against V1, and both DACs are parked in reset. VCM is an input loaded only by
        gates and its decoupling. Stest and Szero are break-before-make.
-     - Rows dr4_vcm (offset bench), dr4_vcm_test (trim bench) and dr4_first_frame (trim bench, the
-       first normal frame after leaving test mode at G=7 against the second, every corner).
+     - Rows dr4_vcm (offset bench), dr4_vcm_test and dr4_vcm_test_g7 (trim_g0 and trim_g7 benches)
+       and dr4_first_frame (trim_g7 bench, the first normal frame after leaving test mode at G=7
+       against the second, every corner).
    * - DR-5
      - VCM from an internal divider differs from the tester's zero by 1.4-2.8% FS at the G=7 third
        point.
@@ -79,7 +80,8 @@ a *low* one is a margin or bookkeeping fault.
      - high
      - A budget of twice the bow, quantization from RES averaged over two tester steps, and word
        resolution. The bow is held at 0.05% FS.
-     - tests/test_trim.py, and rows dr8_bow_g0, dr8_bow_g7 (trim bench, residue-corrected).
+     - tests/test_trim.py, and rows dr8_bow_g0, dr8_bow_g7 (trim_g0 and trim_g7 benches,
+       residue-corrected).
    * - DR-9
      - Two good estimates of one input differ by their frames' residues, up to 0.09% FS against the
        0.1% agreement row.
@@ -181,7 +183,7 @@ a *low* one is a margin or bookkeeping fault.
      - The gain switches' n-well ties are at l = 0.5 um and the p-well tie is an lvt device, so a
        newly selected switch's bodies reach VCM within the reset clocks. The ties still go to VCM,
        so no leakage reaches VG. Both are redrawn in the layout.
-     - Rows dr16_range_change and dr4_first_frame (trim bench, every corner, with the tester still
+     - Rows dr16_range_change and dr4_first_frame (trim_g7 bench, every corner, with the tester still
        using the first frame), the first_frames bench at the two crossings of supply and process
        (Crossings of the specification's ranges, Results), and trim_g7.
    * - DR-17
@@ -190,5 +192,11 @@ a *low* one is a margin or bookkeeping fault.
      - medium
      - The tester takes its G=0 zero from that frame, and a row holds it against the second. No
        circuit change beyond DR-16's was made for it.
-     - Row dr17_power_up (trim bench, the first G=0 test-mode zero against the second, every
+     - Row dr17_power_up (trim_g0 bench, the first G=0 test-mode zero against the second, every
        corner), and the first_frames bench at the crossings.
+   * - Documents
+     - Single first-frame RES readings were said to agree within 1/4 LSB, one trim pass read as a
+       bound, and the SNDR rows' source went unsaid.
+     - low
+     - Each is stated as measured.
+     - Datasheet and README, Results.

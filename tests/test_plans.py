@@ -44,24 +44,45 @@ def test_plan_goes_through_post(tmp_path, name):
     assert figures and all(value == value for value in figures.values())
 
 
-def test_trim_bow_needs_corrected_estimates(tmp_path):
-    plan = [(g, test, 0.0 if test else x, ideal_bits(0.8 * (0.0 if test else x))) for g, test, x in PLANS["trim"]]
+@pytest.mark.parametrize("name", ["trim_g0", "trim_g7"])
+def test_trim_bow_needs_corrected_estimates(tmp_path, name):
+    plan = [(g, test, 0.0 if test else x, ideal_bits(0.8 * (0.0 if test else x))) for g, test, x in PLANS[name]]
     found = framing.split(framing.read(record(tmp_path / "r.txt", plan)), VDD)
     with pytest.raises(framing.DecodeError):
-        post.BENCHES["trim"](found)
+        post.BENCHES[name](found)
     with pytest.raises(framing.DecodeError):
-        post.BENCHES["trim"](found, [0.0] * (len(found) - 1))
+        post.BENCHES[name](found, [0.0] * (len(found) - 1))
+
+
+@pytest.mark.parametrize("name", ["trim_g0", "trim_g7"])
+def test_trim_figures_of_each_range(tmp_path, name):
+    # Each range's bench gives its own third point, bow and VCM deviations, and the first frames of its
+    # own changes: power-up at G=0, the change of range and the change out of test mode at G=7.
+    plan = [(g, test, 0.0 if test else x, ideal_bits(0.8 * (0.0 if test else x))) for g, test, x in PLANS[name]]
+    found = framing.split(framing.read(record(tmp_path / "r.txt", plan)), VDD)
+    figures = post.BENCHES[name](found, [0.8 * frame.applied for frame in found])
+    firsts = {"trim_g0": {"power_up_lsb"}, "trim_g7": {"range_change_lsb", "test_exit_lsb"}}[name]
+    assert set(figures) == {"err_pct", "bow_pct", "vcm_dev_uv", "vcm_dev_test_uv"} | firsts
+    assert all(value == pytest.approx(0.0, abs=1e-9) for key, value in figures.items() if key in firsts | {"bow_pct"})
+    assert abs(figures["err_pct"]) < 0.2
+
+
+def test_trim_g7_opens_with_a_g0_frame():
+    # The G=7 zero that the tester takes follows a change of range, from the last G=0 frame of the
+    # tester's procedure, as it does when the tester trims G=0 first.
+    assert PLANS["trim_g7"][0] == PLANS["trim_g0"][-1]
+    assert [frame[0] for frame in PLANS["trim_g7"][1:]] == [7] * (len(PLANS["trim_g7"]) - 1)
 
 
 def test_post_without_end_states_fails(tmp_path, monkeypatch):
     # A converting record whose folder holds no ends.txt (nor a run deck): the post must fail.
-    plan = [(g, test, 0.0 if test else x, ideal_bits(0.8 * (0.0 if test else x))) for g, test, x in PLANS["trim"]]
+    plan = [(g, test, 0.0 if test else x, ideal_bits(0.8 * (0.0 if test else x))) for g, test, x in PLANS["trim_g0"]]
     path = record(tmp_path / "frames.txt", plan)
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert post.main(["trim", str(path)]) == 1
+    assert post.main(["trim_g0", str(path)]) == 1
     (tmp_path / "ends.txt").write_text("vref_span = 1.0\n" + "".join(
         f"v1_start_{m} = 0.9\nv2_start_{m} = 0.7\nv1_end_{m} = 0.9\nv2_end_{m} = 0.7\n" for m in range(len(plan))))
-    assert post.main(["trim", str(path)]) == 1  # no run.sp: the constants can't be measured
+    assert post.main(["trim_g0", str(path)]) == 1  # no run.sp: the constants can't be measured
 
 
 @pytest.mark.parametrize("name", sorted(PLANS))

@@ -67,3 +67,20 @@ def test_post_and_command_runs_count(tmp_path):
     (folder / "command.log").unlink()
     with pytest.raises(SystemExit):
         timing.collect(tmp_path)
+
+
+def test_replay_fills_the_cores_in_start_order(tmp_path):
+    print("replaying five runs on two cores, as recorded and three times slower")
+    for k, seconds in enumerate((10, 40, 30, 50, 100)):
+        _run(tmp_path, "tutsig", f"bench{k}", "tt", "Block\n.tran 1n 1u\n", seconds)
+        for name in ("run.sp", "run.log"):
+            path = tmp_path / f"tutsig/spec/bench{k}/tt/{name}"
+            os.utime(path, (path.stat().st_mtime + k, path.stat().st_mtime + k))
+    _run(tmp_path, "afe_core", "dc_gain", "tt", "Block\n.tran 1n 1u\n", 20)
+    # One core runs 10, 30 and 50, the other 40 and then 100 from 40 s: 140 s. Longest first would
+    # give 120 s.
+    assert timing.replay(tmp_path, 1.0, workers=2) == {"tutsig": 140, "afe_core": 20}
+    assert timing.replay(tmp_path, 3.0, workers=2)["tutsig"] == pytest.approx(420)
+    assert timing.replay(tmp_path, 1.0, workers=1)["tutsig"] == 230
+    with pytest.raises(SystemExit):
+        timing.replay(tmp_path / "none", 1.0)

@@ -32,13 +32,14 @@ PLANS = {
     # for each mismatch sample at every corner and converts this frame straight after the power-up
     # reset clocks.
     "offset": [(0, NORMAL, 0.0)],
-    # The tester's procedure at G=0 and G=7. Each range opens with two test-mode zeros: the tester
-    # takes the first (at G=0 the first frame after power-up, at G=7 the first after the change of
-    # range), and the second shows how far it is from settled. At G=7 the normal zero is converted
-    # twice for the same reason: the first follows the change out of test mode.
-    "trim": [(0, TEST, 0.0)] * 2 + [(0, NORMAL, 0.0)] + _tester_points(0)
-    + [(7, TEST, 0.0)] * 2 + [(7, NORMAL, 0.0)] * 2 + _tester_points(7),
-    # The trim bench's first frames alone, at VCM: power-up, a change of range, a change of mode.
+    # The tester's procedure, one bench a range. Each range opens with two test-mode zeros: the tester
+    # takes the first, and the second shows how far it is from settled. At G=0 the first is the first
+    # frame after power-up.
+    "trim_g0": [(0, TEST, 0.0)] * 2 + [(0, NORMAL, 0.0)] + _tester_points(0),
+    # At G=7 the first zero follows a change of range, from the last frame of the G=0 procedure. The
+    # normal zero is converted twice for the same reason: the first follows the change out of test mode.
+    "trim_g7": _tester_points(0)[-1:] + [(7, TEST, 0.0)] * 2 + [(7, NORMAL, 0.0)] * 2 + _tester_points(7),
+    # The trim benches' first frames alone, at VCM: power-up, a change of range, a change of mode.
     "first_frames": [(0, TEST, 0.0)] * 2 + [(7, TEST, 0.0)] * 2 + [(7, NORMAL, 0.0)] * 2,
     # One frame at a mid-scale input for the analog power, then inputs beyond full scale, each followed
     # by a frame in range (clamp, OVR and recovery, and the same input after frames that end in either

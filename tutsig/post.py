@@ -10,7 +10,7 @@ from . import corner
 from . import frames as framing
 from . import model, params, residue, trim
 from .decim import DOUT_MAX, N, U_FS, DecodeError, fs_v
-from .plans import CLOCKS, EARLY_LEAD, PLANS, first_frames
+from .plans import CLOCKS, EARLY_LEAD, NORMAL, PLANS, TEST, first_frames
 
 
 def _used(frames, count, bench):
@@ -110,44 +110,47 @@ def _first_frame_figures(frames, estimate, bench):
             for kind, (first, second) in pairs.items()}
 
 
-# Trim deck frames per range. There are two test-mode zeros (the tester takes the first), one or two
-# normal zeros (the bow takes the last), and two frames half an LSB apart at each of +75% and -75% FS.
-TRIM_FRAMES = {0: 7, 7: 8}
+def _trim_range(g, frames, corrected):
+    """The tester's procedure, bow, first frames and VCM's deviation of a trim bench at G=g."""
+    bench = f"trim_g{g}"
+    used = _used(frames, len(PLANS[bench]), bench)
+    estimate = _estimates(frames, corrected, bench)
+    mine = [frame for frame in used if frame.g == g]
 
+    def point(chosen, value=lambda frame: frame.conversion().res):
+        return trim.Point(tuple(frame.applied for frame in chosen), tuple(value(frame) for frame in chosen))
 
-def trim_figures(frames, corrected=None):
-    used = _used(frames, sum(TRIM_FRAMES.values()), "trim")
-    estimate = _estimates(frames, corrected, "trim")
-    figures, deviations = {}, {"test": [], "norm": []}
-    for g in (0, 7):
-        mine = [frame for frame in used if frame.g == g]
-        if len(mine) != TRIM_FRAMES[g]:
-            raise DecodeError(f"trim: {len(mine)} frames at G={g}, not {TRIM_FRAMES[g]}")
+    # Two test zeros (the tester takes the first), one or two normal zeros (the bow takes the last),
+    # and two frames half an LSB apart at each of +75% and -75% FS
+    zeros = [frame for frame in mine if frame.test]
+    middles = [frame for frame in mine if not frame.test and abs(frame.applied) < 0.25]
+    pluses = [frame for frame in mine if not frame.test and frame.applied > 0.5]
+    minuses = [frame for frame in mine if not frame.test and frame.applied < -0.5]
+    if (len(zeros), len(pluses), len(minuses)) != (2, 2, 2) or not middles:
+        raise DecodeError(f"{bench}: G={g} does not hold two test zeros, a normal zero, 2 at +75% and 2 at -75%")
+    words, error = trim.procedure(point(zeros[:1]), point(pluses), point(minuses))
+    print(f"trim G={g}: offset word {words.offset_word} ({words.offset_lsb:+.3f} LSB), gain word {words.gain_word} "
+          f"(x{words.gain:.5f}), third point {error:+.4f} %FS")
 
-        def point(chosen, value=lambda frame: frame.conversion().res):
-            return trim.Point(tuple(frame.applied for frame in chosen), tuple(value(frame) for frame in chosen))
+    # Bow from residue-corrected estimates, because one frame's residue is as large as the bow's limit
+    fine = [point(chosen, lambda frame: estimate[frame.index]) for chosen in (middles[-1:], pluses, minuses)]
+    raw_bow = trim.bow_pct(point(middles[-1:]), point(pluses), point(minuses))
+    print(f"trim G={g}: bow {trim.bow_pct(*fine):+.4f} %FS corrected, {raw_bow:+.4f} %FS raw")
 
-        zeros = [frame for frame in mine if frame.test]
-        middles = [frame for frame in mine if not frame.test and abs(frame.applied) < 0.25]
-        pluses = [frame for frame in mine if not frame.test and frame.applied > 0.5]
-        minuses = [frame for frame in mine if not frame.test and frame.applied < -0.5]
-        if (len(zeros), len(pluses), len(minuses)) != (2, 2, 2) or not middles:
-            raise DecodeError(f"trim: G={g} does not hold two test zeros, a normal zero, 2 at +75% and 2 at -75%")
-        words, error = trim.procedure(point(zeros[:1]), point(pluses), point(minuses))
-        print(f"trim G={g}: offset word {words.offset_word} ({words.offset_lsb:+.3f} LSB), gain word {words.gain_word} "
-              f"(x{words.gain:.5f}), third point {error:+.4f} %FS")
-        figures[f"err_g{g}_pct"] = error
-        # The bow from residue-corrected estimates: one frame's residue is as large as the bow's limit.
-        fine = [point(chosen, lambda frame: estimate[frame.index]) for chosen in (middles[-1:], pluses, minuses)]
-        raw_bow = trim.bow_pct(point(middles[-1:]), point(pluses), point(minuses))
-        figures[f"bow_g{g}_pct"] = abs(trim.bow_pct(*fine))
-        print(f"trim G={g}: bow {trim.bow_pct(*fine):+.4f} %FS corrected, {raw_bow:+.4f} %FS raw")
-        for frame in mine:
-            deviations["test" if frame.test else "norm"].append(frame.vcm - frame.vcm_src)
-    figures.update(_first_frame_figures(used, estimate, "trim"))
-    figures["vcm_dev_uv"] = abs(statistics.fmean(deviations["norm"])) * 1e6
-    figures["vcm_dev_test_uv"] = abs(statistics.fmean(deviations["test"])) * 1e6
+    figures = {"err_pct": error, "bow_pct": abs(trim.bow_pct(*fine))}
+    figures.update(_first_frame_figures(used, estimate, bench))
+    deviations = {mode: [frame.vcm - frame.vcm_src for frame in used if frame.test == mode] for mode in (NORMAL, TEST)}
+    figures["vcm_dev_uv"] = abs(statistics.fmean(deviations[NORMAL])) * 1e6
+    figures["vcm_dev_test_uv"] = abs(statistics.fmean(deviations[TEST])) * 1e6
     return figures
+
+
+def trim_g0(frames, corrected=None):
+    return _trim_range(0, frames, corrected)
+
+
+def trim_g7(frames, corrected=None):
+    return _trim_range(7, frames, corrected)
 
 
 def first_frame_figures(frames, corrected=None):
@@ -176,14 +179,14 @@ def power(frames, corrected=None):
     }
 
 
-BENCHES = {"ramp": ramp, "offset": offset, "trim": trim_figures, "first_frames": first_frame_figures, "power": power}
+BENCHES = {"ramp": ramp, "offset": offset, "trim_g0": trim_g0, "trim_g7": trim_g7, "first_frames": first_frame_figures, "power": power}
 # Benches whose figures need the corrected values (the ramp's for the model's agreement). Their bows,
 # first-frame and last-bit figures come from the corrected estimates, and every other figure is the
 # decimator's raw result, as the product gives it. The other benches print raw values only, because
 # each correction runs the corner's constants deck, about a CPU-minute. The offset bench, run 20 times
 # a corner, reads its frame at edge 64 with the nominal constants instead (tutsig.plans.CLOCKS), which
 # saves both the second half of the frame and the constants run's 50 s.
-CORRECTED = {"trim", "first_frames", "power", "ramp"}
+CORRECTED = {"trim_g0", "trim_g7", "first_frames", "power", "ramp"}
 NOMINAL_CONSTANTS = {"offset"}
 
 

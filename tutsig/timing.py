@@ -1,8 +1,9 @@
 """CPU time of a sign-off run by configuration and bench.
 
-    python3 -m tutsig.timing [build/signoff]
+    python3 -m tutsig.timing [build/signoff] [SCALE]
 """
 
+import heapq
 import re
 import sys
 from collections import defaultdict
@@ -29,7 +30,7 @@ def frames(deck_text):
 
 
 def _span(folder):
-    """(seconds, deck text or '') of one run folder."""
+    """(seconds, deck text or '', start time) of one run folder."""
     # A run is one process on one thread, so the last log's time less the first file's is its CPU
     # time. run.sp is written as a run starts, run.log and post.log as it ends. A command bench
     # writes command.log.cmd and command.log instead.
@@ -44,17 +45,20 @@ def _span(folder):
         if not ends:
             raise SystemExit(f"{folder}: no command.log, the command did not finish")
         start, text = command.stat().st_mtime, ""
-    return max(0.0, max(path.stat().st_mtime for path in ends) - start), text
+    return max(0.0, max(path.stat().st_mtime for path in ends) - start), text, start
+
+
+def _folders(root):
+    # run folders are CONFIG/spec/BENCH/CORNER[_sample_N]
+    return sorted({path.parent for pattern in ("*/spec/*/*/run.sp", "*/spec/*/*/command.log.cmd")
+                   for path in Path(root).glob(pattern)})
 
 
 def collect(root):
     """{(configuration, bench): [runs, frame-equivalents, CPU seconds, longest run's seconds]}"""
     totals = defaultdict(lambda: [0, 0.0, 0.0, 0.0])
-    # run folders are CONFIG/spec/BENCH/CORNER[_sample_N]
-    folders = {path.parent for pattern in ("*/spec/*/*/run.sp", "*/spec/*/*/command.log.cmd")
-               for path in Path(root).glob(pattern)}
-    for folder in sorted(folders):
-        seconds, text = _span(folder)
+    for folder in _folders(root):
+        seconds, text, _ = _span(folder)
         entry = totals[(folder.parts[-4], folder.parts[-2])]
         entry[0] += 1
         entry[1] += frames(text) if text else 0.0
@@ -65,8 +69,28 @@ def collect(root):
     return totals
 
 
+def replay(root, scale, workers=8):
+    """{configuration: seconds} of its spec runs replayed on `workers` cores, each run `scale` times as long.
+
+    The runs start in the order in which they started in the record, each on the first core to come free."""
+    runs = defaultdict(list)
+    for folder in _folders(root):
+        seconds, _, start = _span(folder)
+        runs[folder.parts[-4]].append((start, seconds * scale))
+    if not runs:
+        raise SystemExit(f"no run folders under {root}")
+    lengths = {}
+    for config, found in runs.items():
+        free = [0.0] * workers
+        for _, seconds in sorted(found):
+            heapq.heapreplace(free, free[0] + seconds)
+        lengths[config] = max(free)
+    return lengths
+
+
 def main(argv):
     root = argv[0] if argv else "build/signoff"
+    scale = float(argv[1]) if len(argv) > 1 else 2.8
     totals = collect(root)
     print("| Configuration | Bench | Runs | Frame-equivalents | CPU minutes | Longest run, minutes |")
     print("|---|---|---|---|---|---|")
@@ -74,6 +98,10 @@ def main(argv):
         print(f"| {config} | {bench} | {runs} | {count:.1f} | {seconds / 60:.1f} | {longest / 60:.1f} |")
     runs, count, seconds = (sum(entry[k] for entry in totals.values()) for k in range(3))
     print(f"| all | | {runs} | {count:.1f} | {seconds / 60:.1f} | |")
+    print()
+    for config, length in replay(root, 1.0).items():
+        print(f"{config}: spec runs replayed on 8 cores, {length / 60:.1f} minutes; "
+              f"{scale:g} times slower, {replay(root, scale)[config] / 60:.1f} minutes")
     return 0
 
 

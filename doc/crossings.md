@@ -27,7 +27,7 @@ The switches bench ran again on the tree of commit c57b7c8 on 2026-12-23, after 
 Each figure is held to the same limit as its row in `signoff/tutsig.toml`. The DAC asymmetry bench
 was not run at the two typical-process crossings (tt_cold, tt_hot) for lack of time.
 
-The first_frames bench repeats the trim bench's first frames at VCM. These are the frame after
+The first_frames bench repeats the trim benches' first frames at VCM. These are the frame after
 power-up, the frame after a change from G=0 to G=7 and the frame after the change out of test mode,
 each compared with the like frame after it in LSB of residue-corrected estimates (limit 0.25). It ran
 on the tree of commit c7e25c8 on 2026-12-23, at the two crossings of supply and process. There the
