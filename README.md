@@ -86,7 +86,9 @@ the figure came from.
   fingers.
 - The model's rows come from the real-number model (`model/tutsig_model.sv`). Its parameters are
   measured at each corner by block simulations of the same netlists. The model is held to the
-  transistors on the ramp's five G=0 frames (row model_agree).
+  transistors on the ramp's five G=0 frames (row model_agree). The SNDR rows are of the modulator's
+  bitstream with the loop running continuously, as OSR 100 over 50 kHz implies, and not of the frame
+  results, which reach a lower SNDR.
 - The logic rows come from the self-checking Icarus bench and the OpenROAD flow.
 
 Rows that are still open are listed with their reasons in `signoff/pending`, and `make test` prints
@@ -94,10 +96,11 @@ that list. Only `SIGNOFF PASS` is signed off. The *Tutsig datasheet* describes h
 converter, with the same table and its plots.
 
 The tester takes each range's zero from the first frame after power-up or after a change of range.
-The first frames are therefore held to 1/4 LSB of the next like frame (rows dr17_power_up,
-dr16_range_change and dr4_first_frame). The trim bench's frames show them at tt, ss and ff. The
-`first_frames` bench, which runs the same first frames alone, ran at the crossings of supply and
-process (*Crossings of the specification's ranges*).
+The first frames are therefore held to 1/4 LSB of the next like frame in residue-corrected estimates
+(rows dr17_power_up, dr16_range_change and dr4_first_frame). The trim benches show them at tt, ss
+and ff, one bench a range (trim_g0 from power-up, trim_g7 after a G=0 frame). The `first_frames`
+bench, which runs the same first frames alone, ran at the crossings of supply and process
+(*Crossings of the specification's ranges*).
 
 The table below comes from the clean-clone `.ci/run` of commit 88252f4 with an empty HOME on
 2026-12-23, which ended with SIGNOFF PASS on both configurations. Every binding row of the specification

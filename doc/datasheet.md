@@ -89,7 +89,12 @@ each range in four steps:
 
 Take every point from RES, not from DOUT, because RES carries the conversion's full precision.
 Refer the tester voltages to VCM as the converter sees it. The zero may be the first frame after
-power-up or after a change of range, since those frames read within 1/4 LSB of the next.
+power-up or after a change of range, since those frames start from the same state as the next. A
+single RES reading, first or not, still carries the decoder's quantization, so two readings of the
+same input can differ by a step of the decoder (4 RES) or more.
+
+A pass takes its zero from a single frame, so the decoder's quantization moves the third-point error
+from pass to pass. The trim rows give one pass at each corner, not a bound.
 
 You write the trim registers with cfg_we high on a CLK rising edge:
 
@@ -119,7 +124,9 @@ their schematics, with wire loads. Rows from the model use parameters that block
 same netlists measured at the same corner. Noise comes from ngspice's `.noise` for OTA1, with the
 resistors' 4kT/R added by hand. The kit's poly resistors do make noise in this ngspice, so the OTA1
 figure sums only OTA1's own devices, to avoid counting the resistors twice. ngspice has no periodic
-noise analysis, so the SNDR rows are estimates.
+noise analysis, so the SNDR rows are estimates. The SNDR rows are of the modulator's bitstream with
+the loop running continuously, as OSR 100 over 50 kHz implies, and not of the frame results, which
+reach a lower SNDR.
 
 The table below comes from the clean-clone `.ci/run` of commit 88252f4 with an empty HOME on
 2026-12-23, which ended with SIGNOFF PASS on both configurations. Every binding row of the specification
