@@ -198,5 +198,5 @@ a *low* one is a margin or bookkeeping fault.
      - Single first-frame RES readings were said to agree within 1/4 LSB, one trim pass read as a
        bound, and the SNDR rows' source went unsaid.
      - low
-     - Each is stated as measured.
-     - Datasheet and README, Results.
+     - Stated as measured.
+     - Datasheet (Test mode and trim, Results) and README (Results).

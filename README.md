@@ -102,20 +102,20 @@ and ff, one bench a range (trim_g0 from power-up, trim_g7 after a G=0 frame). Th
 bench, which runs the same first frames alone, ran at the crossings of supply and process
 (*Crossings of the specification's ranges*).
 
-The table below comes from the clean-clone `.ci/run` of commit 88252f4 with an empty HOME on
-2026-12-23, which ended with SIGNOFF PASS on both configurations. Every binding row of the specification
+The table below comes from the clean-clone `.ci/run` of commit 016fffe with an empty HOME on
+2026-12-24, which ended with SIGNOFF PASS on both configurations. Every binding row of the specification
 is met. The stretch row for the dynamic-range gain from G=0 to G=7 is not met and gates nothing
 (11.6 to 12.9 dB over the three corners against 15 dB, from the model). The DAC charge asymmetry at two crossings of supply and process, outside CI, stays in
 `signoff/pending` (dr7_crossings) after four attempts, as *Crossings of the specification's ranges*
 explains.
 
 <!-- results -->
-From `signoff run signoff/tutsig.toml` of 2026-12-23 18:49 UTC, on the tree of commit 88252f4 (verdict: SIGNOFF PASS). Written by `python3 -m tutsig.report` from signoff's report.json and spec/values.csv; not edited by hand.
+From `signoff run signoff/tutsig.toml` of 2026-12-24 06:42 UTC, on the tree of commit 016fffe (verdict: SIGNOFF PASS). Written by `python3 -m tutsig.report` from signoff's report.json and spec/values.csv; not edited by hand.
 
 | Row | What | Worst value | Limit | Worst at | Corners run | From | Status |
 |---|---|---|---|---|---|---|---|
 | trim_g0 | Third-point (-75% FS) error after trim at G=0, transistors | 0.032623 % FS | >= -0.2 and <= 0.2 % FS | tt | ff, ss, tt | schematic, extracted afe_core | pass |
-| trim_g7 | Third-point (-75% FS) error after trim at G=7, transistors | -0.0533956 % FS | >= -0.2 and <= 0.2 % FS | ss | ff, ss, tt | schematic, extracted afe_core | pass |
+| trim_g7 | Third-point (-75% FS) error after trim at G=7, transistors | -0.0371625 % FS | >= -0.2 and <= 0.2 % FS | ff | ff, ss, tt | schematic, extracted afe_core | pass |
 | function_tt | Untrimmed conversion error, five points at G=0, typical | 0.376129 % FS | <= 2 % FS | tt | tt | schematic, extracted afe_core | pass |
 | function | Untrimmed conversion error, five points at G=0 | 0.925446 % FS | <= 2 % FS | ff | ff, ss, tt | schematic, extracted afe_core | pass |
 | inl_g0 | INL over five points at G=0, extracted core in the modulator | 0.0289917 % FS | <= 0.2 % FS | tt | ff, ss, tt | schematic, extracted afe_core | pass |
@@ -146,12 +146,13 @@ From `signoff run signoff/tutsig.toml` of 2026-12-23 18:49 UTC, on the tree of c
 | overrange_next | Untrimmed error of the +37.5% FS frame after an overranged frame (the function row's limit) | 0.112915 % FS | <= 2 % FS | tt | tt | schematic, extracted afe_core | pass |
 | last_bit | The same input after frames that end in either decision: difference | 0.00515164 % FS | <= 0.05 % FS | tt | tt | schematic, extracted afe_core | pass |
 | last_bit_cases | The frames before the two equal inputs ended in both decisions (2 = both seen) | 2 | >= 2  | tt | tt | schematic, extracted afe_core | pass |
-| dr4_vcm_test | DR-4: VCM's mean deviation over test-mode frames | 3.20133 uV | <= 10 uV | ff | ff, ss, tt | schematic, extracted afe_core | pass |
-| dr17_power_up | DR-17: the tester's G=0 zero, the first frame after power-up, against the second, residue-corrected | 0.139381 LSB | <= 0.25 LSB | ss | ff, ss, tt | schematic, extracted afe_core | pass |
-| dr16_range_change | DR-16: the tester's G=7 zero, the first frame after the change from G=0, against the second | 0.201227 LSB | <= 0.25 LSB | ss | ff, ss, tt | schematic, extracted afe_core | pass |
-| dr4_first_frame | DR-4, DR-16: the first normal frame after leaving test mode at G=7 against the second | 0.196668 LSB | <= 0.25 LSB | ss | ff, ss, tt | schematic, extracted afe_core | pass |
-| dr8_bow_g0 | DR-8, DR-13: even-order bow at G=0, (e(+75) + e(-75) - 2 e(0))/2, residue-corrected | 0.00429703 % FS | <= 0.02 % FS | tt | ff, ss, tt | schematic, extracted afe_core | pass |
-| dr8_bow_g7 | DR-8, DR-13: even-order bow at G=7, residue-corrected | 0.0072387 % FS | <= 0.02 % FS | ss | ff, ss, tt | schematic, extracted afe_core | pass |
+| dr4_vcm_test | DR-4: VCM's mean deviation over test-mode frames, G=0 | 3.19322 uV | <= 10 uV | ff | ff, ss, tt | schematic, extracted afe_core | pass |
+| dr4_vcm_test_g7 | DR-4: VCM's mean deviation over test-mode frames, G=7 | 3.21511 uV | <= 10 uV | ff | ff, ss, tt | schematic, extracted afe_core | pass |
+| dr17_power_up | DR-17: the tester's G=0 zero, the first frame after power-up, against the second, residue-corrected | 0.13938 LSB | <= 0.25 LSB | ss | ff, ss, tt | schematic, extracted afe_core | pass |
+| dr16_range_change | DR-16: the tester's G=7 zero, the first frame after the change from G=0, against the second, residue-corrected | 0.0810336 LSB | <= 0.25 LSB | ss | ff, ss, tt | schematic, extracted afe_core | pass |
+| dr4_first_frame | DR-4, DR-16: the first normal frame after leaving test mode at G=7 against the second, residue-corrected | 0.0365502 LSB | <= 0.25 LSB | ff | ff, ss, tt | schematic, extracted afe_core | pass |
+| dr8_bow_g0 | DR-8, DR-13: even-order bow at G=0, (e(+75) + e(-75) - 2 e(0))/2, residue-corrected | 0.00429708 % FS | <= 0.02 % FS | tt | ff, ss, tt | schematic, extracted afe_core | pass |
+| dr8_bow_g7 | DR-8, DR-13: even-order bow at G=7, residue-corrected | 0.00273149 % FS | <= 0.02 % FS | tt | ff, ss, tt | schematic, extracted afe_core | pass |
 | dr7_dac1_asym | DR-7: DAC1 net charge per transition pair, in ps of full DAC current | -8.26223 ps | >= -30 and <= 30 ps | ss | ff, ss, tt | schematic, extracted afe_core | pass |
 | dr7_dac2_asym | DR-7: DAC2 net charge per transition pair, in ps of full DAC current | 13.1386 ps | >= -30 and <= 30 ps | ff | ff, ss, tt | schematic, extracted afe_core | pass |
 | dac_skew_patterns | The DAC asymmetry bench's decisions followed both of its patterns (1 = yes) | 1 | >= 1  | tt | ff, ss, tt | schematic, extracted afe_core | pass |

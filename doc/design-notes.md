@@ -475,6 +475,10 @@ signoff starts early.
 - Not resolved: The correction's error at ss (where w is 2.70 against the decimator's 2.375 and tau
   16 ns) is not shown term by term. A row at ss that misses by less than that scatter would need more
   frames a point before it could be taken as a settling error.
+- Seen again: After the trim bench was split by range, the clean-clone run of commit 016fffe read
+  dr16_range_change 0.081 LSB and dr4_first_frame 0.002 LSB at ss (0.037 at ff), where the single
+  bench had read 0.20 and 0.20. The circuit is the same. Only the frames before the G=7 zeros differ
+  (one G=0 frame from power-up instead of seven), which fits the same scatter.
 
 ## The model read the converter's gain 0.18% low (ramp, model agreement, tt)
 - Seen: The first cut of the model, with the loop constants of the trim bench's post-processing, read
