@@ -7,7 +7,8 @@ import pytest
 
 from tutsig import frames as framing
 from tutsig import post
-from tutsig.plans import PLANS
+from tutsig.decim import DOUT_MAX, U_FS
+from tutsig.plans import PLANS, first_frames
 from test_frames import VDD, ideal_bits, record
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -60,10 +61,16 @@ def test_trim_figures_of_each_range(tmp_path, name):
     # own changes: power-up at G=0, the change of range and the change out of test mode at G=7.
     plan = [(g, test, 0.0 if test else x, ideal_bits(0.8 * (0.0 if test else x))) for g, test, x in PLANS[name]]
     found = framing.split(framing.read(record(tmp_path / "r.txt", plan)), VDD)
-    figures = post.BENCHES[name](found, [0.8 * frame.applied for frame in found])
-    firsts = {"trim_g0": {"power_up_lsb"}, "trim_g7": {"range_change_lsb", "test_exit_lsb"}}[name]
-    assert set(figures) == {"err_pct", "bow_pct", "vcm_dev_uv", "vcm_dev_test_uv"} | firsts
-    assert all(value == pytest.approx(0.0, abs=1e-9) for key, value in figures.items() if key in firsts | {"bow_pct"})
+    # Move each first frame's estimate by its own known step below the frame after it
+    steps = {"power_up_lsb": 0.3, "range_change_lsb": 0.3, "test_exit_lsb": 0.1}
+    estimates = [0.8 * frame.applied for frame in found]
+    for kind, (first, _) in first_frames(PLANS[name]).items():
+        estimates[first] -= steps[f"{kind}_lsb"] * U_FS / DOUT_MAX
+    figures = post.BENCHES[name](found, estimates)
+    expected = {"trim_g0": {"power_up_lsb"}, "trim_g7": {"range_change_lsb", "test_exit_lsb"}}[name]
+    assert set(figures) == {"err_pct", "bow_pct", "vcm_dev_uv", "vcm_dev_test_uv"} | expected
+    assert all(figures[key] == pytest.approx(steps[key]) for key in expected)
+    assert figures["bow_pct"] == pytest.approx(0.0, abs=1e-9)
     assert abs(figures["err_pct"]) < 0.2
 
 

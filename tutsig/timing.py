@@ -99,9 +99,10 @@ def main(argv):
     runs, count, seconds = (sum(entry[k] for entry in totals.values()) for k in range(3))
     print(f"| all | | {runs} | {count:.1f} | {seconds / 60:.1f} | |")
     print()
+    slower = replay(root, scale)
     for config, length in replay(root, 1.0).items():
         print(f"{config}: spec runs replayed on 8 cores, {length / 60:.1f} minutes; "
-              f"{scale:g} times slower, {replay(root, scale)[config] / 60:.1f} minutes")
+              f"{scale:g} times slower, {slower[config] / 60:.1f} minutes")
     return 0
 
 
